@@ -1,0 +1,3 @@
+* guard: placeholder
+.subckt guard A
+.ends

@@ -1,0 +1,3 @@
+* idac: placeholder
+.subckt idac A
+.ends

@@ -1,0 +1,3 @@
+* ls_up: placeholder
+.subckt ls_up A
+.ends

@@ -1,0 +1,3 @@
+* ota: placeholder
+.subckt ota A
+.ends

@@ -1,0 +1,3 @@
+* pass: placeholder
+.subckt pass A
+.ends

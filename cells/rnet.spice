@@ -1,0 +1,3 @@
+* rnet: placeholder
+.subckt rnet A
+.ends
