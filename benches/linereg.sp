@@ -1,0 +1,24 @@
+linereg: change of full scale from a 3.0 V to a 3.6 V supply (row line_reg; A6)
+* charger_analog at code 15, cell at {vbat}; the supply is set to both ends of its range here,
+* at the corner's process and temperature. dfs_pct = |I(3.6 V) - I(3.0 V)| / 10 mA x 100, the
+* absolute change (a fall is as much a miss as a rise), by tools/measure.py linereg.
+.param code=15 en=1 rsel=0 vbat=0
+.param vsup=3.0
+.include benches/common/fixture.spice
+.include benches/common/code_dc.spice
+.include cells/core.spice
+.include cells/charger_analog.spice
+VSUP vsupp 0 {vsup}
+RSUP vsupp vsup 0.1
+XDUT vsup 0 vdd18 bat test iref c0 c1 c2 c3 en rsel charger_analog
+.control
+op
+let ilo = i(vcell)
+echo "ich_vlo = $&ilo"
+alterparam vsup=3.6
+reset
+op
+let ihi = i(vcell)
+echo "ich_vhi = $&ihi"
+.endc
+.end
