@@ -1,4 +1,6 @@
 # lewcell constant-current NiMH charger (SKY130, g5v0d10v5)
+#   make setup      install what the project uses (Debian packages, pytest); the kit, ngspice,
+#                   Yosys, Icarus and signoff come with the machine and are checked here
 #   make            the main job: the whole charger, sequencer included, in test mode at the typical
 #                   corner (schematic), printing the charge current at the end of each dwell
 #   make test       build from source, run the project's tests, then `signoff run` on every
@@ -13,10 +15,19 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= fullscale
 CORNER ?= tt
 
-.PHONY: all main test pytest signoff sim clean
+.PHONY: all setup main test pytest signoff sim clean
 all: main
 
 include mk/seq.mk
+
+setup:
+	apt-get update -qq
+	apt-get install -y -qq make python3 python3-pip >/dev/null
+	$(PYTHON) -m pip install -q pytest
+	@missing=0; for t in ngspice yosys iverilog $(SIGNOFF); do \
+	  if command -v $$t >/dev/null 2>&1; then echo "found $$t"; else echo "MISSING: $$t"; missing=1; fi; done; \
+	  test -d $(PDK_ROOT)/sky130A || { echo "MISSING: the sky130A kit under $(PDK_ROOT)"; missing=1; }; \
+	  test $$missing = 0 || { echo "a tool the project needs is missing"; exit 1; }
 
 main: build/seq/test_seq.spice
 	$(SIGNOFF) sim signoff/charger.toml system --corner tt

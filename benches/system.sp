@@ -27,7 +27,7 @@ CDONE done 0 20f
 XDUT vdd 0 vdd18 bat test iref code0 code1 code2 code3 en tm clk rst_n done charger
 .control
 save i(vcell) i(vtest) v(xdut.c0) v(xdut.c1) v(xdut.c2) v(xdut.c3) v(xdut.ens)
-tran 20n 138u
+tran 5n 138u
 wrdata system.dat i(vcell) i(vtest) v(xdut.c0) v(xdut.c1) v(xdut.c2) v(xdut.c3) v(xdut.ens)
 .endc
 .end

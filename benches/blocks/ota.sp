@@ -15,6 +15,13 @@ ota block bench: error amplifier into the pass gate; gain, UGF, PM, CMRR, PSRR, 
 *   XE  OUT held at VDD - 1 V by a source: gm (AC short-circuit output current, DM input) and, in
 *       the transient, the boost current (DET current dropped to 0 at 30 us) and the detector's
 *       release threshold (DET current ramped from 33 us; figure det_thr_ua).
+* Figures: gm_us (XE), adc_db (XA), adc0_db, ugf_khz, pm_deg (XB), ugf0_khz = ugf_khz x 0.135
+* (code-0 loop estimate, k0 of A5), ugf_fs_khz, pm_fs_deg (XA), cmrr_db, psrr_db (XA, at 1 mHz),
+* vout_min, vout_max (XC), iq_ua (XD's VDD pin, settled, code 0), iq_fs_ua (XA's, full scale),
+* ioff_ua and out_off_mv (XD before the enable: supply current, VDD - OUT), vos_mv (XA's
+* INP - INN, systematic; mismatch runs give its spread), boost_ua and det_thr_ua (XE), t_rel_us
+* (boost release after the enable edge), ich_rel_ma (charge current then), ich_fin_ma,
+* overshoot_pct, settle_us (1 % band, from the enable edge) and out_drop_v (VDD - OUT settled), XD.
 * The pass stand-in: the kit pfet_g5v0d10v5 of the pass block's size, 10 instances W=1000 nf=100
 * L=10 (1000 unit fingers of W=10 L=10), source on PS below the 25 ohm sense resistor, body on
 * VDD, drain held at 1.0 V (the cell side); the detector finger is one more unit, drain on DET.
