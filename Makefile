@@ -7,6 +7,7 @@
 #                   configuration in signoff/, and print signoff/pending
 #   make seq        synthesise the sequencer and write its SPICE netlist (build/seq/)
 #   make sim BENCH=loop CORNER=tt   one bench at one corner, while designing
+#   make plots      the datasheet plots (docs/img/) from the last `signoff run`
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 PYTHON ?= python3
@@ -15,7 +16,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= fullscale
 CORNER ?= tt
 
-.PHONY: all setup main test pytest signoff sim clean
+.PHONY: all setup main test pytest signoff sim plots clean
 all: main
 
 include mk/seq.mk
@@ -23,7 +24,7 @@ include mk/seq.mk
 setup:
 	apt-get update -qq
 	apt-get install -y -qq make python3 python3-pip >/dev/null
-	$(PYTHON) -m pip install -q pytest
+	$(PYTHON) -m pip install -q pytest matplotlib
 	@missing=0; for t in ngspice yosys iverilog $(SIGNOFF); do \
 	  if command -v $$t >/dev/null 2>&1; then echo "found $$t"; else echo "MISSING: $$t"; missing=1; fi; done; \
 	  test -d $(PDK_ROOT)/sky130A || { echo "MISSING: the sky130A kit under $(PDK_ROOT)"; missing=1; }; \
@@ -44,6 +45,9 @@ test: build/seq/test_seq.spice pytest signoff
 
 sim: build/seq/test_seq.spice
 	$(SIGNOFF) sim signoff/charger.toml $(BENCH) --corner $(CORNER)
+
+plots:
+	$(PYTHON) tools/plot_results.py
 
 clean:
 	rm -rf build

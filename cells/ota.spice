@@ -14,8 +14,8 @@
 *         ~1.4 V below VDD (tt; 1.27-1.55 V over the corners) and needs that much compliance
 *   ENH, ENHB  VDD-level enable and its complement (ENH high = charge), from the guard (A3, DR4)
 *   VDD, VSS   3.0-3.6 V supply and ground
-* Supply current at the VDD pin, tt: 69.3 uA enabled, including the 10 uA that IB draws (A5 budget
-* <= 75 uA); 0.1 uA disabled. DET's current (<= 1.25 uA) comes from the detector finger, not VDD.
+* Supply current at the VDD pin, tt: 70.6 uA enabled, including the 10 uA that IB draws (A5 budget
+* <= 75 uA); 0.1 uA disabled (blk_ota, tt, 2026-12-22, schematic). DET's current (<= 1.25 uA) comes from the detector finger, not VDD.
 * Every bias comes from the 10 uA at IB through the PMOS diode MPD (A5).
 * Junction areas: 0.6 um diffusions; nf = 1: ad = as = W x 0.6, pd = ps = 2 (W + 0.6); nf > 1
 * (finger width Wf = W/nf, diffusions shared): ad = as = (nf + 1)/2 x Wf x 0.6,
@@ -133,13 +133,18 @@ XMBS nb2 vnb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=320 L=2 nf=80 ad=97.2 as=97.
 * node (f2 or f1 ~1.5 V below VDD) turns on a PMOS that sees it; in regulation the fold nodes
 * sit ~0.27 V below VDD, far under |Vt|, and these devices are off (no small-signal effect).
 * MSR1-3: f2 collapsed (too little charge current) -> ~10 uA, mirrored x4 -> ~40 uA pulling OUT
-* down; MSR4 keeps it off while disabled (f2 floats then).
+* down; MSR4 keeps the output side off while disabled.
 XMSR1 sr1 f2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=1 ad=1.2 as=1.2 pd=5.2 ps=5.2
 XMSR2 sr1 sr1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=1 ad=1.2 as=1.2 pd=5.2 ps=5.2
 XMSR3 sr3 sr1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=8 L=1 nf=2 ad=3.0 as=3.0 pd=10.4 ps=10.4
 XMSR4 OUT ENH sr3 VSS sky130_fd_pr__nfet_g5v0d10v5 W=8 L=0.5 ad=4.8 as=4.8 pd=17.2 ps=17.2
 * MSR5: f1 collapsed (too much charge current) -> pulls OUT up directly
 XMSR5 OUT f1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=8 L=1 nf=2 ad=3.0 as=3.0 pd=10.4 ps=10.4
+* MPF1/2: hold f1 and f2 at VDD while disabled (the fold sources are off and the nodes would
+* float low): otherwise MSR1 draws ~60 uA from VDD while disabled (blk_ota, tt: ioff 61.6 uA)
+* and MSR5 fights the boost at the enable edge; minimum size, off while enabled
+XMPF1 f1 ENH VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
+XMPF2 f2 ENH VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
 
 * ---- wire load estimates (bias lines across the block; fold and tail nodes) ----
 CWPB pb VSS 20f

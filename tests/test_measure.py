@@ -292,3 +292,11 @@ def test_no_input_and_no_run_folder_fails():
     r = subprocess.run([sys.executable, os.path.join(ROOT, "tools", "measure.py"), "inl"],
                        capture_output=True, text=True, env=env)
     assert r.returncode != 0 and r.stdout == ""
+
+
+def test_enable_edge_known_and_missing():
+    t = [k * 1e-6 for k in range(10)]
+    en = [0.0] * 4 + [1.8] * 6
+    assert m.enable_edge(t, en) == pytest.approx(4e-6)
+    with pytest.raises(m.MeasureError):
+        m.enable_edge(t, [0.0] * 10)

@@ -89,6 +89,14 @@ def settle_and_overshoot(t, i, t_edge, band=0.01):
     return settled_at - t_edge, overshoot
 
 
+def enable_edge(t, en):
+    """Time at which the enable input first passes half of its highest level."""
+    high = max(en)
+    if not high > 0.5:
+        raise MeasureError("the enable input never rises")
+    return next(tk for tk, v in zip(t, en) if v > high / 2)
+
+
 def dwell_ends(t, code_words, guard_s=0.5e-6, min_run_s=2e-6):
     """(code held, time to read at) for each dwell that ends within the record.
 
@@ -239,11 +247,7 @@ def main(argv):
     elif what == "enable":
         path = _dir_file(args, "enable.dat")
         t, i, en = read_columns(path, 2)
-        high = max(en)
-        if not high > 0.5:
-            raise MeasureError(f"{path}: the enable input never rises")
-        edge = next(tk for tk, v in zip(t, en) if v > high / 2)
-        settle, over = settle_and_overshoot(t, i, edge)
+        settle, over = settle_and_overshoot(t, i, enable_edge(t, en))
         print(f"settle_us = {settle * 1e6:.6g}")
         print(f"overshoot_pct = {over:.6g}")
     elif what == "system":

@@ -60,6 +60,16 @@ In the whole-circuit run at tt the charge current at the end of the four dwells 
 drain at 1.0 V while the pass drain follows the cell, and the unit's drain conductance at 0.6 uA
 does not fall with L (docs/design-notes.md).
 
+![Test mode at tt](docs/img/system_tt.png)
+![Enable at tt](docs/img/enable_tt.png)
+![INL at tt](docs/img/inl_tt.png)
+
+The plots are made by `make plots` (tools/plot_results.py) from the same `signoff run` at tt
+(schematic): the whole charger in test mode over codes 0-3 (the TEST spike at 5 us comes as
+RSEL closes at test-mode entry); the enable transient at codes 0 and 15 (a 2 ns spike
+of up to -0.67 mA at the EN edge, whose path is not traced yet, is clipped); the INL of the 16
+mismatch samples.
+
 ## Signal interface
 
 | pin | direction | domain | description |

@@ -51,6 +51,11 @@ Each: what failed, its cause, its fix. Runs are schematic, 2026-12-22, by the co
   on only while a fold node is collapsed (PMOS gates on f1/f2, far under |Vt| in regulation).
   Settle at code 15: 5.5 us at tt, 5.3-6.8 us over the corners; PM, Iq (114 uA) and code 0
   unchanged.
+- Then: with the OTA disabled the fold nodes float low, so the slew-enhancement sensor drew
+  61.6 uA from VDD while disabled (blk_ota, tt, ioff_ua; found after the `signoff run` above,
+  which has no row on the disabled current) and its pull-up side fought the boost at the enable
+  edge (boost release 2.71 us after enable against 2.14 us). Fix: two minimum PMOS hold f1 and f2
+  at VDD while disabled: ioff 0.11 uA, release 2.14 us, OTA supply current 70.6 uA (blk_ota, tt).
 
 ### Trapezoidal ringing on the charge current (fixed)
 - What: the enable bench's current alternated by +-0.6 % from one time point to the next at the
@@ -106,5 +111,7 @@ Each: what failed, its cause, its fix. Runs are schematic, 2026-12-22, by the co
 - The boost releases at ~0.2 uA of finger current (not Iu/8 = 0.31 uA) so that the release,
   with the comparator's delay, lands below code 0's 0.625 mA; the finger's current (up to
   1.25 uA) also flows through Rsense, ~0.1 % of the charge current at code 0.
+- At the EN edge the charge current swings by up to -0.67 mA for about 2 ns (enable bench, tt,
+  code 0, cell 0.6 V), while ENH switches; its coupling path is not traced yet.
 - The OTA's PG pull-up is a PMOS gated by ENH (A3 says "driven by ENHB"; the logic is the same:
   on while disabled).
