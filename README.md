@@ -16,20 +16,20 @@ planted faults are still to come (see signoff/pending).
 ## Block diagram
 
 ```
-                     VDD (3.0-3.6 V) ──(0.41 ohm wire)── VDDF
-                                                          ║ 25 x 625 ohm poly units in parallel
-  CODE[3:0], EN ─┐                                 top Kelvin taps ─► K   (Rsense = 25 ohm)
-  TM, CLK, RST_N ┤  ┌───────┐ 1.8 V ┌───────┐ VDD  ┌───────┐         ║            bottom taps ─► SNSK
-                 └─►│  seq  ├──────►│ ls_up ├─────►│ guard │        SNSF ──(0.041 ohm)── PS
-       VDD18 ──────►│(sc_hd)│ code, │  x 6  │ code │VDD18- │                            │ pass PMOS
-                    └───┬───┘ EN,   └───────┘ EN,  │IREF-  │      K ── Rset 10 units ── SET ──► OTA +
-                  DONE ◄┘   RSEL             RSEL  │ good  │                 SNSK ────────────► OTA -
-                                                   └───┬───┘ ENH, RSELH                          │
-   IREF 10 uA ──► idac: Iu = 2.5 uA; ISET = (n+1) Iu ──► SET        OTA (folded cascode) ──► PG ──┘
-                        IBOTA 10 uA ──► OTA bias               boost until the detector finger
-                                                               passes ~0.2 uA (turn-on, DR1)
-      K ── Rrep 40 units ── RS ── replica PMOS (1 unit, gate PG) ──[RSELH]── TEST (1.0 V)
-      pass drain ──(0.41 ohm)── BAT ── cell: 1 ohm + 0 / 0.6 / 1.2 V
+ CODE[3:0], EN --->+--------+  1.8 V  +--------+  VDD   +-----------+  ENH, RSELH
+ TM, CLK, RST_N -->|  seq   |-------->| ls_up  |------->|   guard   |--------------------+
+ DONE <------------| (sc_hd)| code,EN,|   x6   | EN,    | VDD18 and |   to idac, OTA,     |
+                   +--------+  RSEL   +--------+ RSEL   | IREF good |   TEST switch       |
+                                          | code        +-----------+                     |
+ IREF 10 uA -------------------------> +------+  ISET = (n+1) x 2.5 uA --> SET            |
+                                       | idac |  IBOTA = 10 uA --> OTA bias               |
+                                       +------+                                           v
+ VDD --0.41 ohm-- VDDF ==[ Rsense: 25 x 625 ohm poly units in parallel ]== SNSF --0.041 ohm-- PS
+                       top Kelvin taps -> K             bottom Kelvin taps -> SNSK          |
+   K --[ Rset: 10 units ]-- SET --> OTA (+)            SNSK --> OTA (-)        pass PMOS, 1000 units
+   K --[ Rrep: 40 units ]-- RS -- replica PMOS, 1 unit --[RSELH]-- TEST       gate PG <-- OTA out
+                                                                             drain --0.41 ohm-- BAT
+   OTA: folded cascode; turn-on boost until a detector finger on PG passes ~0.2 uA (DR1)
 ```
 
 The OTA forces V(K) - V(SNSK) = Iset x Rset, so Ichg = (n + 1) x Iu x Rset / Rsense with
@@ -38,21 +38,22 @@ replica one finger on a resistor of 1000 x Rsense, the detector one more finger.
 
 ## Results (schematic, every block as transistors)
 
-From `signoff run signoff/charger.toml` on 2026-12-22 (all four locked corners; 16 fixed-seed
-mismatch samples where the row asks for them). Figures are from the schematic (no layout yet).
+From `signoff run signoff/charger.toml` in CI (`.ci/run` on a clean clone, 2026-12-22; all four
+locked corners; 16 fixed-seed mismatch samples where the row asks for them). Figures are from
+the schematic (no layout yet).
 
 | row | limit | tt | all corners | state |
 |---|---|---|---|---|
 | fs_current: full scale, cell 0-1.2 V | 9.5-10.5 mA | 9.945-10.066 mA (16 samples) | 9.939-10.079 mA | met |
 | inl: endpoint fit, 16 codes | <= 0.5 LSB | 0.015 LSB worst of 16 samples | 0.017 LSB | met (stretch 0.25 met) |
 | line_reg: 3.0 -> 3.6 V, absolute change / 10 mA | < 1 % | 0.010 % | 0.016 % | met |
-| phase_margin: every code and cell voltage | >= 60 deg | 90.4 deg (UGF 65 kHz at code 0, 170 kHz at code 15) | 90.2 deg | met |
-| settle: codes 0 and 15, into 1 % | <= 20 us | 12.5 us (code 0), 5.6 us (code 15) | 16.4 us (ff_hot, code 0) | met |
+| phase_margin: every code and cell voltage | >= 60 deg | 90.4 deg (UGF 65 kHz at code 0, 170 kHz at code 15) | 90.2 deg (code-0 UGF 44.6-91.3 kHz) | met |
+| settle: codes 0 and 15, into 1 % | <= 20 us | 12.7 us (code 0), 5.7 us (code 15) | 16.9 us (ff_hot, code 0) | met |
 | overshoot after enable | <= 10 % | 0.001 % | 0.002 % | met |
-| replica: 1000 x I(TEST) against Ichg | +-3 % | -0.3..+1.0 % at code 15; -3.9..+3.4 % at code 0 | -3.9..+4.2 % at code 0 | **missed at code 0** (pending) |
+| replica: 1000 x I(TEST) against Ichg | +-3 % | -0.2..+0.8 % at code 15; -3.3..+2.2 % at code 0 | -0.3..+0.9 % at code 15; -3.3..+2.9 % at code 0 | **missed at code 0** (pending) |
 | supply_current at full scale (tt only) | < 150 uA | 114.3 uA | - | met |
 | function_tt: codes 0-3 in test mode, sequencer as kit cells | <= 0.5 LSB | 0.003 LSB | - | met |
-| function: the same at every corner | <= 0.5 LSB | 0.003 LSB | 0.006 LSB | met |
+| function: the same at every corner | <= 0.5 LSB | 0.003 LSB | 0.006 LSB (ff_hot) | met |
 | model_agreement, logic_bench, logic_reset, flow_* | see the locked file | - | - | not built yet (pending) |
 
 In the whole-circuit run at tt the charge current at the end of the four dwells is 0.6255,
@@ -113,4 +114,6 @@ The project needs `signoff`, the sign-off command installed on these machines (`
 Its last line is the verdict, and only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means every
 failing item is on the pending list, as now.
 
-CI (`.ci/run`: `make setup`, then `make test`) took CI_TIME on 8 cores.
+CI (`.ci/run`: `make setup`, then `make test`) took 925 s (15 min) on 8 cores on 2026-12-22, 917 s of it in
+the spec check of `signoff run`; the four whole-circuit runs (about 11 minutes each, run side by side) set
+its length.

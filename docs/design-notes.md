@@ -12,9 +12,9 @@ in ngspice 45 with the kit's models (no layout exists yet).
 
 | finding | covered by | state now |
 |---|---|---|
-| DR1 enable at code 0 | OTA turn-on boost (~98 uA) released by the detector finger, plus slew enhancement; rows settle and overshoot (enable bench: codes 0 and 15, cell 0/0.6/1.2 V, every corner) and the first dwell of the system bench | met at every corner: settle 9.5-16.4 us at code 0 and 5.3-6.8 us at code 15, overshoot < 0.002 % (`signoff run signoff/charger.toml`, 2026-12-22, schematic) |
-| DR2 gate capacitance against replica area | C_PG derived from the unit (cells/pass.spice, ~195 pF; 194 pF from the loop bench's gm and UGF at code 15); loop bench prints ugf_khz beside pm_deg; rows settle and supply_current | code-0 UGF 65 kHz at tt, 91 kHz ss_cold, 66 kHz sf_cold, 44.7 kHz ff_hot (under A5's 46 kHz, settle still met); Iq 114 uA at tt (`signoff run signoff/charger.toml`, 2026-12-22, schematic) |
-| DR3 replica sizing and drain term | unit W=L=10 (100 um2); row replica (codes 0 and 15, cell 0 and 1.2 V, 16 samples, every corner) | open: code 15 within -0.4..+1.1 %, code 0 -3.9..+4.2 % (`signoff run signoff/charger.toml`, 2026-12-22, schematic); listed in signoff/pending; attempt 1 of 3 recorded below |
+| DR1 enable at code 0 | OTA turn-on boost (~98 uA) released by the detector finger, plus slew enhancement; rows settle and overshoot (enable bench: codes 0 and 15, cell 0/0.6/1.2 V, every corner) and the first dwell of the system bench | met at every corner: settle 9.5-16.9 us at code 0 and 5.3-6.8 us at code 15, overshoot < 0.002 % (`signoff run signoff/charger.toml`, 2026-12-22, schematic) |
+| DR2 gate capacitance against replica area | C_PG derived from the unit (cells/pass.spice, ~195 pF; 194 pF from the loop bench's gm and UGF at code 15); loop bench prints ugf_khz beside pm_deg; rows settle and supply_current | code-0 UGF 65 kHz at tt, 91 kHz ss_cold, 66 kHz sf_cold, 44.6 kHz ff_hot (under A5's 46 kHz, settle still met); Iq 114 uA at tt (`signoff run signoff/charger.toml`, 2026-12-22, schematic) |
+| DR3 replica sizing and drain term | unit W=L=10 (100 um2); row replica (codes 0 and 15, cell 0 and 1.2 V, 16 samples, every corner) | open: code 15 within -0.3..+0.9 %, code 0 -3.3..+2.9 % (`signoff run signoff/charger.toml`, 2026-12-22, schematic); listed in signoff/pending; attempt 1 of 3 recorded below |
 | DR4 supplies absent or out of order | guard block (VDD18-good, IREF-good, weak always-on pull-ups); its block bench blk_guard (eight cases, every corner); power bench | guard bench right in all cases at four corners (block bench); power bench not built (signoff/pending: power_bench) |
 | DR5 VDD removed with the cell in place | well switch VW = max(VDD, BAT) and PG pull-up to VW in cells/pass.spice; reverse bench | circuit in place, not simulated yet (signoff/pending: reverse_bench) |
 | DR6 leaving test mode without the clock | rtl/test_seq.sv clears the test state asynchronously on TM low; sequencer bench cases | one Icarus run by hand of the RTL and gate netlist (not kept) passed these cases; the committed bench is not built (signoff/pending: seqbench) |
@@ -30,8 +30,9 @@ Each: what failed, its cause, its fix. Runs are schematic, 2026-12-22, by the co
 ### Replica error at code 0 (attempt 1 of 3 at the replica row)
 - What: with an ideal amplifier in the OTA's place (blk_pass, tt) the replica reads -1.89 % at
   code 0 with the cell at 0 V and +0.61 % at 1.2 V (full scale: +0.04 %, +0.54 %). With the real
-  OTA and 16 mismatch samples the row spans -3.9..+4.2 % at code 0 over the four corners
-  (`signoff run`), against +-3 %.
+  OTA and 16 mismatch samples the row spanned -3.9..+4.2 % at code 0 over the four corners in
+  the first `signoff run`, and -3.3..+2.9 % in CI after two devices were added to the OTA (the
+  fixed-seed draws are dealt in netlist order, so each replica sample changed), against +-3 %.
 - Cause: TEST holds the replica's drain at 1.0 V while the pass drain follows the cell (0-1.2 V).
   A DC sweep of the unit (pfet_g5v0d10v5, W = L, drain 0 / 1.0 / 1.2 V, plain ngspice at tt)
   gives -1.13, -1.48, -1.48 % per volt at ~0.65 uA for L = 5, 10, 20 um and -0.45, -0.42,
