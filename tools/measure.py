@@ -36,6 +36,11 @@ def _finite(x, what):
     return float(x)
 
 
+def _check_rising(t):
+    if any(b <= a for a, b in zip(t, t[1:])):
+        raise MeasureError("time is not strictly rising")
+
+
 def endpoint_inl(currents):
     """Largest |INL| in LSB against the straight line through the first and last code.
 
@@ -71,8 +76,7 @@ def settle_and_overshoot(t, i, t_edge, band=0.01):
     """
     if len(t) != len(i) or len(t) < 3:
         raise MeasureError("time and current records are empty or of unequal length")
-    if any(b <= a for a, b in zip(t, t[1:])):
-        raise MeasureError("time is not strictly rising")
+    _check_rising(t)
     if not t[0] <= t_edge < t[-1]:
         raise MeasureError(f"the enable edge {t_edge!r} s lies outside the record")
     final = _finite(i[-1], "final current")
@@ -147,8 +151,7 @@ def system_errors(t, ichg, itest, bits, en, ncodes=4):
     if not (len(ichg) == len(itest) == len(en) == n and len(bits) == 4
             and all(len(b) == n for b in bits)):
         raise MeasureError("records of unequal length")
-    if any(b <= a for a, b in zip(t, t[1:])):
-        raise MeasureError("time is not strictly rising")
+    _check_rising(t)
     high = max(en)
     if not high > 0.5:
         raise MeasureError("the enable output never rises: the sequence did not start")
