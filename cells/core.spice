@@ -9,8 +9,8 @@
 .subckt core VDD VDDF SNSF PS BAT VSS SET TEST OTAOUT PG ENH ENHB RSELH RSELHB IBOTA
 Xrnet VDDF SNSF K SNSK SET RS rnet
 * INP = SET, INN = SNSK: the OTA forces V(K) - V(SNSK) = Iset x Rset (A1)
-Xota SET SNSK OTAOUT DET IBOTA ENH ENHB VDD VSS ota
-Xpass PS RS PG BAT TEST DET RSELH RSELHB VDD VSS pass
+Xota SET SNSK OTAOUT DET IBOTA ENH ENHB VW VDD VSS ota
+Xpass PS RS PG BAT TEST DET RSELH RSELHB VW VDD VSS pass
 * wire load estimates inside the drawn core: SET and RS run ~300 um from the array to the OTA
 * and the replica (about 15 fF each); the Kelvin lines are in rnet
 CWSET SET VSS 15f

@@ -22,7 +22,7 @@
 * pd = ps = (nf + 1)(Wf + 0.6). Operating points quoted below: tt, 3.3 V, 27 C, full-scale set,
 * from the block bench benches/blocks/ota.sp (schematic).
 
-.subckt ota INP INN OUT DET IB ENH ENHB VDD VSS
+.subckt ota INP INN OUT DET IB ENH ENHB VW VDD VSS
 
 * ---- bias: PMOS diode at IB; every other bias is a copy of it (A5) ----
 * MPD: the IB diode, 8 unit fingers (W=10 L=4) of the PMOS mirror family at 1.25 uA each; L=4 for

@@ -19,7 +19,7 @@
 * Junction areas: 0.6 um diffusions, shared between fingers (51 strips a side for nf=100).
 * Wells of the pass, replica and detector sit on VW = max(VDD, BAT) (DR5).
 
-.subckt pass PS RS PG BAT TEST DET RSELH RSELHB VDD VSS
+.subckt pass PS RS PG BAT TEST DET RSELH RSELHB VW VDD VSS
 * ---- pass: 1000 unit fingers (A1: 1000 N, N = 1) ----
 XP1  BAT PG PS VW sky130_fd_pr__pfet_g5v0d10v5 W=1000 L=10 nf=100 ad=306 as=306 pd=81.2 ps=81.2
 XP2  BAT PG PS VW sky130_fd_pr__pfet_g5v0d10v5 W=1000 L=10 nf=100 ad=306 as=306 pd=81.2 ps=81.2

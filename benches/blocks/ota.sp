@@ -50,7 +50,7 @@ VCMA  cma 0 dc 0 ac 0
 IBA   iba 0 10u
 RIBA  iba 0 30meg
 VBATA bata 0 {vbatd}
-XA    inpa inna pga deta iba enh enhb vdda 0 ota
+XA    inpa inna pga deta iba enh enhb vdda vdda 0 ota
 XPA1  bata pga psa vddm sky130_fd_pr__pfet_g5v0d10v5 W=1000 L=10 nf=100 ad=303 as=303 pd=1070.6 ps=1070.6
 XPA2  bata pga psa vddm sky130_fd_pr__pfet_g5v0d10v5 W=1000 L=10 nf=100 ad=303 as=303 pd=1070.6 ps=1070.6
 XPA3  bata pga psa vddm sky130_fd_pr__pfet_g5v0d10v5 W=1000 L=10 nf=100 ad=303 as=303 pd=1070.6 ps=1070.6
@@ -72,7 +72,7 @@ CFB   innb 0 1e6
 IBB   ibb 0 10u
 RIBB  ibb 0 30meg
 VBATB batb 0 {vbatd}
-XB    inpb innb pgb detb ibb enh enhb vddm 0 ota
+XB    inpb innb pgb detb ibb enh enhb vddm vddm 0 ota
 XPB1  batb pgb psb vddm sky130_fd_pr__pfet_g5v0d10v5 W=1000 L=10 nf=100 ad=303 as=303 pd=1070.6 ps=1070.6
 XPB2  batb pgb psb vddm sky130_fd_pr__pfet_g5v0d10v5 W=1000 L=10 nf=100 ad=303 as=303 pd=1070.6 ps=1070.6
 XPB3  batb pgb psb vddm sky130_fd_pr__pfet_g5v0d10v5 W=1000 L=10 nf=100 ad=303 as=303 pd=1070.6 ps=1070.6
@@ -96,7 +96,7 @@ CLC   outc 0 220p
 IBC   ibc 0 10u
 RIBC  ibc 0 30meg
 RDC   vddm detc 100k
-XC    inpc innc outc detc ibc enh enhb vddm 0 ota
+XC    inpc innc outc detc ibc enh enhb vddm vddm 0 ota
 
 * ---- XD: enable transient at code 0 with the loop closed through the pass stand-in ----
 VDDD  vddd vddm 0
@@ -111,7 +111,7 @@ VENBD enhbd_s 0 pwl(0 {vdd} {ten} {vdd} {ten+tw} 0)
 RENHD enhd_s enhd 2k
 RENBD enhbd_s enhbd 2k
 VBATD batd 0 {vbatd}
-XD    inpd innd pgd detd ibd enhd enhbd vddd 0 ota
+XD    inpd innd pgd detd ibd enhd enhbd vddd vddd 0 ota
 XPD1  batd pgd psd vddm sky130_fd_pr__pfet_g5v0d10v5 W=1000 L=10 nf=100 ad=303 as=303 pd=1070.6 ps=1070.6
 XPD2  batd pgd psd vddm sky130_fd_pr__pfet_g5v0d10v5 W=1000 L=10 nf=100 ad=303 as=303 pd=1070.6 ps=1070.6
 XPD3  batd pgd psd vddm sky130_fd_pr__pfet_g5v0d10v5 W=1000 L=10 nf=100 ad=303 as=303 pd=1070.6 ps=1070.6
@@ -136,7 +136,7 @@ RIBE  ibe 0 30meg
 * DET fed by a current (the detector finger's): 1 uA (boost off), 0 at 30 us (boost on), then a
 * ramp of 0.1 uA/us from 33 us to read the release threshold (A5: Iu/8 = 0.31 uA)
 IDETE vddm dete pwl(0 1u 30u 1u {30u+tw} 0 33u 0 41u 0.8u)
-XE    inpe inne oute dete ibe enh enhb vddm 0 ota
+XE    inpe inne oute dete ibe enh enhb vddm vddm 0 ota
 
 .csparam vddc = {vdd}
 

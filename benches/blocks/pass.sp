@@ -8,7 +8,7 @@ VDDF vddf 0 {vdd}
 ISET set 0 {iset}
 RWSNS snsf ps sky130_fd_pr__res_generic_m5 w=40 l=60
 XR vddf snsf k snsk set rs rnet
-XP ps rs pg bat test det rselh rselhb vddf 0 pass
+XP ps rs pg bat test det rselh rselhb vw vddf 0 pass
 * bench-only ideal amplifier: pg = clamp(1e5 (V(set) - V(snsk)) + vdd/2, 0, vdd)
 BAMP pg 0 v = max(0, min({vdd}, 1e5*(v(set) - v(snsk)) + {vdd}/2))
 VRH rselh 0 {vdd}
