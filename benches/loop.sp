@@ -17,12 +17,12 @@ XDUT vdd 0 vdd18 bat test iref c0 c1 c2 c3 en rsel otaout pg charger_analog_body
 VPRB pg otaout dc 0 ac {vprb}
 IPRB 0 pg dc 0 ac {iprb}
 .control
-ac dec 40 10 100meg
+ac dec 20 0.01 100meg
 let tv = -v(otaout)/v(pg)
 alterparam vprb=0
 alterparam iprb=1
 reset
-ac dec 40 10 100meg
+ac dec 20 0.01 100meg
 let ia = -i(vprb)
 let ti = -ia/(ia + 1)
 let tv2 = ac1.tv
@@ -31,9 +31,11 @@ let tdb = db(tl)
 let tph = 180/pi*cph(tl)
 meas ac ugf when tdb=0 fall=1
 meas ac phu find tph when tdb=0 fall=1
+* A sound loop can have its dominant pole below 1 Hz, so the sweep starts at 10 mHz; a loop
+* phase far from 0 there is positive feedback, and the run fails.
 let ph0 = tph[0]
 if abs(ph0) > 45
-  echo "loop: the loop gain's phase at 10 Hz is $&ph0 deg, not near 0: no negative feedback"
+  echo "loop: the loop gain's phase at 10 mHz is $&ph0 deg, not near 0: no negative feedback"
   quit 1
 end
 let pm = 180 + phu

@@ -1,95 +1,133 @@
-* guard: VDD18-good and IREF-good detectors that gate the enable and the test select.
-* Ports: ENIN RSELIN VDD18 IRSNS VDD VSS ENH ENHB RSELH RSELHB
-*   ENIN, RSELIN  VDD-level logic from the level shifters (their latches power up at random).
-*   VDD18         the 1.8 V logic supply, sensed only (one NMOS gate).
-*   IRSNS         sense node: the DAC sinks Iu = 2.5 uA from it while the 10 uA reference is
-*                 present; a weak pull-up here (< 1 uA) takes it high when the reference is absent.
-*   VDD, VSS      3.0-3.6 V supply and ground.
-*   ENH   = ENIN & vdd18_good & iref_good;   ENHB its complement.
-*   RSELH = RSELIN & ENH;                     RSELHB its complement.
-*   Outputs: full-swing VDD logic, each sized to drive 0.2-0.5 pF (DAC switches, OTA enable and
-*   pull-up, test switch) with ~1-2 ns edges.
-* Follows architecture A3 (guard; protection: with VDD18 or IREF absent, ENH and RSELH low whatever
-* the latches hold), A5 (supply budget: bias and guard), DR4.
-* No loop and no bias of its own: each detector is a weak always-on PMOS pull-up (a series stack of
-* long devices, gates at VSS) against a pull-down that exists only when the supply or the
-* reference does. Static current: the two pull-ups, ~0.3 + ~0.4 uA at tt (<= ~3 uA budget).
-* A MIM capacitor from VDD to each detector node holds the node at "bad" while VDD ramps up
-* faster than the weak pull-ups could follow; the pull-downs discharge it within ~10-50 ns.
-* Junction areas: g5v0d10v5 ad=as=W*0.6, pd=ps=2*(W+0.6).
-.subckt guard ENIN RSELIN VDD18 IRSNS VDD VSS ENH ENHB RSELH RSELHB
-* ---- VDD18-good detector: N18B high = VDD18 absent ----
-* weak pull-up: 5 x (W=0.42 L=20) in series, 0.24-0.42 uA over the corners (< 0.5 uA, A3 guard)
-XPA1 N18B_1 VSS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.252 as=0.252 pd=2.04 ps=2.04
-* pull-up stack, device 2 of 5 (long L: sets the weak current, see XPA1)
-XPA2 N18B_2 VSS N18B_1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.252 as=0.252 pd=2.04 ps=2.04
-* pull-up stack, device 3 of 5 (see XPA1)
-XPA3 N18B_3 VSS N18B_2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.252 as=0.252 pd=2.04 ps=2.04
-* pull-up stack, device 4 of 5 (see XPA1)
-XPA4 N18B_4 VSS N18B_3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.252 as=0.252 pd=2.04 ps=2.04
-* pull-up stack, device 5 of 5 (see XPA1)
-XPA5 N18B VSS N18B_4 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.252 as=0.252 pd=2.04 ps=2.04
-* VDD18 sense: W=1 L=2 sinks > 10 uA at VDD18 1.62 V (ss, -20 C), > 20x the pull-up; ENH trips at VDD18 0.88-1.03 V over the corners, >= 0.59 V below 1.62 V
-XND N18B VDD18 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.6 as=0.6 pd=3.2 ps=3.2
-* VDD coupling, 50 fF MIM (5x5 um): keeps N18B at ~80 % of VDD during a fast VDD ramp (DR4 power-up)
-XCA VDD N18B sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-* ---- IREF-good detector: IRSNS high = reference absent ----
-* weak pull-up: 4 x (W=0.42 L=20) in series, 0.31-0.53 uA over the corners: < 1 uA and <= 1/4.7 of the 2.5 uA sink (A3 guard)
+* Supply and reference guard
+.subckt guard ENIN RSELIN VDD18 IRSNS VREF VDD VSS ENH ENHB RSELH RSELHB
+
+* comparator bias
+* Tails are half units mirrored from the reference diode (VREF), so with the reference gone
+* both comparators lose their bias and their outputs fall to "bad".
+XTA TA VREF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 ad=2.4 as=2.4 pd=9.2 ps=9.2
+XTB TB VREF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 ad=2.4 as=2.4 pd=9.2 ps=9.2
+
+* VDD18 divider, 16/19
+* VDD18 good at 1.14 V x 19/16 = 1.35 V (1.31-1.40 V over the reference's 1.10-1.18 V), above
+* the level shifters' slow region and below the supply's 1.62 V minimum.
+XD18_17 VDD18 d18_17 VSS sky130_fd_pr__res_high_po w=0.35 l=50
+XD18_18 d18_17 d18_18 VSS sky130_fd_pr__res_high_po w=0.35 l=50
+XD18_19 d18_18 D18 VSS sky130_fd_pr__res_high_po w=0.35 l=50
+XD18_1 D18 d18_1 VSS sky130_fd_pr__res_high_po w=0.35 l=50
+XD18_2 d18_1 d18_2 VSS sky130_fd_pr__res_high_po w=0.35 l=50
+XD18_3 d18_2 d18_3 VSS sky130_fd_pr__res_high_po w=0.35 l=50
+XD18_4 d18_3 d18_4 VSS sky130_fd_pr__res_high_po w=0.35 l=50
+XD18_5 d18_4 d18_5 VSS sky130_fd_pr__res_high_po w=0.35 l=50
+XD18_6 d18_5 d18_6 VSS sky130_fd_pr__res_high_po w=0.35 l=50
+XD18_7 d18_6 d18_7 VSS sky130_fd_pr__res_high_po w=0.35 l=50
+XD18_8 d18_7 d18_8 VSS sky130_fd_pr__res_high_po w=0.35 l=50
+XD18_9 d18_8 d18_9 VSS sky130_fd_pr__res_high_po w=0.35 l=50
+XD18_10 d18_9 d18_10 VSS sky130_fd_pr__res_high_po w=0.35 l=50
+XD18_11 d18_10 d18_11 VSS sky130_fd_pr__res_high_po w=0.35 l=50
+XD18_12 d18_11 d18_12 VSS sky130_fd_pr__res_high_po w=0.35 l=50
+XD18_13 d18_12 d18_13 VSS sky130_fd_pr__res_high_po w=0.35 l=50
+XD18_14 d18_13 d18_14 VSS sky130_fd_pr__res_high_po w=0.35 l=50
+XD18_15 d18_14 d18_15 VSS sky130_fd_pr__res_high_po w=0.35 l=50
+XD18_16 d18_15 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=50
+
+* VDD18 comparator
+* G18 high (good) needs the PMOS mirror to pull it up, so an unbiased or starved comparator
+* reads "bad"; the weak pull-down settles it there when both halves are off.
+XA1 G18 VREF TA VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.2 ps=9.2
+XA2 PA D18 TA VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.2 ps=9.2
+XA3 PA PA VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1.2 as=1.2 pd=5.2 ps=5.2
+XA4 G18 PA VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1.2 as=1.2 pd=5.2 ps=5.2
+XA5 G18 VREF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.252 as=0.252 pd=2.04 ps=2.04
+XCA G18 VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+
+* VDD divider, 13/28 rising and 13/25 falling
+* Release at 1.14 V x 28/13 = 2.46 V; once good, XH shorts three top units and the lockout
+* trips only below 1.14 V x 25/13 = 2.19 V.
+XDV_14 VDD dv_14 VSS sky130_fd_pr__res_high_po w=0.35 l=50
+XDV_15 dv_14 dv_15 VSS sky130_fd_pr__res_high_po w=0.35 l=50
+XDV_16 dv_15 DVH VSS sky130_fd_pr__res_high_po w=0.35 l=50
+XDV_17 DVH dv_17 VSS sky130_fd_pr__res_high_po w=0.35 l=50
+XDV_18 dv_17 dv_18 VSS sky130_fd_pr__res_high_po w=0.35 l=50
+XDV_19 dv_18 dv_19 VSS sky130_fd_pr__res_high_po w=0.35 l=50
+XDV_20 dv_19 dv_20 VSS sky130_fd_pr__res_high_po w=0.35 l=50
+XDV_21 dv_20 dv_21 VSS sky130_fd_pr__res_high_po w=0.35 l=50
+XDV_22 dv_21 dv_22 VSS sky130_fd_pr__res_high_po w=0.35 l=50
+XDV_23 dv_22 dv_23 VSS sky130_fd_pr__res_high_po w=0.35 l=50
+XDV_24 dv_23 dv_24 VSS sky130_fd_pr__res_high_po w=0.35 l=50
+XDV_25 dv_24 dv_25 VSS sky130_fd_pr__res_high_po w=0.35 l=50
+XDV_26 dv_25 dv_26 VSS sky130_fd_pr__res_high_po w=0.35 l=50
+XDV_27 dv_26 dv_27 VSS sky130_fd_pr__res_high_po w=0.35 l=50
+XDV_28 dv_27 DV VSS sky130_fd_pr__res_high_po w=0.35 l=50
+XDV_1 DV dv_1 VSS sky130_fd_pr__res_high_po w=0.35 l=50
+XDV_2 dv_1 dv_2 VSS sky130_fd_pr__res_high_po w=0.35 l=50
+XDV_3 dv_2 dv_3 VSS sky130_fd_pr__res_high_po w=0.35 l=50
+XDV_4 dv_3 dv_4 VSS sky130_fd_pr__res_high_po w=0.35 l=50
+XDV_5 dv_4 dv_5 VSS sky130_fd_pr__res_high_po w=0.35 l=50
+XDV_6 dv_5 dv_6 VSS sky130_fd_pr__res_high_po w=0.35 l=50
+XDV_7 dv_6 dv_7 VSS sky130_fd_pr__res_high_po w=0.35 l=50
+XDV_8 dv_7 dv_8 VSS sky130_fd_pr__res_high_po w=0.35 l=50
+XDV_9 dv_8 dv_9 VSS sky130_fd_pr__res_high_po w=0.35 l=50
+XDV_10 dv_9 dv_10 VSS sky130_fd_pr__res_high_po w=0.35 l=50
+XDV_11 dv_10 dv_11 VSS sky130_fd_pr__res_high_po w=0.35 l=50
+XDV_12 dv_11 dv_12 VSS sky130_fd_pr__res_high_po w=0.35 l=50
+XDV_13 dv_12 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=50
+XH DVH BV VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
+
+* VDD comparator
+XB1 GV VREF TB VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.2 ps=9.2
+XB2 PB DV TB VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.2 ps=9.2
+XB3 PB PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1.2 as=1.2 pd=5.2 ps=5.2
+XB4 GV PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1.2 as=1.2 pd=5.2 ps=5.2
+XB5 GV VREF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.252 as=0.252 pd=2.04 ps=2.04
+XCB GV VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+
+* comparator outputs to logic, high = bad
+XIA1 B18 G18 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
+XIA2 B18 G18 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
+XIB1 BV GV VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
+XIB2 BV GV VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
+
+* IREF-good detector, IRSNS high = reference absent
+* Weak pull-up of four long devices in series, 0.31-0.53 uA over the corners, against the DAC's
+* 2.5 uA sense unit.
 XPB1 IRS_1 VSS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.252 as=0.252 pd=2.04 ps=2.04
-* pull-up stack, device 2 of 4 (see XPB1)
 XPB2 IRS_2 VSS IRS_1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.252 as=0.252 pd=2.04 ps=2.04
-* pull-up stack, device 3 of 4 (see XPB1)
 XPB3 IRS_3 VSS IRS_2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.252 as=0.252 pd=2.04 ps=2.04
-* pull-up stack, device 4 of 4 (see XPB1)
 XPB4 IRSNS VSS IRS_3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.252 as=0.252 pd=2.04 ps=2.04
-* VDD coupling, 50 fF MIM (5x5 um): IRSNS reads "absent" during a fast VDD ramp; the 2.5 uA sink clears it in ~60 ns
-XCB VDD IRSNS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-* ---- OK = NOR(N18B, IRSNS): high when both VDD18 and IREF are present ----
-* NOR P, series pair: W=2 L=0.5 each; OK drives one NAND gate pair (~10 fF), speed is not critical
-XOP1 OK_M N18B VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
-* NOR P, second of the series pair (see XOP1)
-XOP2 OK IRSNS OK_M VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
-* NOR N on N18B: W=1 L=0.5; its gate is the only load on N18B besides the detector (~2 fF)
-XON1 OK N18B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
-* NOR N on IRSNS: W=1 L=0.5, ~2 fF on the sense node (see XON1)
-XON2 OK IRSNS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
-* ---- ENH = ENIN & OK ----
-* NAND P on ENIN: W=2 L=0.5, drives the ENH inverter gate (~20 fF) in ~1 ns
+* Holds IRSNS at "absent" while VDD ramps faster than the pull-up can follow.
+XCR VDD IRSNS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+
+* OK = NOR(B18, BV, IRSNS)
+XOP1 OK_1 B18 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
+XOP2 OK_2 BV OK_1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
+XOP3 OK IRSNS OK_2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
+XON1 OK B18 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
+XON2 OK BV VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
+XON3 OK IRSNS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
+
+* ENH = ENIN and OK
 XEP1 ENP ENIN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
-* NAND P on OK (see XEP1)
 XEP2 ENP OK VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
-* NAND N series pair, W=2 L=0.5 each: ~1 ns fall on ~20 fF
 XEN1 ENP ENIN EN_M VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
-* NAND N, second of the series pair (see XEN1)
 XEN2 EN_M OK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
-* ENH driver P: W=8 L=0.5, ~1.5 ns rise into 0.5 pF at VDD 3.0 V, ss, -20 C
 XDEP ENH ENP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=4.8 as=4.8 pd=17.2 ps=17.2
-* ENH driver N: W=4 L=0.5, ~1 ns fall into 0.5 pF
 XDEN ENH ENP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 pd=9.2 ps=9.2
-* ENHB driver P (ENHB = not ENH): as XDEP, for 0.5 pF
 XDBP ENHB ENH VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=4.8 as=4.8 pd=17.2 ps=17.2
-* ENHB driver N: as XDEN
 XDBN ENHB ENH VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 pd=9.2 ps=9.2
-* ---- RSELH = RSELIN & ENH ----
-* NAND P on RSELIN: W=2 L=0.5 (as XEP1)
+
+* RSELH = RSELIN and ENH
 XRP1 RSP RSELIN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
-* NAND P on ENH (as XEP1)
 XRP2 RSP ENH VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
-* NAND N series pair, W=2 L=0.5 each (as XEN1)
 XRN1 RSP RSELIN RS_M VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
-* NAND N, second of the series pair (as XEN1)
 XRN2 RS_M ENH VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
-* RSELH driver P: W=8 L=0.5 for up to 0.5 pF (as XDEP)
 XDRP RSELH RSP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=4.8 as=4.8 pd=17.2 ps=17.2
-* RSELH driver N (as XDEN)
 XDRN RSELH RSP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 pd=9.2 ps=9.2
-* RSELHB driver P (RSELHB = not RSELH), for up to 0.5 pF (as XDEP)
 XDSP RSELHB RSELH VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=4.8 as=4.8 pd=17.2 ps=17.2
-* RSELHB driver N (as XDEN)
 XDSN RSELHB RSELH VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 pd=9.2 ps=9.2
-* ---- wire load estimates ----
-* wire load estimate, ~10 fF: N18B runs from the detector to the NOR
-CW1 N18B VSS 10f
-* wire load estimate, ~20 fF: IRSNS arrives from the DAC, across the block
-CW2 IRSNS VSS 20f
+
+* wire load estimates
+CW1 D18 VSS 5f
+CW2 DV VSS 5f
+CW3 IRSNS VSS 20f
+CW4 VREF VSS 20f
 .ends guard

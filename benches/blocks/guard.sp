@@ -1,6 +1,5 @@
-guard block bench: VDD18-good and IREF-good gating of ENH and RSELH
-* Architecture A3 (guard), DR4. One transient through eight cases, 4 us each, then two slow ramps
-* that find where each detector trips:
+guard block bench: supply, logic-supply and reference gating of ENH and RSELH
+* Eight static cases (4 us each), then slow ramps that find each detector's trip point:
 *   case  t (us)  VDD18  IREF  ENIN RSELIN   expected ENH RSELH
 *   1     0-4     on     on    0    0        0 0
 *   2     4-8     on     on    1    0        1 0
@@ -10,51 +9,48 @@ guard block bench: VDD18-good and IREF-good gating of ENH and RSELH
 *   6     20-24   on     off   1    1        0 0
 *   7     24-28   off    off   1    1        0 0
 *   8     28-32   on     on    1    1        1 1
-*   ramp  33-43   VDD18 0 -> {vdd18} with IREF on, ENIN 1: VDD18 where ENH rises (vdd18_trip_v)
-*   ramp  45-55   IRSNS sink 0 -> 2.5 uA with VDD18 on, ENIN 1: sink where ENH rises (iref_trip_ua)
-* IRSNS is sunk by a copy of the DAC's sense leg: one g5v0d10v5 unit (W=8 L=20) mirrored from an
-* equal diode fed by the reference (2.5 uA, on/off with 100 ns edges). ENIN and RSELIN are VDD-level
-* pulses through 1 kohm with 1 ns edges (the level shifters' outputs). Loads: 0.5 pF on each output
-* (DAC switch gates, OTA enable and pull-up, test switch, and wire).
-* Figures: enh_ok (1 when ENH, ENHB, RSELH and RSELHB are within 10 % of the expected rail at the end
-* of all eight cases, else 0), nbad (number of wrong output readings), istatic_ua (largest mean VDD
-* current over the last 2 us of cases 1-8, from the transient), tpd_en_ns (slower of ENIN rise ->
-* ENH rise and ENIN fall -> ENH fall, 50 % points), n18b_v and irsns_v (detector nodes in case 3),
-* vdd18_trip_v, iref_trip_ua.
+*   33-133 us   VDD18 0 -> {vdd18}: VDD18 at which ENH rises (vdd18_trip_v)
+*   135-145 us  reference 0 -> 10 uA: current at which ENH rises (iref_trip_ua)
+*   147-347 us  VDD {vdd} -> 1.0 V -> {vdd}, 100 us each way: VDD at which ENH falls
+*               (uvlo_trip_v) and rises again (uvlo_release_v)
+* The reference is the DAC's: 10 uA into four W=8 L=20 diode units (VREF), and the IREF-good
+* sense is one unit mirrored from it. ENIN and RSELIN are VDD-level logic through 1 kohm with
+* 1 ns edges. Loads: 0.5 pF on each output.
 
-VDDS vdd 0 {vdd}
+VDDS vdds 0 PWL(0 {vdd} 147u {vdd} 247u 1.0 347u {vdd} 350u {vdd})
+RVDD vdds vdd 0.1
 VSSS vss 0 0
-* VDD18 supply: on, off 16-20 us, off 24-28 us, off at 32 us, slow ramp 33-43 us
 VD18 vdd18 0 PWL(0 {vdd18} 16u {vdd18} 16.1u 0 20u 0 20.1u {vdd18} 24u {vdd18} 24.1u 0 28u 0 28.1u {vdd18}
-+ 32u {vdd18} 32.1u 0 33u 0 43u {vdd18} 60u {vdd18})
-* reference for the sense leg: 2.5 uA, off 20-28 us, off at 44 us, slow ramp 45-55 us
-IREFU 0 dref PWL(0 2.5u 20u 2.5u 20.1u 0 28u 0 28.1u 2.5u 44u 2.5u 44.1u 0 45u 0 55u 2.5u 60u 2.5u)
-* diode and output unit, the DAC's sense-leg sizes (W=8 L=20)
-XMD dref dref 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=8 l=20 ad=4.8 as=4.8 pd=17.2 ps=17.2
-XMS irsns dref 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=8 l=20 ad=4.8 as=4.8 pd=17.2 ps=17.2
-* ENIN: 0, 1 at 4 us, 0 at 12 us, 1 at 16 us onward
-VEN ensrc 0 PWL(0 0 4u 0 4.001u {vdd} 12u {vdd} 12.001u 0 16u 0 16.001u {vdd} 60u {vdd})
++ 32u {vdd18} 32.1u 0 33u 0 133u {vdd18} 350u {vdd18})
+IREFU 0 vref PWL(0 10u 20u 10u 20.1u 0 28u 0 28.1u 10u 134u 10u 134.1u 0 135u 0 145u 10u 350u 10u)
+XMD1 vref vref 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=8 l=20 ad=4.8 as=4.8 pd=17.2 ps=17.2
+XMD2 vref vref 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=8 l=20 ad=4.8 as=4.8 pd=17.2 ps=17.2
+XMD3 vref vref 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=8 l=20 ad=4.8 as=4.8 pd=17.2 ps=17.2
+XMD4 vref vref 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=8 l=20 ad=4.8 as=4.8 pd=17.2 ps=17.2
+XMS irsns vref 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=8 l=20 ad=4.8 as=4.8 pd=17.2 ps=17.2
+* logic patterns (0/1) scaled to the supply, as a level shifter's output would be
+VENL enl 0 PWL(0 0 4u 0 4.001u 1 12u 1 12.001u 0 16u 0 16.001u 1 350u 1)
+VRSL rsl 0 PWL(0 0 8u 0 8.001u 1 350u 1)
+BEN ensrc 0 V = v(enl)*v(vdd)
+BRS rssrc 0 V = v(rsl)*v(vdd)
 REN ensrc enin 1k
-* RSELIN: 0, 1 at 8 us onward
-VRS rssrc 0 PWL(0 0 8u 0 8.001u {vdd} 60u {vdd})
 RRS rssrc rselin 1k
 
-XDUT enin rselin vdd18 irsns vdd vss enh enhb rselh rselhb guard
+XDUT enin rselin vdd18 irsns vref vdd vss enh enhb rselh rselhb guard
 
 CL1 enh 0 0.5p
 CL2 enhb 0 0.5p
 CL3 rselh 0 0.5p
 CL4 rselhb 0 0.5p
 
-.save v(enh) v(enhb) v(rselh) v(rselhb) v(enin) v(vdd) v(vdd18) v(irsns) v(xdut.n18b) i(VDDS) i(IREFU)
+.save v(enh) v(enhb) v(rselh) v(rselhb) v(enin) v(vdd) v(vdd18) v(irsns) v(vref) i(VDDS) i(VD18)
 
 .control
-tran 2n 57u
+tran 2n 350u
 let vddv = v(vdd)[1]
 let hv = vddv/2
 let lo = 0.1*vddv
 let hi = 0.9*vddv
-* readings at the end of each case (3.9 us into it): expected ENH and RSELH per case
 let texp = vector(8)*4u + 3.9u
 compose enh_exp values 0 1 1 0 0 0 0 1
 compose rs_exp values 0 0 1 0 0 0 0 1
@@ -98,11 +94,8 @@ while k < 8
   end
   let k = k + 1
 end
-let enh_ok = 0
-if nbad < 0.5
-  let enh_ok = 1
-end
-* static VDD current: last 2 us of each case, largest mean (i() is negative when sourcing)
+
+* static supply currents, largest mean over the last 2 us of cases 1-8
 let istatic = 0
 let k = 0
 while k < 8
@@ -113,26 +106,37 @@ while k < 8
   let k = k + 1
 end
 let istatic_ua = istatic*1e6
-* ENIN -> ENH delay, both edges (ENIN rises at 4 us, falls at 12 us)
+meas tran i18avg avg i(VD18) from=9.9u to=11.9u
+let i18_ua = abs(i18avg)*1e6
+
+* enable delay, both edges
 meas tran tpr trig v(enin) val=hv rise=1 targ v(enh) val=hv rise=1
 meas tran tpf trig v(enin) val=hv fall=1 targ v(enh) val=hv fall=1
 let tpd_en_ns = 1e9*max(tpr, tpf)
-* detector nodes in case 3 (all present)
-meas tran n18b_v find v(xdut.n18b) at=11.9u
-meas tran irsns_v find v(irsns) at=11.9u
-* trip points on the slow ramps
+meas tran vref_v find v(vref) at=11.9u
+
+* trip points on the ramps
 meas tran ttr18 when v(enh)=hv rise=1 from=33u
 meas tran v18trip find v(vdd18) at=ttr18
 let vdd18_trip_v = v18trip
-meas tran ttri when v(enh)=hv rise=1 from=45u
-let iref_trip_ua = 2.5*(ttri - 45u)/10u
-echo "enh_ok = $&enh_ok"
+meas tran ttri when v(enh)=hv rise=1 from=135u
+let iref_trip_ua = 10*(ttri - 135u)/10u
+let enhv = v(enh)/v(vdd)
+meas tran ttuv when enhv=0.5 fall=1 from=147u
+meas tran uvlo_trip_v find v(vdd) at=ttuv
+meas tran ttrl when enhv=0.5 rise=1 from=247u
+meas tran uvlo_release_v find v(vdd) at=ttrl
+meas tran enh_min_v max v(enh) from=235u to=255u
+
 echo "nbad = $&nbad"
 echo "istatic_ua = $&istatic_ua"
+echo "i18_ua = $&i18_ua"
 echo "tpd_en_ns = $&tpd_en_ns"
-echo "n18b_v = $&n18b_v"
-echo "irsns_v = $&irsns_v"
+echo "vref_v = $&vref_v"
 echo "vdd18_trip_v = $&vdd18_trip_v"
 echo "iref_trip_ua = $&iref_trip_ua"
+echo "uvlo_trip_v = $&uvlo_trip_v"
+echo "uvlo_release_v = $&uvlo_release_v"
+echo "enh_low_max_v = $&enh_min_v"
 .endc
 .end
