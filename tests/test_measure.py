@@ -71,8 +71,10 @@ def test_inl_endpoint_errors_move_the_line():
 def test_inl_from_log_file():
     r = run("inl", os.path.join(CASES, "inl_known.log"))
     assert r.returncode == 0, r.stderr
-    assert r.stdout.startswith("inl_lsb = ")
-    assert float(r.stdout.split("=")[1]) == pytest.approx(0.45, abs=1e-6)
+    vals = dict(line.split(" = ") for line in r.stdout.strip().split("\n"))
+    assert float(vals["inl_lsb"]) == pytest.approx(0.45, abs=1e-6)
+    # code 0 reads 0.6405 mA: 2.48 % above 0.625 mA
+    assert float(vals["zs_err_pct"]) == pytest.approx(2.48, abs=1e-6)
 
 
 @pytest.mark.parametrize("bad", [ideal()[:15], ideal() + [0.011], ideal()[::-1]])
@@ -189,6 +191,88 @@ def test_settle_bad_records_fail(case):
         edge = 100e-6
     with pytest.raises(m.MeasureError):
         m.settle_and_overshoot(t, i, edge)
+
+
+# ---- steps ----
+
+def step_record(start, final, tau=2e-6, t_edge=40e-6, n=6000, t_end=90e-6, ring=0.0):
+    t = [t_end * k / (n - 1) for k in range(n)]
+    i = []
+    for tk in t:
+        if tk < t_edge:
+            i.append(start)
+        else:
+            x = (tk - t_edge) / tau
+            i.append(final + (start - final) * math.exp(-x) + ring * final * math.exp(-x / 3) * math.sin(x))
+    return t, i
+
+
+def test_step_up_and_down_known_settle():
+    for start, final in ((0.625e-3, 10e-3), (10e-3, 0.625e-3)):
+        t, i = step_record(start, final)
+        settle, exc = m.step_response(t, i, 40e-6)
+        band = 0.01 * final / abs(final - start)
+        assert settle == pytest.approx(2e-6 * math.log(1 / band), abs=2 * 90e-6 / 5999)
+        assert exc == pytest.approx(0.0, abs=1e-9)
+
+
+def test_step_undershoot_counts_going_down_only():
+    # 10 mA -> 0.625 mA with ringing: the dip below 0.625 mA is the excursion, not the start
+    t, i = step_record(10e-3, 0.625e-3, ring=-0.5)
+    lowest = min(i[k] for k, tk in enumerate(t) if tk >= 40e-6)
+    _, exc = m.step_response(t, i, 40e-6)
+    assert exc == pytest.approx(100 * (i[-1] - lowest) / i[-1], rel=1e-9)
+    assert exc > 1
+
+
+def test_step_overshoot_going_up():
+    t, i = step_record(0.625e-3, 10e-3, ring=0.5)
+    highest = max(i)
+    _, exc = m.step_response(t, i, 40e-6)
+    assert exc == pytest.approx(100 * (highest - i[-1]) / i[-1], rel=1e-9)
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_step_disturbance_either_way(sign):
+    # a supply step: the current leaves 10 mA by 3 % and comes back
+    t = [k * 1e-8 for k in range(9000)]
+    i = [10e-3 * (1 + sign * 0.03 * math.exp(-(tk - 40e-6) / 2e-6)) if tk >= 40e-6 else 10e-3 for tk in t]
+    settle, exc = m.step_response(t, i, 40e-6)
+    assert exc == pytest.approx(3.0, rel=1e-3)
+    assert settle == pytest.approx(2e-6 * math.log(3), abs=2e-8)
+
+
+def test_step_bad_records_fail():
+    t, i = step_record(0.625e-3, 10e-3)
+    with pytest.raises(m.MeasureError):
+        m.step_response(t, i, 0.0 - 1e-6)
+    with pytest.raises(m.MeasureError):
+        m.step_response(t, i[:-1], 40e-6)
+
+
+def test_step_command_on_a_written_record(tmp_path):
+    t, i = step_record(10e-3, 0.625e-3)
+    evt = [0.0 if tk < 40e-6 else 1.0 for tk in t]
+    p = tmp_path / "step.dat"
+    p.write_text("".join(f"{a:.9e} {b:.9e} {a:.9e} {c:.9e}\n" for a, b, c in zip(t, i, evt)))
+    r = run("step", str(p))
+    assert r.returncode == 0, r.stderr
+    vals = dict(line.split(" = ") for line in r.stdout.strip().split("\n"))
+    band = 0.01 * 0.625 / (10 - 0.625)
+    assert float(vals["settle_us"]) == pytest.approx(2 * math.log(1 / band), abs=0.05)
+    p.write_text("0 1 0\n")
+    assert run("step", str(p)).returncode != 0
+
+
+# ---- zero scale ----
+
+def test_zero_scale_known_and_both_signs():
+    assert m.zero_scale_error_pct(0.75e-3) == pytest.approx(20.0)
+    assert m.zero_scale_error_pct(0.5e-3) == pytest.approx(20.0)
+    assert m.zero_scale_error_pct(0.625e-3) == pytest.approx(0.0)
+    for bad in (float("nan"), -0.1e-3, 0.0):
+        with pytest.raises(m.MeasureError):
+            m.zero_scale_error_pct(bad)
 
 
 # ---- system: dwell ends ----

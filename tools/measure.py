@@ -4,14 +4,17 @@
 Each function is the definition of one figure of the locked rows (architecture A6):
 
   inl       endpoint-fit INL over the 16 codes, largest |INL| in LSB          (inl.inl_lsb)
+            and the code-0 error against 0.625 mA, in %                       (inl.zs_err_pct)
   linereg   |I(3.6 V) - I(3.0 V)| / 10 mA, in %                               (linereg.dfs_pct)
   enable    settle time into a 1 % band and overshoot after the enable edge   (enable.*)
+  step      settle time and excursion after a code, supply or cell step      (steps.*)
   system    worst |I - (n+1) x 0.625 mA| at the end of each dwell, in LSB     (system.*)
 
 Usage (from a bench's run folder, SIGNOFF_DIR, or with explicit files):
   measure.py inl     [run.log]
   measure.py linereg [run.log]
   measure.py enable  [enable.dat]
+  measure.py step    [step.dat]
   measure.py system  [system.dat]
 Each prints "name = number" lines and exits non-zero, printing nothing, on any missing,
 garbled or incomplete input: a measurement that can't be made is never a pass.
@@ -55,6 +58,14 @@ def endpoint_inl(currents):
     return max(abs(i[k] - (i[0] + k * lsb)) / lsb for k in range(NCODES))
 
 
+def zero_scale_error_pct(i_code0):
+    """|I(code 0) - 0.625 mA| / 0.625 mA, in %: the absolute error at the lowest code."""
+    i0 = _finite(i_code0, "code 0 current")
+    if i0 <= 0:
+        raise MeasureError(f"code 0 current not positive: {i0!r}")
+    return 100.0 * abs(i0 - LSB_A) / LSB_A
+
+
 def line_regulation_pct(i_low_supply, i_high_supply, nominal=FULL_SCALE_A):
     """Change of full scale between the supply's ends, as |difference| / nominal, in %.
 
@@ -67,18 +78,17 @@ def line_regulation_pct(i_low_supply, i_high_supply, nominal=FULL_SCALE_A):
     return 100.0 * abs(hi - lo) / nominal
 
 
-def settle_and_overshoot(t, i, t_edge, band=0.01):
-    """Settle time (s, from t_edge) into +-band of the final value, and overshoot (%).
+def settle_time(t, i, t_edge, band=0.01):
+    """Time (s, from t_edge) after which the current stays within +-band of its final value.
 
     The final value is the last sample; the settle time is the end of the last sample interval
     that lies outside the band (the current then stays within it to the end of the record).
-    Overshoot is how far the largest sample after the edge lies above the final value, in %.
     """
     if len(t) != len(i) or len(t) < 3:
         raise MeasureError("time and current records are empty or of unequal length")
     _check_rising(t)
     if not t[0] <= t_edge < t[-1]:
-        raise MeasureError(f"the enable edge {t_edge!r} s lies outside the record")
+        raise MeasureError(f"the edge {t_edge!r} s lies outside the record")
     final = _finite(i[-1], "final current")
     if final <= 0:
         raise MeasureError(f"final current not positive: {final!r}")
@@ -89,8 +99,42 @@ def settle_and_overshoot(t, i, t_edge, band=0.01):
             settled_at = after[k + 1][0] if k + 1 < len(after) else tk
     if settled_at >= t[-1]:
         raise MeasureError("the current never settles within the record")
-    overshoot = 100.0 * (max(ik for _, ik in after) - final) / final
-    return settled_at - t_edge, overshoot
+    return settled_at - t_edge
+
+
+def settle_and_overshoot(t, i, t_edge, band=0.01):
+    """Settle time (s, from t_edge) into +-band of the final value, and overshoot (%).
+
+    Overshoot is how far the largest sample after the edge lies above the final value, in %.
+    """
+    settle = settle_time(t, i, t_edge, band)
+    final = i[-1]
+    overshoot = 100.0 * (max(ik for tk, ik in zip(t, i) if tk >= t_edge) - final) / final
+    return settle, overshoot
+
+
+def step_response(t, i, t_edge, band=0.01, moved=0.02):
+    """Settle time (s) and largest excursion (%) after a step at t_edge.
+
+    Where the final value differs from the last value before the edge by more than `moved`
+    (a code step), the excursion is how far the current goes past the final value in the step's
+    direction (overshoot going up, undershoot going down). Where it does not (a supply or cell
+    step, which should leave the current where it was), it is the largest deviation either way.
+    Both are in % of the final value.
+    """
+    settle = settle_time(t, i, t_edge, band)
+    final = i[-1]
+    before = [ik for tk, ik in zip(t, i) if tk < t_edge]
+    if not before:
+        raise MeasureError("no record before the step")
+    start = _finite(before[-1], "current before the step")
+    after = [ik for tk, ik in zip(t, i) if tk >= t_edge]
+    if abs(final - start) > moved * final:
+        direction = 1.0 if final > start else -1.0
+        excursion = max(0.0, max(direction * (ik - final) for ik in after))
+    else:
+        excursion = max(abs(ik - final) for ik in after)
+    return settle, 100.0 * excursion / final
 
 
 def enable_edge(t, en):
@@ -237,12 +281,13 @@ def _dir_file(args, default):
 
 def main(argv):
     if not argv:
-        raise MeasureError("usage: measure.py inl|linereg|enable|system [file]")
+        raise MeasureError("usage: measure.py inl|linereg|enable|step|system [file]")
     what, args = argv[0], argv[1:]
     if what == "inl":
         path = _dir_file(args, "run.log")
         vals = read_named(path, [f"ich_c{k}" for k in range(NCODES)])
         print(f"inl_lsb = {endpoint_inl([vals[f'ich_c{k}'] for k in range(NCODES)]):.6g}")
+        print(f"zs_err_pct = {zero_scale_error_pct(vals['ich_c0']):.6g}")
     elif what == "linereg":
         path = _dir_file(args, "run.log")
         vals = read_named(path, ["ich_vlo", "ich_vhi"])
@@ -253,6 +298,12 @@ def main(argv):
         settle, over = settle_and_overshoot(t, i, enable_edge(t, en))
         print(f"settle_us = {settle * 1e6:.6g}")
         print(f"overshoot_pct = {over:.6g}")
+    elif what == "step":
+        path = _dir_file(args, "step.dat")
+        t, i, evt = read_columns(path, 2)
+        settle, excursion = step_response(t, i, enable_edge(t, evt))
+        print(f"settle_us = {settle * 1e6:.6g}")
+        print(f"overshoot_pct = {excursion:.6g}")
     elif what == "system":
         path = _dir_file(args, "system.dat")
         t, ichg, itest, b0, b1, b2, b3, en = read_columns(path, 7)
