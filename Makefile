@@ -1,8 +1,9 @@
 # lewcell constant-current NiMH charger (SKY130, g5v0d10v5)
 #   make setup      install what the project uses (Debian packages, pytest); the kit, ngspice,
 #                   Yosys, Icarus and signoff come with the machine and are checked here
-#   make            the main job: the whole charger, sequencer included, in test mode at the typical
-#                   corner (schematic), printing the charge current at the end of each dwell
+#   make            the main job: the 16-code table at the typical corner, then the whole charger,
+#                   sequencer included, in test mode at the typical corner
+#   make crossings  each block's shortest bench once at the crossings of the ranges (not in CI)
 #   make test       build from source, run the project's tests, then `signoff run` on every
 #                   configuration in signoff/, and print signoff/pending
 #   make seq        synthesise the sequencer and write its SPICE netlist (build/seq/)
@@ -14,9 +15,11 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= fullscale
+CROSSINGS := fs_cold_3v0 ff_hot_3v0 ss_hot_3v0 ff_cold_3v6 ff_res_high ss_res_low
+CROSSING_BENCHES := blk_ls_up blk_guard blk_idac blk_ota blk_pass blk_rnet fullscale replica enable loop
 CORNER ?= tt
 
-.PHONY: all setup main test pytest signoff sim plots clean
+.PHONY: all setup main test pytest signoff sim plots crossings clean
 all: main
 
 include mk/seq.mk
@@ -31,13 +34,27 @@ setup:
 	  test $$missing = 0 || { echo "a tool the project needs is missing"; exit 1; }
 
 main: build/seq/test_seq.spice
-	$(SIGNOFF) sim signoff/charger.toml system --corner tt
+	@echo "== charge current at every code, tt, cell at 0 and 1.2 V (a few seconds)"
+	@$(SIGNOFF) sim signoff/charger.toml inl --corner tt --samples 0 --out build/main/codes > build/main-codes.log
+	@$(PYTHON) tools/code_table.py build/main/codes/spec/inl/tt_vbat_0/run.log build/main/codes/spec/inl/tt_vbat_1.2/run.log
+	@echo "== the whole charger in test mode at tt, codes 0-3 (about 10 minutes)"
+	@start=$$(date +%s); $(SIGNOFF) sim signoff/charger.toml system --corner tt --out build/main/system; \
+	  echo "== the test-mode run took $$(( $$(date +%s) - start )) s"
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, each on its share of the cores; each log is printed
+# whole when its run ends, and any run that fails fails the target.
 signoff: build/seq/test_seq.spice
-	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c; done
+	@mkdir -p build/ci
+	@for c in $(CONFIGS); do n=$$(basename $$c .toml); \
+	  case $$n in charger) j=5 ;; charger_own) j=2 ;; *) j=1 ;; esac; \
+	  echo "== signoff run $$c on $$j cores (log build/ci/$$n.log)"; \
+	  ( $(SIGNOFF) run $$c -j $$j > build/ci/$$n.log 2>&1; echo $$? > build/ci/$$n.rc ) & \
+	  done; wait; status=0; for c in $(CONFIGS); do n=$$(basename $$c .toml); \
+	  echo "== signoff run $$c"; cat build/ci/$$n.log; \
+	  test "$$(cat build/ci/$$n.rc)" = 0 || status=1; done; exit $$status
 
 test: build/seq/test_seq.spice pytest signoff
 	@echo "== signoff/pending (what is not met or not built yet)"
@@ -45,6 +62,12 @@ test: build/seq/test_seq.spice pytest signoff
 
 sim: build/seq/test_seq.spice
 	$(SIGNOFF) sim signoff/charger.toml $(BENCH) --corner $(CORNER)
+
+crossings: build/seq/test_seq.spice
+	@mkdir -p build/crossings
+	@for c in $(CROSSINGS); do echo "== crossing $$c"; \
+	  $(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$c --samples 0 \
+	    --out build/crossings/$$c 2>&1 | tee build/crossings/$$c.log | grep -v "^row "; done
 
 plots:
 	$(PYTHON) tools/plot_results.py
