@@ -8,7 +8,7 @@
 #                   configuration in signoff/, and print signoff/pending
 #   make seq        synthesise the sequencer and write its SPICE netlist (build/seq/)
 #   make sim BENCH=loop CORNER=tt   one bench at one corner, while designing
-#   make plots      the datasheet plots (docs/img/) from the last `signoff run`
+#   make plots      the datasheet plots (doc/img/) from the last `signoff run`
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 PYTHON ?= python3

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Datasheet plots from a finished `signoff run signoff/charger.toml` (make plots).
 
-Reads the run folders under build/signoff/charger/spec and writes docs/img/*.png:
+Reads the run folders under build/signoff/charger/spec and writes doc/img/*.png:
   system_tt.png    the whole charger in test mode at tt: charge current over the first four dwells
   enable_tt.png    charge current after enable at codes 0 and 15, tt, cell at 0.6 V
   inl_tt.png       INL of each code (endpoint fit) for the 16 mismatch samples at tt, cell at 0 V
@@ -19,7 +19,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
 
 SPEC = "build/signoff/charger/spec"
-OUT = "docs/img"
+OUT = "doc/img"
 
 
 def need(path):

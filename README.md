@@ -59,11 +59,11 @@ the schematic (no layout yet).
 In the whole-circuit run at tt the charge current at the end of the four dwells is 0.6255,
 1.2493, 1.8738 and 2.4982 mA. The replica row misses at code 0 because TEST holds the replica's
 drain at 1.0 V while the pass drain follows the cell, and the unit's drain conductance at 0.6 uA
-does not fall with L (docs/design-notes.md).
+does not fall with L (doc/design-notes.md).
 
-![Test mode at tt](docs/img/system_tt.png)
-![Enable at tt](docs/img/enable_tt.png)
-![INL at tt](docs/img/inl_tt.png)
+![Test mode at tt](doc/img/system_tt.png)
+![Enable at tt](doc/img/enable_tt.png)
+![INL at tt](doc/img/inl_tt.png)
 
 The plots are made by `make plots` (tools/plot_results.py) from the same `signoff run` at tt
 (schematic): the whole charger in test mode over codes 0-3 (the TEST spike at 5 us comes as
@@ -95,7 +95,7 @@ mismatch samples.
 | block benches (design aids) | benches/blocks/*.sp |
 | measurements ngspice can't make (endpoint INL, line regulation, settle, dwell reading) | tools/measure.py, tested by tests/test_measure.py |
 | sign-off configuration, locked limits, open items | signoff/charger.toml, signoff/charger.limits.toml, signoff/pending |
-| design notes, review table, failures met | docs/design-notes.md, doc/design_review.rst |
+| design notes, review table, failures met | doc/design-notes.md, doc/design_review.rst |
 | layout, real-number model | not built yet |
 
 ## Running it
