@@ -9,8 +9,9 @@ steps: code, supply and cell steps while charging
 .param step=1
 .param code_a = {step == 1 ? 15 : step == 2 ? 0 : 15}
 .param code_b = {step == 1 ? 0 : step == 2 ? 15 : 15}
-.param vdd_a = {step == 3 ? 3.0 : step == 4 ? 3.6 : vdd}
-.param vdd_b = {step == 3 ? 3.6 : step == 4 ? 3.0 : vdd}
+.param vsup = {vdd}
+.param vdd_a = {step == 3 ? 3.0 : step == 4 ? 3.6 : vsup}
+.param vdd_b = {step == 3 ? 3.6 : step == 4 ? 3.0 : vsup}
 .param vbat_a = {step == 6 ? 1.2 : step == 5 ? 0 : 0.6}
 .param vbat_b = {step == 5 ? 1.2 : step == 6 ? 0 : 0.6}
 .param tr_s = {step >= 3 ? 1u : 2n}
