@@ -1,4 +1,4 @@
-enable: settling and overshoot of the charge current after enable (rows settle, overshoot; A6, DR1)
+enable: settling and overshoot of the charge current after enable
 * charger_analog at {code}, cell at {vbat}. EN rises at 10 us from the 1.8 V logic through
 * 1 kohm with 2 ns edges, through the level shifter and guard like the pin's own path; the
 * charge current is recorded to 80 us and tools/measure.py enable finds, from the EN edge, the

@@ -1,4 +1,4 @@
-inl: charge current at all 16 codes (row inl; A6)
+inl: charge current at all 16 codes
 * charger_analog enabled, cell at {vbat}; code set by alterparam, one operating point a code
 * (the run keeps its mismatch sample across alterparam). Prints ich_c0 ... ich_c15 (A); the
 * endpoint-fit INL, inl_lsb, comes from tools/measure.py inl.

@@ -1,4 +1,4 @@
-iq: supply current less the charge and replica currents (row supply_current; A5, A6)
+iq: supply current less the charge and replica currents
 * charger_analog at code 15, cell at {vbat}, EN raised at 5 us (as in enable), RSEL off; from a
 * transient, never an operating point: iq_ua = mean over 60-70 us of
 * I(VDD) - I(BAT) - I(TEST). The 10 uA reference comes from the bench, not from VDD.

@@ -1,4 +1,4 @@
-linereg: change of full scale from a 3.0 V to a 3.6 V supply (row line_reg; A6)
+linereg: change of full scale from a 3.0 V to a 3.6 V supply
 * charger_analog at code 15, cell at {vbat}; the supply is set to both ends of its range here,
 * at the corner's process and temperature. dfs_pct = |I(3.6 V) - I(3.0 V)| / 10 mA x 100, the
 * absolute change (a fall is as much a miss as a rise), by tools/measure.py linereg.

@@ -1,4 +1,4 @@
-loop: loop gain and phase margin of the charge-current loop (row phase_margin; A6, DR2)
+loop: loop gain and phase margin of the charge-current loop
 * charger_analog's body at {code}, cell at {vbat}, with the loop opened at the OTAOUT-PG strap
 * by Middlebrook's general method (voltage and current injection, two AC runs):
 *   VPRB pg otaout   the series voltage probe (run 1: 1 V AC; run 2: 0, an ammeter)

@@ -1,5 +1,5 @@
 system: the whole charger, sequencer included, in test mode over its first four codes
-* (rows function_tt, function; A4, A6). charger with the synthesised sequencer as kit cells:
+* The charger with the synthesised sequencer as kit cells:
 * CLK at 1 MHz (2 ns edges, 100 ohm), RST_N released at 2 us, TM raised at 3 us; CODE and EN
 * pins held at 0 (the sequencer drives code, EN and RSEL in test mode); TEST held at 1.0 V.
 * tools/measure.py system reads the charge current at the end of each dwell (0.5 us before the

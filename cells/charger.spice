@@ -1,11 +1,13 @@
-* charger: the whole programmable constant-current NiMH charger (architecture A2, A3).
-* Ports (A2): VDD VSS VDD18 BAT TEST IREF CODE0 CODE1 CODE2 CODE3 EN TM CLK RST_N DONE
-* seq is the test sequencer, rtl/test_seq.sv synthesised to sky130_fd_sc_hd cells by make
-* (build/seq/test_seq.spice, which a deck includes before this file).
+* Charger top
 .subckt charger VDD VSS VDD18 BAT TEST IREF CODE0 CODE1 CODE2 CODE3 EN TM CLK RST_N DONE
+
+* test sequencer, kit cells from synthesis
 Xseq CLK RST_N TM EN CODE0 CODE1 CODE2 CODE3 C0 C1 C2 C3 ENS RSELS DONE VDD18 VSS seq
+
+* analog half
 Xana VDD VSS VDD18 BAT TEST IREF C0 C1 C2 C3 ENS RSELS charger_analog
-* wire load estimates: the sequencer's outputs run ~300 um to the level shifters
+
+* wire load estimates, ~300 um to the level shifters
 CWC0 C0 VSS 12f
 CWC1 C1 VSS 12f
 CWC2 C2 VSS 12f

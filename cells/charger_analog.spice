@@ -1,37 +1,34 @@
-* charger_analog: the analog half of the charger; wires the blocks, with the top-level wire loads,
-* the OTAOUT-PG strap and the hand-added resistance of the 10 mA wiring (architecture A2, A3, A8).
-* Ports: VDD VSS VDD18 BAT TEST IREF C0 C1 C2 C3 EN RSEL
-*   C0..C3, EN, RSEL  1.8 V logic from the sequencer (code, enable, test-switch select)
-* Two subcircuits: charger_analog_body holds every block and wire with OTAOUT and PG as ports;
-* charger_analog adds the strap that closes the loop. The loop bench (A6) uses the body with its
-* probe in the strap's place; every other bench runs charger_analog, closed, with nothing inserted.
-*
-* 10 mA wiring, estimated from the planned routes (A8), kit metal resistors:
-*   VDD pad -> VDDF   met5, 20 um wide x 300 um: 15 sq x 27.5 mohm = 0.41 ohm (4 mV at 10 mA;
-*                     outside the Kelvin loop: it costs headroom only)
-*   SNSF -> PS        met5, 40 um wide x 60 um: 1.5 sq x 27.5 mohm = 0.041 ohm (A5: <= 0.05 ohm;
-*                     it degenerates the pass but not the replica, ~1.7 %/ohm at full scale: 0.07 %)
-*   pass drain -> BAT met5, 20 um wide x 300 um: 0.41 ohm (4 mV at 10 mA; headroom only)
+* Analog half of the charger
+
 .subckt charger_analog_body VDD VSS VDD18 BAT TEST IREF C0 C1 C2 C3 EN RSEL OTAOUT PG
-* ---- level shifters, 1.8 V -> VDD (A3 ls_up x6) ----
+* level shifters, 1.8 V to VDD
 XL0 C0 VDD18 VDD VSS B0 BB0 ls_up
 XL1 C1 VDD18 VDD VSS B1 BB1 ls_up
 XL2 C2 VDD18 VDD VSS B2 BB2 ls_up
 XL3 C3 VDD18 VDD VSS B3 BB3 ls_up
 XLE EN VDD18 VDD VSS ENL ENLB ls_up
 XLR RSEL VDD18 VDD VSS RSL RSLB ls_up
-* ---- guard: EN and RSEL pass only with VDD18 and IREF present (DR4) ----
+
+* guard: lockout, VDD18 and reference checks
 Xguard ENL RSL VDD18 IRSNS IREF VDD VSS ENH ENHB RSELH RSELHB guard
-* ---- current DAC ----
+
+* current DAC
 Xidac IREF B0 B1 B2 B3 BB0 BB1 BB2 BB3 ENH ENHB SET IBOTA IRSNS VDD VSS idac
-* ---- core: OTA, resistor array, pass ----
+
+* core: OTA, resistor array, pass
 Xcore VDD VDDF SNSF PS BATC VSS SET TEST OTAOUT PG ENH ENHB RSELH RSELHB IBOTA core
-* ---- 10 mA wiring (see the header) ----
+
+* 10 mA wiring, kit metal estimated from the planned routes
+* VDD pad to VDDF: met5 20 um x 300 um, 15 sq x 27.5 mohm = 0.41 ohm (headroom only).
+* SNSF to PS: met5 40 um x 60 um, 1.5 sq = 0.041 ohm. It degenerates the pass but not the
+* replica (about 1.7 % of replica error an ohm at full scale), so it must stay under 0.05 ohm.
+* Pass drain to BAT: met5 20 um x 300 um, 0.41 ohm (headroom only).
 RWVDD VDD VDDF sky130_fd_pr__res_generic_m5 w=20 l=300
 RWSNS SNSF PS sky130_fd_pr__res_generic_m5 w=40 l=60
 RWBAT BATC BAT sky130_fd_pr__res_generic_m5 w=20 l=300
-* ---- top-level wire load estimates (routes between blocks, ~40 aF/um of met1/met2) ----
-* code and enable buses from the shifters to the DAC and guard: ~500 um each
+
+* wire load estimates, ~40 aF/um of met1 and met2
+* code and enable buses, ~500 um each
 CWB0 B0 VSS 20f
 CWB1 B1 VSS 20f
 CWB2 B2 VSS 20f
@@ -42,12 +39,14 @@ CWBB2 BB2 VSS 20f
 CWBB3 BB3 VSS 20f
 CWENL ENL VSS 10f
 CWRSL RSL VSS 10f
-* guard outputs fan out to the DAC and the core: ~1 mm each
+
+* guard outputs to the DAC and the core, ~1 mm each
 CWENH ENH VSS 40f
 CWENHB ENHB VSS 40f
 CWRSH RSELH VSS 40f
 CWRSHB RSELHB VSS 40f
-* DAC to core: SET (Kelvin-side, ~800 um) and the OTA bias (~800 um); IRSNS ~300 um
+
+* DAC to core, ~800 um; IRSNS ~300 um
 CWSET SET VSS 30f
 CWIB IBOTA VSS 30f
 CWIRS IRSNS VSS 12f
@@ -55,6 +54,8 @@ CWIRS IRSNS VSS 12f
 
 .subckt charger_analog VDD VSS VDD18 BAT TEST IREF C0 C1 C2 C3 EN RSEL
 Xbody VDD VSS VDD18 BAT TEST IREF C0 C1 C2 C3 EN RSEL OTAOUT PG charger_analog_body
-* OTAOUT-PG strap: met2, 1 um x 10 um (1.2 ohm against the OTA's megohms: nothing)
+
+* OTAOUT-PG strap, met2 1 um x 10 um
+* The loop bench opens the loop here, so OTAOUT and PG are ports of the body.
 RSTRAP OTAOUT PG sky130_fd_pr__res_generic_m2 w=1 l=10
 .ends charger_analog

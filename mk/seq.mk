@@ -1,4 +1,4 @@
-# Test sequencer (A4): RTL -> Yosys (sky130_fd_sc_hd) -> SPICE subcircuit of kit cells.
+# Test sequencer: RTL -> Yosys (sky130_fd_sc_hd) -> SPICE subcircuit of kit cells.
 # Included by the main Makefile, or run alone from the project's root:
 #     make -f mk/seq.mk build/seq/test_seq.spice
 # The netlists under build/seq/ are build products, never committed.
@@ -12,7 +12,7 @@ SEQ_RTL      := rtl/test_seq.sv
 SEQ_SYNTH    := rtl/synth.tcl
 SEQ_LIB      := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 SEQ_KIT      := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-# Port order of the subcircuit (A3; the top cell instances it in this order)
+# Port order of the subcircuit, as the top cell instances it
 SEQ_PORTS    := CLK RST_N TM EN_IN CODE_IN0 CODE_IN1 CODE_IN2 CODE_IN3 CODE0 CODE1 CODE2 CODE3 EN RSEL DONE
 
 .PHONY: seq

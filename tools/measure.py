@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Measurements that ngspice cannot make by itself, run as the benches' `post` step.
 
-Each function is the definition of one figure of the locked rows (architecture A6):
+Each function is the definition of one figure of the rows:
 
   inl       endpoint-fit INL over the 16 codes, largest |INL| in LSB          (inl.inl_lsb)
             and the code-0 error against 0.625 mA, in %                       (inl.zs_err_pct)
@@ -24,7 +24,7 @@ import os
 import re
 import sys
 
-LSB_A = 0.625e-3          # one code step of the charge current (specification: (n+1) x 0.625 mA)
+LSB_A = 0.625e-3          # one code step of the charge current, (n+1) x 0.625 mA
 FULL_SCALE_A = 10e-3      # nominal full-scale current, the line-regulation reference
 NCODES = 16
 

@@ -1,5 +1,5 @@
 idac block bench: current DAC codes 0-15, INL, output resistance, bias legs, enable, settling
-* Architecture A1, A3 (idac), A5, DR8. One transient:
+* One transient:
 *   0-2 us      ENH low, code 0 (start-up)
 *   2-66 us     ENH high, codes 0..15, 4 us each (code k from 2+4k us); step 7 -> 8 at 34 us
 *   66-74 us    code 15, supply 3.0 V (66-70 us) then 3.6 V (70-74 us): output resistance

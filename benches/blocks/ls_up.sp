@@ -1,5 +1,5 @@
 ls_up block bench: 1.8 V -> VDD level shifter, delays, edges, static current, flip check
-* Architecture A5 (level shifter), DR7. IN from a VDD18-level pulse through 1 kohm with 1 ns edges;
+* IN from a VDD18-level pulse through 1 kohm with 1 ns edges;
 * OUT and OUTB each loaded with 50 fF (the next stage's gates and wire: the guard's or the DAC
 * switches' inputs). One transient: IN low, rises at 100 ns, falls at 500 ns.
 * Figures: tpd_up_ns (IN 50 % rise -> OUT 50 % rise), tpd_dn_ns (IN fall -> OUT fall),

@@ -1,7 +1,7 @@
-seq block bench: test sequencer as synthesised kit cells (A4), first three dwells and pass-through
+seq block bench: test sequencer as synthesised kit cells, first three dwells and pass-through
 * Build the netlist first: make -f mk/seq.mk build/seq/test_seq.spice
 * Pins are fed from sources with 2 ns edges through series resistors; outputs carry ~20 fF each,
-* the input of a level shifter plus its wire (A3: seq -> ls_up).
+* the input of a level shifter plus its wire.
 * Time line: CLK rises at 0.5 us + k x 1 us. RST_N rises at 1.2 us (synchroniser releases at the
 * 2.5 us edge), TM rises at 3.2 us, so the test path is selected at the 4.5 us edge (E0) and dwell k
 * runs from 4.5 + 32k to 36.5 + 32k us; each dwell is read 0.5 us before its end. TM falls at

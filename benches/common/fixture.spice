@@ -1,4 +1,4 @@
-* Bench fixture shared by the charger's benches (architecture A2, A6): the pins' sources with
+* Bench fixture shared by the charger's benches: the pins' sources with
 * their source impedances. It defines no analysis and measures nothing.
 *   vdd, vdd18   supplies from the corner ({vdd}, {vdd18}), each through a bench source impedance
 *   iref         the chip's 10 uA reference: a Norton source, 20 Mohm about a 1.0 V pin
