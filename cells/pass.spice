@@ -1,52 +1,56 @@
-* pass: PMOS pass device, replica, detector finger, TEST switch and well switch
-* (architecture A1, A3 pass, A5 pass device / replica / pass gate capacitance, DR1, DR3, DR5).
-* Ports: PS RS PG BAT TEST DET RSELH RSELHB VDD VSS
-*   PS     pass source (from the sense resistor's bus SNSF through the strap wiring)
-*   RS     replica source (bottom of Rrep)        PG     common gate, driven by the OTA
-*   BAT    pass drain, to the cell                 TEST   test pin, held at 1.0 V by the tester
-*   DET    detector finger's drain, to the OTA's boost detector (DR1)
-*   RSELH, RSELHB  VDD-level test-switch select   VDD    supply        VSS    ground
-* (A3 lists no VSS for this block; the TEST switch's NMOS body needs the substrate.)
-*
-* Unit finger: pfet_g5v0d10v5 W=10 L=10 (100 um2). A5 replica: the replica is one unit and its
-* Vt mismatch enters almost undegenerated at code 0, dI/I = S dVt with S ~ 9/V in strong
-* inversion; 12 mV.um / sqrt(100 um2) = 1.2 mV -> ~1 % a sigma, for the 16-sample run (DR3).
-* W/L = 1 puts the unit at Vov ~ 0.2 V at code 0 (0.625 uA a unit) and ~0.8 V at full scale
-* (10 uA a unit): VSG 1.20 V and 1.81 V at tt (unit DC sweep, tt, 27 C, schematic). L = 10 um
-* keeps the drain term of TEST (1.0 V) against BAT (0-1.2 V) small (channel-length modulation).
-* The pass is 1000 units: 10 instances of W=1000 nf=100 (fingers of 10 um), each its own
-* mismatch draw; C_PG = 1002 x 100 um2 x 2.9 fF/um2 x 2/3 ~ 195 pF plus overlap (A5, DR2).
-* Junction areas: 0.6 um diffusions, shared between fingers (51 strips a side for nf=100).
-* Wells of the pass, replica and detector sit on VW = max(VDD, BAT) (DR5).
+* Pass device and replica
+.subckt pass PS RS PG BAT TEST DET RSELH RSELHB ENH VW VDD VSS
 
-.subckt pass PS RS PG BAT TEST DET RSELH RSELHB VW VDD VSS
-* ---- pass: 1000 unit fingers (A1: 1000 N, N = 1) ----
-XP1  BAT PG PS VW sky130_fd_pr__pfet_g5v0d10v5 W=1000 L=10 nf=100 ad=306 as=306 pd=81.2 ps=81.2
-XP2  BAT PG PS VW sky130_fd_pr__pfet_g5v0d10v5 W=1000 L=10 nf=100 ad=306 as=306 pd=81.2 ps=81.2
-XP3  BAT PG PS VW sky130_fd_pr__pfet_g5v0d10v5 W=1000 L=10 nf=100 ad=306 as=306 pd=81.2 ps=81.2
-XP4  BAT PG PS VW sky130_fd_pr__pfet_g5v0d10v5 W=1000 L=10 nf=100 ad=306 as=306 pd=81.2 ps=81.2
-XP5  BAT PG PS VW sky130_fd_pr__pfet_g5v0d10v5 W=1000 L=10 nf=100 ad=306 as=306 pd=81.2 ps=81.2
-XP6  BAT PG PS VW sky130_fd_pr__pfet_g5v0d10v5 W=1000 L=10 nf=100 ad=306 as=306 pd=81.2 ps=81.2
-XP7  BAT PG PS VW sky130_fd_pr__pfet_g5v0d10v5 W=1000 L=10 nf=100 ad=306 as=306 pd=81.2 ps=81.2
-XP8  BAT PG PS VW sky130_fd_pr__pfet_g5v0d10v5 W=1000 L=10 nf=100 ad=306 as=306 pd=81.2 ps=81.2
-XP9  BAT PG PS VW sky130_fd_pr__pfet_g5v0d10v5 W=1000 L=10 nf=100 ad=306 as=306 pd=81.2 ps=81.2
-XP10 BAT PG PS VW sky130_fd_pr__pfet_g5v0d10v5 W=1000 L=10 nf=100 ad=306 as=306 pd=81.2 ps=81.2
-* ---- replica: one unit finger, source on Rrep (A5 replica); drain to TEST through the switch ----
-XR1  RD PG RS VW sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10 ad=6 as=6 pd=21.2 ps=21.2
-* ---- detector finger: one unit finger with the pass's source; it passes Ichg/1000 into DET,
-* where the OTA's Iu/8 sink decides when the turn-on boost ends (DR1) ----
+* pass: 1000 unit fingers W=10 L=10
+* Ten groups of 100 fingers, each its own mismatch draw.
+XP1  inner PG PS VW sky130_fd_pr__pfet_g5v0d10v5 W=1000 L=10 nf=100 ad=303 as=303 pd=1070.6 ps=1070.6
+XP2  inner PG PS VW sky130_fd_pr__pfet_g5v0d10v5 W=1000 L=10 nf=100 ad=303 as=303 pd=1070.6 ps=1070.6
+XP3  inner PG PS VW sky130_fd_pr__pfet_g5v0d10v5 W=1000 L=10 nf=100 ad=303 as=303 pd=1070.6 ps=1070.6
+XP4  inner PG PS VW sky130_fd_pr__pfet_g5v0d10v5 W=1000 L=10 nf=100 ad=303 as=303 pd=1070.6 ps=1070.6
+XP5  inner PG PS VW sky130_fd_pr__pfet_g5v0d10v5 W=1000 L=10 nf=100 ad=303 as=303 pd=1070.6 ps=1070.6
+XP6  inner PG PS VW sky130_fd_pr__pfet_g5v0d10v5 W=1000 L=10 nf=100 ad=303 as=303 pd=1070.6 ps=1070.6
+XP7  inner PG PS VW sky130_fd_pr__pfet_g5v0d10v5 W=1000 L=10 nf=100 ad=303 as=303 pd=1070.6 ps=1070.6
+XP8  inner PG PS VW sky130_fd_pr__pfet_g5v0d10v5 W=1000 L=10 nf=100 ad=303 as=303 pd=1070.6 ps=1070.6
+XP9  inner PG PS VW sky130_fd_pr__pfet_g5v0d10v5 W=1000 L=10 nf=100 ad=303 as=303 pd=1070.6 ps=1070.6
+XP10 inner PG PS VW sky130_fd_pr__pfet_g5v0d10v5 W=1000 L=10 nf=100 ad=303 as=303 pd=1070.6 ps=1070.6
+
+* drain cascodes, pass and replica
+* Gate on VSS, well on VW: the body effect alone lifts both inner drains to 1.3-1.8 V, above the
+* cell and the test pin, so pass and replica see one drain voltage whatever the cell's level; the
+* replica's cascode is one unit of the pass's, at the same current density.
+XC1  BAT VSS inner VW sky130_fd_pr__pfet_g5v0d10v5 W=1000 L=1 nf=100 ad=303 as=303 pd=1070.6 ps=1070.6
+XC2  BAT VSS inner VW sky130_fd_pr__pfet_g5v0d10v5 W=1000 L=1 nf=100 ad=303 as=303 pd=1070.6 ps=1070.6
+XC3  BAT VSS inner VW sky130_fd_pr__pfet_g5v0d10v5 W=1000 L=1 nf=100 ad=303 as=303 pd=1070.6 ps=1070.6
+XC4  BAT VSS inner VW sky130_fd_pr__pfet_g5v0d10v5 W=1000 L=1 nf=100 ad=303 as=303 pd=1070.6 ps=1070.6
+XC5  BAT VSS inner VW sky130_fd_pr__pfet_g5v0d10v5 W=1000 L=1 nf=100 ad=303 as=303 pd=1070.6 ps=1070.6
+XC6  BAT VSS inner VW sky130_fd_pr__pfet_g5v0d10v5 W=1000 L=1 nf=100 ad=303 as=303 pd=1070.6 ps=1070.6
+XC7  BAT VSS inner VW sky130_fd_pr__pfet_g5v0d10v5 W=1000 L=1 nf=100 ad=303 as=303 pd=1070.6 ps=1070.6
+XC8  BAT VSS inner VW sky130_fd_pr__pfet_g5v0d10v5 W=1000 L=1 nf=100 ad=303 as=303 pd=1070.6 ps=1070.6
+XC9  BAT VSS inner VW sky130_fd_pr__pfet_g5v0d10v5 W=1000 L=1 nf=100 ad=303 as=303 pd=1070.6 ps=1070.6
+XC10 BAT VSS inner VW sky130_fd_pr__pfet_g5v0d10v5 W=1000 L=1 nf=100 ad=303 as=303 pd=1070.6 ps=1070.6
+XRC  replica_out VSS replica_inner VW sky130_fd_pr__pfet_g5v0d10v5 W=10 L=1 ad=6 as=6 pd=21.2 ps=21.2
+
+* replica
+* Two fingers of W=10 L=20: the unit's W/L and finger width in four times its area, which halves
+* the Vt mismatch that enters almost undegenerated at code 0.
+XR1  replica_inner PG RS VW sky130_fd_pr__pfet_g5v0d10v5 W=20 L=20 nf=2 ad=9 as=9 pd=31.8 ps=31.8
+
+* detector finger
 XD1  DET PG PS VW sky130_fd_pr__pfet_g5v0d10v5 W=10 L=10 ad=6 as=6 pd=21.2 ps=21.2
-* ---- TEST switch: NMOS, gate at VDD level, source near 1.0 V: VGS >= 2 V, Ron ~1 kohm, so
-* 10 uA drops ~10 mV, well inside the replica's ~0.7 V of spare VSD (A5 replica) ----
-XST  RD RSELH TEST VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 ad=6 as=6 pd=21.2 ps=21.2
-* ---- well switch VW = max(VDD, BAT) (DR5): two cross-coupled PMOS, bodies on VW; W=10 for a
-* low-resistance well tie (only junction leakage and PG's pull-up flow through them) ----
+
+* test switch
+XST  replica_out RSELH TEST VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 ad=6 as=6 pd=21.2 ps=21.2
+
+* well switch, VW = max(VDD, BAT)
 XW1  VW BAT VDD VW sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 ad=6 as=6 pd=21.2 ps=21.2
 XW2  VW VDD BAT VW sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 ad=6 as=6 pd=21.2 ps=21.2
-* ---- PG to VW while VDD < BAT (DR5): on only when the supply has fallen below the cell;
-* minimum size, it charges ~200 pF in microseconds ----
-XPU  PG VDD VW VW sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=2.4 as=2.4 pd=9.2 ps=9.2
-* wire load estimates: RD and DET each run ~200 um across the array (about 10 fF)
-CWRD RD VSS 10f
+
+* gate pull-up
+* Gate on ENH, which is low whenever the supply is absent or the charger disabled, so PG sits at
+* VW even with VDD floating near the cell's level, where a gate on VDD left it loose.
+XPU  PG ENH VW VW sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=2.4 as=2.4 pd=9.2 ps=9.2
+
+* wire load estimates
+CWRD replica_out VSS 10f
 CWDT DET VSS 10f
 .ends pass

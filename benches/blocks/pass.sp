@@ -1,18 +1,26 @@
-pass block bench: replica accuracy and pass headroom with an ideal stand-in for the OTA
+pass block bench: replica accuracy, headroom and gate capacitance
 * rnet + pass, with a bench-only VCVS (gain 1e5, 0-VDD clamp) in the OTA's place forcing
 * V(K) - V(SNSK) = Iset x Rset; the set current is an ideal sink. The SNSF-PS wiring (0.041 ohm)
-* is added as in charger_analog. Prints the replica error (1000 I(TEST) vs Ichg, %) at codes 0
-* and 15 with the cell at 0 and 1.2 V, the full-scale current and the PG level at full scale.
+* is added as in charger_analog, and the cell's 0.41 ohm route. Codes 0 and 15, cell at 0 and 1.2 V:
+*   rep_c<code>_v<cell>   replica error (1000 I(TEST) - Ichg) / Ichg, %
+*   ich_c15_v12_ma        full-scale charge current, cell at 1.2 V
+*   pg_c15_v12            PG at full scale, cell at 1.2 V (the OTA's output must reach it)
+*   vsd_margin_c15_v12    pass VSD less its vdsat at full scale, cell at 1.2 V (> 0: saturated)
+*   cas_margin_c15_v12    pass cascode VSD less its vdsat, same point
+*   dinner_c<code>_v<cell>_mv  pass inner drain less the replica's inner drain, mV
+*   cpg_c<code>_pf        gate capacitance on PG (pass, replica, detector, pull-up), cell 1.2 V
 .param iset=40u vbat=0
 VDDF vddf 0 {vdd}
 ISET set 0 {iset}
 RWSNS snsf ps sky130_fd_pr__res_generic_m5 w=40 l=60
 XR vddf snsf k snsk set rs rnet
-XP ps rs pg bat test det rselh rselhb vw vddf 0 pass
+XP ps rs pg batc test det rselh rselhb enh vw vddf 0 pass
+RWBAT batc bat sky130_fd_pr__res_generic_m5 w=20 l=300
 * bench-only ideal amplifier: pg = clamp(1e5 (V(set) - V(snsk)) + vdd/2, 0, vdd)
 BAMP pg 0 v = max(0, min({vdd}, 1e5*(v(set) - v(snsk)) + {vdd}/2))
 VRH rselh 0 {vdd}
 VRHB rselhb 0 0
+VENH enh 0 {vdd}
 RDET det 0 10meg
 RCELL bat cell 1
 VCELL cell 0 {vbat}
@@ -20,16 +28,41 @@ RTEST test testp 100
 VTEST testp 0 1.0
 .control
 foreach vb 0 1.2
-  foreach is 2.5e-6 40e-6
+  foreach code 0 15
+    if $code = 0
+      alterparam iset = 2.5e-6
+    else
+      alterparam iset = 40e-6
+    end
     alterparam vbat = $vb
-    alterparam iset = $is
     reset
     op
     let ich = i(vcell)
     let err = 100*(1000*i(vtest) - ich)/ich
-    let vsgp = v(ps) - v(pg)
-    let ichm = ich*1e3
-    echo "vbat $vb iset $is: ich_ma = $&ichm rep_err = $&err vsg = $&vsgp"
+    let dinner = 1000*(v(xp.inner) - v(xp.replica_inner))
+    if $vb = 0
+      set tag = v0
+    else
+      set tag = v12
+    end
+    echo "rep_c{$code}_{$tag} = $&err"
+    echo "dinner_c{$code}_{$tag}_mv = $&dinner"
+    if $vb = 1.2
+      let cpg = 10*@m.xp.xp1.msky130_fd_pr__pfet_g5v0d10v5[cgg] + @m.xp.xr1.msky130_fd_pr__pfet_g5v0d10v5[cgg] + @m.xp.xd1.msky130_fd_pr__pfet_g5v0d10v5[cgg] + @m.xp.xpu.msky130_fd_pr__pfet_g5v0d10v5[cdd]
+      let cpgp = cpg*1e12
+      echo "cpg_c{$code}_pf = $&cpgp"
+    end
+    if $vb = 1.2
+      if $code = 15
+        let ichm = ich*1e3
+        let vsdm = v(ps) - v(xp.inner) - @m.xp.xp1.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+        let casm = v(xp.inner) - v(batc) - @m.xp.xc1.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+        echo "ich_c15_v12_ma = $&ichm"
+        echo "pg_c15_v12 = $&v(pg)"
+        echo "vsd_margin_c15_v12 = $&vsdm"
+        echo "cas_margin_c15_v12 = $&casm"
+      end
+    end
   end
 end
 .endc
