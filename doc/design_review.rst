@@ -1,22 +1,250 @@
-Design review: cases from the second reading of the plan
-=========================================================
+Design review
+=============
 
-Cases found by reading the plan against the specification, with what the project did about
-each. The first review's findings (DR1-DR9 of the plan) and their coverage are in
-``docs/design-notes.md``.
+This is the charger's review table. Each row is a case in which the design, as planned or as
+first built, failed or could fail, with its severity, the fix, the test or run that covers it and
+its state now. The cases come from three readings of the plan (D1-D9, S1 and P1-P6) and from the
+runs of the first cut outside CI (R1-R11). States name the run that shows them; "schematic" and
+"extracted" say which netlist was simulated.
 
-Case 1: a falling full scale passed line regulation
----------------------------------------------------
+Plan, first reading
+-------------------
 
-The line_reg row has a maximum only (1.0 %) and the plan did not say whether its figure,
-``linereg.dfs_pct``, is signed. Computed as a signed change, 100 x (I at 3.6 V - I at 3.0 V) / I,
-a supply rise that lowers the current by 1.5 % (an OTA offset that moves 3.75 mV over the 0.6 V
-step, 44 dB of rejection, in the direction that lowers the current) prints -1.5 and meets a
-lone maximum of 1.0. The specification asks for a change of less than 1 % either way.
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 7 25 25 15
 
-What the project does: ``dfs_pct`` is the absolute change of the full-scale current relative to
-its 10 mA nominal, ``100 x |I(3.6 V) - I(3.0 V)| / 10 mA``. The bench (``benches/linereg.sp``)
-prints the two currents and ``tools/measure.py linereg`` makes the figure; its tests
-(``tests/test_measure.py``) read a rising and a falling current of the same size as the same
-1.5 %, and check that the reference is the 10 mA nominal, not the measured current.
-State: fixed.
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - state
+   * - D1
+     - Enable at code 0 took ~27 us: PG must fall ~1.2 V before the pass conducts, and the OTA
+       pulls it with gm x 15.6 mV.
+     - high
+     - Turn-on boost on PG until the detector finger passes ~0.2 uA, below every code's target.
+     - Rows settle and overshoot (codes 0 and 15, three cell voltages, 16 samples, four corners);
+       the first dwell of the system bench.
+     - STATE_D1
+   * - D2
+     - The replica's area makes the pass gate ~200 pF, not 60 pF, and the code-0 loop too slow.
+     - high
+     - Gate capacitance derived from the unit; OTA gm sized from it; Iq re-budgeted.
+     - Loop bench prints the UGF beside the phase margin; own row ugf; rows settle and
+       supply_current.
+     - STATE_D2
+   * - D3
+     - Replica sized for one sigma, and the drain difference (TEST 1.0 V against the cell) left out.
+     - high
+     - Drain cascodes on pass and replica with their gates on VSS, so both inner drains sit at
+       one voltage; replica of four unit areas (W=20 L=20 nf=2).
+     - Row replica (codes 0 and 15, cell 0 and 1.2 V, 16 samples, four corners); a 200-sample
+       run at code 0.
+     - STATE_D3
+   * - D4
+     - With VDD18 or IREF absent the latches power up at random and the OTA is unbiased: up to
+       40 mA into the cell.
+     - high
+     - Guard: VDD18-good and IREF-good detectors force ENH and RSELH low; PG held at VW.
+     - Own rows v18_plateau, lost_off, guard_logic.
+     - STATE_D4
+   * - D5
+     - VDD removed with the cell in place: the pass and the replica conduct backwards.
+     - high
+     - Wells of pass and replica on VW = max(VDD, BAT); PG held at VW while disabled.
+     - Own rows reverse_cell and reverse_test.
+     - STATE_D5
+   * - D6
+     - Leaving test mode needed the clock.
+     - medium
+     - TM low clears the test state asynchronously; the test path is TM and its synchronised copy.
+     - Sequencer bench cases (TM falling with the clock stopped, re-entry at code 0).
+     - Open: the sequencer bench is not built yet (signoff/pending: seqbench).
+   * - D7
+     - The level shifters' worst case (slow N from 1.62 V against fast P at 3.6 V, cold) was never
+       simulated.
+     - medium
+     - Corner sf_cold in every row; the shifter sized to flip there at VDD18 1.5 V.
+     - Every row at sf_cold; blk_ls_up; the crossings.
+     - STATE_D7
+   * - D8
+     - Line regulation budget added up to ~1 %.
+     - medium
+     - Cascoded DAC (>= 30 Mohm at full scale); OTA CMRR and PSRR >= 72 dB.
+     - Row line_reg (16 samples, four corners); blk_idac; blk_ota.
+     - STATE_D8
+   * - D9
+     - Wiring inside the Kelvin loop was in no budget and no simulation.
+     - medium
+     - Per-unit Kelvin taps averaged into K and SNSK; the 10 mA path leaves the core at VDDF,
+       SNSF, PS and BAT with its resistance added by hand.
+     - Rows fs_current and replica on the extracted core; the doubled-bus run.
+     - STATE_D9
+
+Plan, second reading
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 7 25 25 15
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - state
+   * - S1
+     - A line-regulation error computed with its sign passes a lone maximum when the current
+       falls: -1.5 % meets "at most 1.0".
+     - medium
+     - ``linereg.dfs_pct`` is the absolute change against the 10 mA nominal.
+     - tests/test_measure.py reads a rising and a falling current of the same size as the same
+       figure.
+     - Fixed (pytest in CI).
+
+First cut, runs outside CI
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 7 25 25 15
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - state
+   * - R1
+     - Cell at 1.2 V, VDD at 0 V: 10 uA (tt) and 21 uA (ff_hot) leave the cell through the OTA's
+       PMOS drains on PG, whose wells sit on VDD.
+     - high
+     - Every device on PG has its well on VW and no channel path to VDD: the OTA's output
+       isolation and pull-up switch on VW wells, the pass's pull-up gated by ENH.
+     - Own row reverse_cell (VDD at 0 V and floating, VDD18 on and off, four corners).
+     - STATE_R1
+   * - R2
+     - VDD floating: the cell back-powers it to 1.19 V through the fully-on pass.
+     - high
+     - Under-voltage lockout on VDD, referred to the reference diode: release 2.46 V, trip
+       2.19 V (nominal).
+     - Own rows reverse_cell (float 1), uvlo_release, uvlo_trip.
+     - STATE_R2
+   * - R3
+     - VDD held at 1.0 V with everything present: 0.8-1.3 mA from the cell; a 1 ms VDD ramp draws
+       0.6-1.6 mA from the cell.
+     - high
+     - The lockout of R2.
+     - Own rows brownout, ramp_discharge, ramp_peak.
+     - STATE_R3
+   * - R4
+     - Cell reconnected after 100 us open: 65-82 mA peak, PG driven to -1.16 V.
+     - high
+     - The OTA clamps the pass's gate drive, referred to its source, through the detector finger,
+       and holds OUT above VSS.
+     - Own rows reconnect_pg and reconnect_settle; the peak is printed.
+     - STATE_R4
+   * - R5
+     - Under mismatch the tail exceeded both fold sources: the output branches starved and the
+       UGF fell to 88-345 Hz while PM and full scale still passed.
+     - high
+     - Fold sources grown from the same units as the tail with a margin of six sigma of their
+       mismatch.
+     - Own row ugf (codes 0 and 15, 16 samples, four corners, at least 25 kHz); blk_ota prints
+       the output branch currents.
+     - STATE_R5
+   * - R6
+     - The loop bench voided sound loops whose dominant pole lies below 10 Hz.
+     - medium
+     - The sweep starts at 10 mHz; the positive-feedback check stays.
+     - Rows phase_margin and ugf.
+     - STATE_R6
+   * - R7
+     - Replica at code 0 about 1.2 sigma from its limit: 9-12 % of 200 samples outside +-3 %.
+     - high
+     - As D3 (drain cascodes, four-unit replica).
+     - Row replica; a 200-sample run at ss_cold and at ff, 3.6 V, -20 C.
+     - STATE_R7
+   * - R8
+     - Code-0 settling had 2 us left at ff_hot; a code step 15 -> 0 settled in 19.2 us.
+     - medium
+     - More OTA gm at low codes.
+     - Rows settle (16 samples); own rows step_settle and ugf; the crossings.
+     - STATE_R8
+   * - R9
+     - VDD18-good tripped at 0.88-1.07 V, where the shifters are slow or fail.
+     - medium
+     - A comparator against the reference diode: VDD18 x 16/19 against 1.10-1.18 V, trip
+       1.35-1.43 V.
+     - Own rows vdd18_good and v18_plateau (0.9, 1.05, 1.2 V with the latches started high).
+     - STATE_R9
+   * - R10
+     - An EN-edge kick on the charge current; pass junction perimeters far below the kit's rule;
+       the DAC's OTA-bias cascodes kept 0.24 V at ss_cold; no figure guarded the absolute current
+       at low codes.
+     - low
+     - Kick traced and removed in the OTA's enable path; perimeters by the rule; the OTA-bias
+       units without cascodes keep over 1.2 V; own row zero_scale.
+     - Own rows ramp_discharge (instantaneous current), zero_scale; blk_idac.
+     - STATE_R10
+   * - R11
+     - Decks run outside signoff without the kit's init read multi-finger widths differently.
+     - process
+     - Every deck runs through ``signoff sim`` (make sim, make crossings).
+     - The Makefile's targets.
+     - Done.
+
+Plan, third reading
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 7 25 25 15
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - state
+   * - P1
+     - Sampled rows with no corner list ran at tt alone.
+     - high
+     - settle, overshoot and line_reg name all four corners; phase_margin runs nominal at each.
+     - The locked limits (signoff lock).
+     - Done (the locked file, copied exactly).
+   * - P2
+     - A clamp on PG's level cannot bound the reconnection surge: the gate charge in deep triode.
+     - high
+     - The clamp acts on the pass's gate drive, measured by the detector finger at the pass's
+       source.
+     - As R4.
+     - STATE_P2
+   * - P3
+     - A starved OTA passes every planned row.
+     - high
+     - Margin by design and the own ugf row.
+     - As R5.
+     - STATE_P3
+   * - P4
+     - The guard's new windows do not fit a bias-free detector.
+     - medium
+     - Comparators against the reference diode, resistor dividers of one poly unit.
+     - Own rows uvlo_release, uvlo_trip, vdd18_good at four corners; the crossings.
+     - STATE_P4
+   * - P5
+     - CI time with the corners restored and the core extracted.
+     - medium
+     - Configurations run side by side; samples only where matching moves a row.
+     - The CI run's duration.
+     - STATE_P5
+   * - P6
+     - The extracted pass (one device a finger) stalls CI, and Magic's merge gives it one
+       mismatch draw.
+     - high
+     - The project's own extracted netlist with the fingers regrouped as in the schematic.
+     - tools/regroup_fingers.py and its tests; signoff's pex check of that netlist.
+     - STATE_P6
