@@ -11,8 +11,4 @@ Xrnet VDDF SNSF K SNSK SET RS rnet
 * INP = SET, INN = SNSK: the OTA forces V(K) - V(SNSK) = Iset x Rset (A1)
 Xota SET SNSK OTAOUT DET IBOTA ENH ENHB VW VDD VSS ota
 Xpass PS RS PG BAT TEST DET RSELH RSELHB VW VDD VSS pass
-* wire load estimates inside the drawn core: SET and RS run ~300 um from the array to the OTA
-* and the replica (about 15 fF each); the Kelvin lines are in rnet
-CWSET SET VSS 15f
-CWRS RS VSS 15f
 .ends core

@@ -146,12 +146,4 @@ XMSR5 OUT f1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=8 L=1 nf=2 ad=3.0 as=3.0 pd=
 XMPF1 f1 ENH VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
 XMPF2 f2 ENH VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
 
-* ---- wire load estimates (bias lines across the block; fold and tail nodes) ----
-CWPB pb VSS 20f
-CWIB IB VSS 10f
-CWNB vnb VSS 20f
-CWT tail VSS 5f
-CWF1 f1 VSS 5f
-CWF2 f2 VSS 5f
-CWDX dx VSS 2f
 .ends ota

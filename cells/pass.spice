@@ -46,7 +46,4 @@ XW2  VW VDD BAT VW sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 ad=6 as=6 pd=21.2 ps=
 * ---- PG to VW while VDD < BAT (DR5): on only when the supply has fallen below the cell;
 * minimum size, it charges ~200 pF in microseconds ----
 XPU  PG VDD VW VW sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=2.4 as=2.4 pd=9.2 ps=9.2
-* wire load estimates: RD and DET each run ~200 um across the array (about 10 fF)
-CWRD RD VSS 10f
-CWDT DET VSS 10f
 .ends pass

@@ -205,7 +205,4 @@ XR37 r36 r37 VDDF rnet_unit
 XR38 r37 r38 VDDF rnet_unit
 XR39 r38 r39 VDDF rnet_unit
 XR40 r39 RS VDDF rnet_unit
-* wire load estimates: the two tap stars run ~750 um of met1 each (about 40 aF/um)
-CWK K VDDF 30f
-CWS SNSK VDDF 30f
 .ends rnet

@@ -1,0 +1,777 @@
+#!/usr/bin/env python3
+"""Draw the charger core (error amplifier, resistor array, pass device) into build/gds/core.gds.
+
+Run with $PYTHON_EXE (klayout.db). Every device is drawn from the tables below; the wiring is
+device bars on met2, vertical risers on met3 and one horizontal met4 track a net in two channels
+(A between the amplifier row and the resistor array, B between the array and the pass device).
+"""
+
+import argparse
+import os
+
+import klayout.db as db
+
+# ---------------------------------------------------------------------------------------------
+# Device table, read by hand from cells/ota.spice and cells/pass.spice:
+#   name: (type, drain, gate, source, body, W total, L, nf)
+# ---------------------------------------------------------------------------------------------
+DEVICES = {
+    # ota: bias
+    "MPD": ("p", "pb", "pb", "VDD", "VDD", 80, 4, 8),
+    "MPL1": ("p", "nl1", "pb", "VDD", "VDD", 20, 4, 2),
+    "MPLC": ("p", "vnb", "IB", "nl1", "VDD", 4, 1, 1),
+    "MPL2": ("p", "vcn", "pb", "VDD", "VDD", 10, 4, 1),
+    "MNCB": ("n", "vcn", "vcn", "VSS", "VSS", 1, 5, 1),
+    "MND": ("n", "vnb", "vnb", "VSS", "VSS", 8, 2, 2),
+    # ota: input stage and folded cascode
+    "MT": ("n", "tail", "vnb", "VSS", "VSS", 160, 2, 40),
+    "MIP": ("n", "f1", "SET", "tail", "VSS", 200, 1.5, 2),
+    "MIN": ("n", "f2", "SNSK", "tail", "VSS", 200, 1.5, 2),
+    "MPS1": ("p", "f1", "pb", "VDD", "VDD", 230, 4, 23),
+    "MPS2": ("p", "f2", "pb", "VDD", "VDD", 230, 4, 23),
+    "MPC1": ("p", "nb", "IB", "f1", "VDD", 20, 1, 1),
+    "MPC2": ("p", "OTAOUT", "IB", "f2", "VDD", 20, 1, 1),
+    "MNC1": ("n", "nb", "vcn", "nc1", "VSS", 10, 2, 1),
+    "MNC2": ("n", "OTAOUT", "vcn", "nc2", "VSS", 10, 2, 1),
+    "MNB1": ("n", "nc1", "nb", "VSS", "VSS", 10, 4, 1),
+    "MNB2": ("n", "nc2", "nb", "VSS", "VSS", 10, 4, 1),
+    # ota: enable
+    "MSU": ("p", "OTAOUT", "ENH", "VDD", "VDD", 20, 0.5, 1),
+    "MSP": ("p", "pb", "ENH", "VDD", "VDD", 2, 0.5, 1),
+    "MSN": ("n", "vnb", "ENHB", "VSS", "VSS", 2, 0.5, 1),
+    "MSB": ("n", "nb", "ENHB", "VSS", "VSS", 2, 0.5, 1),
+    "MSD": ("n", "DET", "ENHB", "VSS", "VSS", 2, 0.5, 1),
+    # ota: boost release detector
+    "MDB": ("p", "DET", "pb", "VDD", "VDD", 1, 20, 1),
+    "MDD": ("n", "DET", "DET", "ns1", "VSS", 1, 1, 1),
+    "MDM": ("n", "dx", "DET", "ns2", "VSS", 4, 1, 4),
+    "MDL": ("n", "ns1", "vnb", "VSS", "VSS", 4, 2, 1),
+    "MDL2": ("n", "ns2", "vnb", "VSS", "VSS", 16, 2, 4),
+    "MDP": ("p", "dx", "pb", "VDD", "VDD", 7, 4, 1),
+    "MSX": ("p", "dx", "ENH", "VDD", "VDD", 1, 0.5, 1),
+    "MX1N": ("n", "dxb", "dx", "VSS", "VSS", 1, 2, 1),
+    "MX1P": ("p", "dxb", "dx", "VDD", "VDD", 4, 0.5, 1),
+    "MX2N": ("n", "bst", "dxb", "VSS", "VSS", 1, 0.5, 1),
+    "MX2P": ("p", "bst", "dxb", "VDD", "VDD", 2, 0.5, 1),
+    # ota: turn-on boost
+    "MB1": ("n", "nb1", "bst", "nb2", "VSS", 10, 0.5, 1),
+    "MB2": ("n", "OTAOUT", "ENH", "nb1", "VSS", 10, 0.5, 1),
+    "MBS": ("n", "nb2", "vnb", "VSS", "VSS", 320, 2, 80),
+    # ota: slew enhancement
+    "MSR1": ("p", "sr1", "f2", "VDD", "VDD", 2, 1, 1),
+    "MSR2": ("n", "sr1", "sr1", "VSS", "VSS", 2, 1, 1),
+    "MSR3": ("n", "sr3", "sr1", "VSS", "VSS", 8, 1, 2),
+    "MSR4": ("n", "OTAOUT", "ENH", "sr3", "VSS", 8, 0.5, 1),
+    "MSR5": ("p", "OTAOUT", "f1", "VDD", "VDD", 8, 1, 2),
+    "MPF1": ("p", "f1", "ENH", "VDD", "VDD", 1, 0.5, 1),
+    "MPF2": ("p", "f2", "ENH", "VDD", "VDD", 1, 0.5, 1),
+    # pass: small devices (drawn in the amplifier row)
+    "XST": ("n", "RD", "RSELH", "TEST", "VSS", 10, 0.5, 1),
+    "XW1": ("p", "VW", "BAT", "VDD", "VW", 10, 0.5, 1),
+    "XW2": ("p", "VW", "VDD", "BAT", "VW", 10, 0.5, 1),
+    "XPU": ("p", "PG", "VDD", "VW", "VW", 4, 0.5, 1),
+}
+# ota R2: res_high_po w=1 l=75 between pb and IB (body VSS)
+R2 = ("pb", "IB", 1.0, 75.0)
+
+# Pass device: unit finger W=10 L=10; 1000 units, plus the replica and the detector fingers
+PASS_WF, PASS_L, PASS_UNITS = 10.0, 10.0, 1000
+PASS_PER_ROW = 50
+REPLICA = ("RD", "PG", "RS")      # drain, gate, source
+DETECTOR = ("DET", "PG", "PS")
+
+# rnet unit: res_high_po w=5.73 l=9.75; 25 Rsense, 10 Rset, 40 Rrep, two dummies at each end
+RES_W, RES_L = 5.73, 9.75
+N_SENSE, N_SET, N_REP, N_DUMMY = 25, 10, 40, 2
+
+# Rows of the amplifier strip: (section, finger order). A row holds one finger width and L;
+# fingers that share a diffusion net abut, others start a new diffusion.
+def _times(name, n):
+    return [name] * n
+
+
+ROWS = [
+    ("n", ["MIP", "MIN", "MIN", "MIP"]),
+    ("n", _times("MBS", 40) + ["MND"] + _times("MT", 20) + ["MDL"] + _times("MDL2", 4) + _times("MT", 20) + ["MND"] + _times("MBS", 40)),
+    ("n", ["MNB1", "MNB2"]),
+    ("n", ["MNC1", "MNC2"]),
+    ("n", ["MB2", "MB1", "XST"]),
+    ("n", ["MSR4"]),
+    ("n", ["MSN", "MSB", "MSD"]),
+    ("n", ["MSR2"]),
+    ("n", ["MSR3", "MSR3"]),
+    ("n", ["MDD", "MDM", "MDM", "MDM", "MDM"]),
+    ("n", ["MX1N"]),
+    ("n", ["MX2N"]),
+    ("n", ["MNCB"]),
+    ("p", sum([["MPS1", "MPS1", "MPS2", "MPS2"] for _ in range(5)], []) + ["MPS1", "MPS2"]
+     + _times("MPD", 4) + ["MPL1", "MPL1", "MPL2"] + _times("MPD", 4)
+     + sum([["MPS2", "MPS2", "MPS1", "MPS1"] for _ in range(6)], [])),
+    ("p", ["MPC1", "MPC2"]),
+    ("p", ["MSU"]),
+    ("p", ["MSP", "MX2P"]),
+    ("p", ["MPF1", "MSX", "MPF2"]),
+    ("p", ["MX1P"]),
+    ("p", ["MDB"]),
+    ("p", ["MDP"]),
+    ("p", ["MPLC", "MSR5", "MSR5"]),
+    ("p", ["MSR1"]),
+    ("w", ["XW1", "XW2"]),
+    ("w", ["XPU"]),
+]
+
+# Ports of .subckt core and the net each is labelled on
+PORTS = ["VDD", "VDDF", "SNSF", "PS", "BAT", "VSS", "SET", "TEST", "OTAOUT", "PG", "ENH", "ENHB",
+         "RSELH", "RSELHB", "IBOTA"]
+LABEL_NET = {"IBOTA": "IB"}
+
+# ---------------------------------------------------------------------------------------------
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
+    "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "hvi": (75, 20),
+    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "hvntm": (125, 20), "rpm": (86, 20),
+    "polyres": (66, 13), "rm1": (68, 13), "rm4": (71, 13),
+}
+LABELS = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+CUT = {"licon": 0.17, "mcon": 0.17, "via1": 0.15, "via2": 0.20, "via3": 0.20}
+
+RISER_W = 0.34      # met3 riser width
+SLOT = 1.4          # riser pitch; the resistor array uses the half-way slots
+TRACK_H, TRACK_PITCH = 0.5, 1.0
+BAR_H, BAR_GAP = 0.5, 0.4
+
+
+def nm(v):
+    return int(round(v * 200)) * 5
+
+
+class Drawing:
+    def __init__(self):
+        self.regions = {name: db.Region() for name in LAYERS}
+        self.texts = []
+
+    def rect(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((x0, x1))
+        y0, y1 = sorted((y0, y1))
+        self.regions[layer].insert(db.Box(nm(x0), nm(y0), nm(x1), nm(y1)))
+
+    def cut(self, kind, cx, cy):
+        h = CUT[kind] / 2
+        self.rect(kind, cx - h, cy - h, cx + h, cy + h)
+
+    def label(self, layer, text, x, y):
+        self.texts.append((LABELS[layer], text, x, y))
+
+    def bbox(self, *layers):
+        box = db.Box()
+        for layer in layers or self.regions:
+            box += self.regions[layer].bbox()
+        return box
+
+    def write(self, path, top="core"):
+        layout = db.Layout()
+        layout.dbu = 0.001
+        cell = layout.create_cell(top)
+        for name, region in self.regions.items():
+            layer = layout.layer(*LAYERS[name])
+            cell.shapes(layer).insert(region.merged())
+        for (l, d), text, x, y in self.texts:
+            cell.shapes(layout.layer(l, d)).insert(db.Text(text, db.Trans(nm(x), nm(y))))
+        os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
+        layout.write(path)
+
+
+def snap_slot(x, offset=0.0):
+    """The nearest riser slot to x."""
+    return round((x - offset) / SLOT) * SLOT + offset
+
+
+# ---------------------------------------------------------------------------------------------
+# Contacts
+# ---------------------------------------------------------------------------------------------
+def via_stack(d, cx, cy, top, bottom="met1", nx=1, ny=1, pitch=0.6):
+    """Vias from bottom metal up to top metal, nx x ny of each, with landing pads."""
+    order = ["met1", "met2", "met3", "met4"]
+    cuts = {"met2": "via1", "met3": "via2", "met4": "via3"}
+    hx, hy = (nx - 1) * pitch / 2, (ny - 1) * pitch / 2
+    for level in order[order.index(bottom) + 1: order.index(top) + 1]:
+        for i in range(nx):
+            for j in range(ny):
+                d.cut(cuts[level], cx - hx + i * pitch, cy - hy + j * pitch)
+    for level in order[order.index(bottom): order.index(top) + 1]:
+        e = 0.2
+        d.rect(level, cx - hx - e, cy - hy - e, cx + hx + e, cy + hy + e)
+
+
+def tap_strip(d, x0, y0, x1, y1, ptype):
+    """A tap with licons and li along its length (no metal)."""
+    d.rect("tap", x0, y0, x1, y1)
+    d.rect("psdm" if ptype else "nsdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+    horizontal = (x1 - x0) >= (y1 - y0)
+    length = (x1 - x0) if horizontal else (y1 - y0)
+    n = int((length - 0.24 - 0.17) / 0.34) + 1
+    start = ((x0 if horizontal else y0) + (length - (n - 1) * 0.34) / 2)
+    cx, cy = (x0 + x1) / 2, (y0 + y1) / 2
+    for i in range(n):
+        p = start + i * 0.34
+        d.cut("licon", p, cy) if horizontal else d.cut("licon", cx, p)
+    if horizontal:
+        d.rect("li", start - 0.085 - 0.08, cy - 0.085, start + (n - 1) * 0.34 + 0.085 + 0.08, cy + 0.085)
+    else:
+        d.rect("li", cx - 0.085, start - 0.085 - 0.08, cx + 0.085, start + (n - 1) * 0.34 + 0.085 + 0.08)
+
+
+# ---------------------------------------------------------------------------------------------
+# MOS rows: fingers side by side, gates up; S/D bars below, gate bars above, a U of tap around
+# ---------------------------------------------------------------------------------------------
+def chains_of(fingers, devices=DEVICES):
+    """Split a finger order into diffusion chains: (columns, gates, names)."""
+    chains = []
+    cols, gates, names = [], [], []
+    for i, name in enumerate(fingers):
+        _, dn, g, s, _, _, _, _ = devices[name]
+        if cols and cols[-1] in (dn, s):
+            left = cols[-1]
+        else:
+            if cols:
+                chains.append((cols, gates, names))
+            nxt = devices[fingers[i + 1]] if i + 1 < len(fingers) else None
+            right_pref = None
+            if nxt is not None:
+                shared = {dn, s} & {nxt[1], nxt[3]}
+                right_pref = next(iter(sorted(shared)), None)
+            left = dn if right_pref == s else s if right_pref == dn else s
+            cols, gates, names = [left], [], []
+        right = s if left == dn else dn
+        cols.append(right)
+        gates.append(g)
+        names.append(name)
+    chains.append((cols, gates, names))
+    return chains
+
+
+class Row:
+    """Geometry of a drawn row: its bars (net -> list of (y, x0, x1)) and its box."""
+
+    def __init__(self):
+        self.bars = []      # (net, y, x0, x1, side)
+        self.box = None
+
+
+def row_width(chains, L, gap=0.6):
+    return sum(len(g) * (0.29 + L) + 0.29 for _, g, _ in chains) + gap * (len(chains) - 1)
+
+
+def draw_row(d, x0, y0, ptype, wf, L, chains, tapnet, below, above, bar_h=BAR_H, width=None, gap=0.6):
+    """Draw a row whose first diffusion starts at x0 and whose diffusion bottom is y0.
+    below: S/D nets in bar order (top down), the tap net last; above: gate nets (bottom up)."""
+    row = Row()
+    pitch = 0.29 + L
+    natural = row_width(chains, L, gap)
+    xu0, xu1 = x0 - 1.29, x0 + natural + 1.29
+    xb0, xb1 = xu0 - 0.3, max(xu1 + 0.3, (x0 - 1.59) + (width or 0))
+    ybar = {net: y0 - 1.29 - 0.5 - bar_h / 2 - i * (bar_h + BAR_GAP) for i, net in enumerate(below)}
+    ygate = {net: y0 + wf + 0.565 + 0.4 + bar_h / 2 + j * (bar_h + BAR_GAP) for j, net in enumerate(above)}
+    x = x0
+    diff_boxes = []
+    for cols, gates, _ in chains:
+        cx1 = x + len(gates) * pitch + 0.29
+        d.rect("diff", x, y0, cx1, y0 + wf)
+        diff_boxes.append((x, cx1))
+        for k, net in enumerate(cols):
+            c = x + k * pitch + 0.145
+            n = int((wf - 0.12 - 0.17) / 0.34 + 1e-9) + 1
+            s0 = y0 + (wf - (n - 1) * 0.34) / 2
+            for i in range(n):
+                d.cut("licon", c, s0 + i * 0.34)
+            d.rect("li", c - 0.085, y0 - 0.03, c + 0.085, y0 + wf + 0.03)
+            m = max(1, int((wf - 0.2 - 0.17) / 0.36 + 1e-9) + 1)
+            t0 = y0 + (wf - (m - 1) * 0.36) / 2
+            for i in range(m):
+                d.cut("mcon", c, t0 + i * 0.36)
+            yb = ybar[net]
+            d.rect("met1", c - 0.115, yb, c + 0.115, y0 + wf)
+            d.rect("met1", c - 0.16, yb - 0.16, c + 0.16, yb + 0.16)
+            d.cut("via1", c, yb)
+        for j, gnet in enumerate(gates):
+            gx0 = x + 0.29 + j * pitch
+            d.rect("poly", gx0, y0 - 0.13, gx0 + L, y0 + wf + 0.485)
+            n = int((L - 0.2 - 0.17) / 0.34 + 1e-9) + 1
+            g0 = gx0 + (L - (n - 1) * 0.34) / 2
+            ly = y0 + wf + 0.32
+            for i in range(n):
+                d.cut("licon", g0 + i * 0.34, ly)
+            d.rect("li", g0 - 0.165, ly - 0.085, g0 + (n - 1) * 0.34 + 0.165, ly + 0.245)
+            gc = gx0 + L / 2
+            d.cut("mcon", gc, ly)
+            yg = ygate[gnet]
+            d.rect("met1", gc - 0.16, ly - 0.145, gc + 0.16, yg + 0.16)
+            d.cut("via1", gc, yg)
+        x = cx1 + gap
+    x_end = x - gap
+    d.rect("npc", x0, y0 + wf + 0.135, x_end, y0 + wf + 0.505)
+    # implants
+    if ptype:
+        d.rect("psdm", x0 - 0.125, y0 - 0.125, x_end + 0.125, y0 + wf + 0.125)
+    else:
+        d.rect("nsdm", x0 - 0.125, y0 - 0.125, x_end + 0.125, y0 + wf + 0.125)
+        d.rect("hvntm", x0 - 0.185, y0 - 0.185, x_end + 0.185, y0 + wf + 0.185)
+    # U of tap: bottom strip and both sides
+    tp = not ptype
+    tap_strip(d, xu0, y0 - 1.29, xu1, y0 - 1.0, tp)
+    tap_strip(d, xu0, y0 - 0.9, xu0 + 0.29, y0 + wf, tp)
+    tap_strip(d, xu1 - 0.29, y0 - 0.9, xu1, y0 + wf, tp)
+    d.rect("tap", xu0, y0 - 1.29, xu0 + 0.29, y0 + wf)
+    d.rect("tap", xu1 - 0.29, y0 - 1.29, xu1, y0 + wf)
+    imp = "psdm" if tp else "nsdm"
+    d.rect(imp, xu0 - 0.125, y0 - 1.415, xu0 + 0.415, y0 + wf + 0.125)
+    d.rect(imp, xu1 - 0.415, y0 - 1.415, xu1 + 0.125, y0 + wf + 0.125)
+    # tap to its bar at the left corner
+    tc = xu0 + 0.145
+    d.rect("li", tc - 0.085, y0 - 1.23, tc + 0.085, y0 - 0.6)
+    d.cut("mcon", tc, y0 - 0.8)
+    yb = ybar[tapnet]
+    d.rect("met1", tc - 0.16, yb - 0.16, tc + 0.16, y0 - 0.655)
+    d.cut("via1", tc, yb)
+    # bars
+    for net, yb in ybar.items():
+        d.rect("met2", xb0, yb - bar_h / 2, xb1, yb + bar_h / 2)
+        row.bars.append((net, yb, xb0, xb1, "below"))
+    for net, yg in ygate.items():
+        d.rect("met2", xb0, yg - bar_h / 2, xb1, yg + bar_h / 2)
+        row.bars.append((net, yg, xb0, xb1, "above"))
+    ylo = min(ybar.values()) - bar_h / 2
+    yhi = max(ygate.values()) + bar_h / 2
+    row.box = (xb0, ylo, xb1, yhi)
+    row.diff = (x0, y0, x_end, y0 + wf)
+    row.taps = (xu0, y0 - 1.29, xu1, y0 + wf)
+    return row
+
+
+def row_nets(chains, tapnet):
+    below, above = [], []
+    for cols, gates, _ in chains:
+        for n in cols:
+            if n not in below:
+                below.append(n)
+        for g in gates:
+            if g not in above:
+                above.append(g)
+    if tapnet in below:
+        below.remove(tapnet)
+    below.append(tapnet)
+    return below, above
+
+
+# ---------------------------------------------------------------------------------------------
+# Channels: one met4 track a net, met3 risers at distinct x
+# ---------------------------------------------------------------------------------------------
+def route_channel(d, pins, y_base, keep=(), gap=1.6):
+    """pins: list of (net, x, y, layer) where the riser starts (layer met2: via2 there; met3: none).
+    Returns {net: track y} and the channel's top."""
+    spans = {}
+    for net, x, _, _ in pins:
+        lo, hi = spans.get(net, (x, x))
+        spans[net] = (min(lo, x), max(hi, x))
+    count = {}
+    for net, *_ in pins:
+        count[net] = count.get(net, 0) + 1
+    nets = [n for n in spans if count[n] > 1 or n in keep]
+    tracks = []     # last x end of each track
+    where = {}
+    for net in sorted(nets, key=lambda n: spans[n][0]):
+        lo, hi = spans[net]
+        lo -= 3.0 if net in keep else 0.3
+        for t, end in enumerate(tracks):
+            if end + gap < lo:
+                tracks[t] = hi
+                where[net] = t
+                break
+        else:
+            tracks.append(hi)
+            where[net] = len(tracks) - 1
+    ytrack = {net: y_base + 0.5 + t * TRACK_PITCH for net, t in where.items()}
+    for net in nets:
+        lo, hi = spans[net]
+        yt = ytrack[net]
+        ext = 3.0 if net in keep else 0.3
+        d.rect("met4", lo - ext, yt - TRACK_H / 2, hi + 0.3, yt + TRACK_H / 2)
+    for net, x, y, layer in pins:
+        if net not in ytrack:
+            continue
+        yt = ytrack[net]
+        h = RISER_W / 2
+        if layer == "cross":
+            continue
+        if layer == "met2":
+            d.cut("via2", x, y)
+        y0, y1 = sorted((y, yt))
+        d.rect("met3", x - h, y0 - 0.2, x + h, y1 + 0.2)
+        d.cut("via3", x, yt)
+    top = y_base + 0.5 + len(tracks) * TRACK_PITCH + 0.5
+    route_channel.left = {net: spans[net][0] - (3.0 if net in keep else 0.3) for net in nets}
+    return ytrack, top
+
+
+# ---------------------------------------------------------------------------------------------
+# Amplifier strip
+# ---------------------------------------------------------------------------------------------
+def draw_amplifier(d, x_start, y0):
+    """The amplifier, the pass's small devices and R2 along one strip. Returns pins and the strip's top."""
+    pins = []
+    x = x_start
+    used = set()
+
+    def take_slots(nets_bars, xlo, xhi):
+        s = snap_slot(xlo + 0.6)
+        for net, yb in nets_bars:
+            while s in used or s < xlo + 0.4:
+                s = round(s + SLOT, 3)
+            if s > xhi - 0.4:
+                raise SystemExit(f"no riser slot left in [{xlo}, {xhi}] for {net}")
+            used.add(s)
+            pins.append((net, s, yb, "met2"))
+            s = round(s + SLOT, 3)
+
+    # R2 first, on the substrate
+    rx = x + 2.0
+    a, b = draw_poly_res(d, rx, y0, R2[2], R2[3], slots=1)
+    for (net, (hx, hy)), side in zip(((R2[0], a), (R2[1], b)), (0, 1)):
+        s = snap_slot(rx - 1.0 + side * 3 * SLOT)
+        while s in used:
+            s = round(s + SLOT, 3)
+        used.add(s)
+        d.rect("met2", min(hx, s) - 0.2, hy - 0.25, max(hx, s) + 0.2, hy + 0.25)
+        d.cut("via1", hx, hy)
+        d.rect("met1", hx - 0.16, hy - 0.16, hx + 0.16, hy + 0.16)
+        pins.append((net, s, hy, "met2"))
+    x = rx + 12.0
+    sections = {}
+    top = y0
+    last_section = None
+    for section, fingers in ROWS:
+        if last_section is not None and section != last_section:
+            x += 6.0
+        last_section = section
+        kinds = {DEVICES[f][0] for f in fingers}
+        wfs = {DEVICES[f][5] / DEVICES[f][7] for f in fingers}
+        Ls = {DEVICES[f][6] for f in fingers}
+        assert len(kinds) == 1 and len(wfs) == 1 and len(Ls) == 1, fingers
+        ptype = kinds.pop() == "p"
+        wf, L = wfs.pop(), Ls.pop()
+        chains = chains_of(fingers)
+        tapnet = DEVICES[fingers[0]][4]
+        below, above = row_nets(chains, tapnet)
+        nbars = len(below) + len(above)
+        need = nbars * SLOT + 1.2
+        row = draw_row(d, x + 1.59, y0, ptype, wf, L, chains, tapnet, below, above, width=need)
+        xb0, ylo, xb1, yhi = row.box
+        take_slots([(n, y) for n, y, *_ in row.bars], xb0, xb1)
+        sections.setdefault(section, []).append(row)
+        top = max(top, yhi)
+        x = xb1 + 1.5
+    # wells and thick-oxide marker
+    for section, rows in sections.items():
+        x0 = min(r.taps[0] for r in rows) - 0.4
+        x1 = max(r.taps[2] for r in rows) + 0.4
+        y_lo = min(r.taps[1] for r in rows) - 0.4
+        y_hi = max(r.taps[3] for r in rows) + 0.4
+        if section in ("p", "w"):
+            d.rect("nwell", x0, y_lo, x1, y_hi)
+        d.rect("hvi", x0 - 0.4, y_lo - 0.4, x1 + 0.4, y_hi + 0.4)
+    return pins, top, x
+
+
+def draw_poly_res(d, x0, y0, w, l, slots=8, nwell_body=False):
+    """res_high_po of width w and body length l, body vertical from x0, bottom of poly at y0.
+    Returns the centres of its bottom and top head contacts (met1)."""
+    head = 2.08
+    ytop = y0 + l + 2 * head
+    d.rect("poly", x0, y0, x0 + w, ytop)
+    d.rect("polyres", x0, y0 + head, x0 + w, y0 + head + l)
+    d.rect("rpm", x0 - 0.2, y0 - 0.2, x0 + w + 0.2, ytop + 0.2)
+    d.rect("npc", x0 - 0.095, y0 - 0.095, x0 + w + 0.095, ytop + 0.095)
+    d.rect("psdm", x0 - 0.11, y0 - 0.11, x0 + w + 0.11, ytop + 0.11)
+    span = (slots - 1) * 0.71 + 0.19
+    sx0 = x0 + (w - span) / 2
+    heads = []
+    for yb, yt in ((y0 + 0.08, y0 + head), (y0 + head + l, ytop - 0.08)):
+        for i in range(slots):
+            d.rect("licon", sx0 + i * 0.71, yb, sx0 + i * 0.71 + 0.19, yt)
+        if yb < y0 + 1:
+            d.rect("li", sx0 - 0.08, y0, sx0 + span + 0.08, yt + 0.08)
+        else:
+            d.rect("li", sx0 - 0.08, yb - 0.08, sx0 + span + 0.08, ytop)
+        heads.append((x0 + w / 2, (yb + yt) / 2))
+    # contacts from li to met1 on each head
+    for hx, hy in heads:
+        nxm = max(1, int((span - 0.17) / 0.36) + 1)
+        m0 = hx - (nxm - 1) * 0.36 / 2
+        for i in range(nxm):
+            for j in range(3):
+                d.cut("mcon", m0 + i * 0.36, hy - 0.36 + j * 0.36)
+        d.rect("met1", min(m0 - 0.115, hx - 0.16), hy - 0.51, max(m0 + (nxm - 1) * 0.36 + 0.115, hx + 0.16), hy + 0.51)
+    return heads[0], heads[1]
+
+
+# ---------------------------------------------------------------------------------------------
+# Resistor array
+# ---------------------------------------------------------------------------------------------
+def rnet_plan():
+    """Units along the row: ('D',) dummy, ('S', i), ('T', j), ('R', k)."""
+    others = []
+    t = r = 0
+    for i in range(N_SET + N_REP):
+        if i % 5 == 2 and t < N_SET:
+            t += 1
+            others.append(("T", t))
+        else:
+            r += 1
+            others.append(("R", r))
+    units = [("D",)] * N_DUMMY
+    for i in range(N_SENSE):
+        units += [others[2 * i], ("S", i + 1), others[2 * i + 1]]
+    units += [("D",)] * N_DUMMY
+    return units
+
+
+def chain_nets(kind, idx, n, first, last, prefix):
+    """Nets at the (top, bottom) heads of unit idx (1-based) of a series chain from first to last."""
+    def node(k):
+        return first if k == 0 else last if k == n else f"{prefix}{k}"
+    a, b = node(idx - 1), node(idx)
+    return (a, b) if idx % 2 == 1 else (b, a)
+
+
+def draw_rnet(d, x0, y0):
+    """The array; y0 is the bottom of the unit poly. Returns (pins below, pins above, extents)."""
+    pitch = 8.0
+    units = rnet_plan()
+    H = RES_L + 2 * 2.08
+    below, above = [], []
+    sense_x = {}
+    for u, unit in enumerate(units):
+        ux = x0 + u * pitch
+        bot, top = draw_poly_res(d, ux, y0, RES_W, RES_L)
+        if unit[0] == "D":
+            continue
+        if unit[0] == "S":
+            i = unit[1]
+            sense_x[i] = ux
+            for (hx, hy), side in ((top, 1), (bot, -1)):
+                # bus stack at the left of the head, Kelvin tap at the right
+                via_stack(d, ux + 1.3, hy, "met4", nx=3, ny=2, pitch=0.6)
+                k = snap_slot(ux + 4.1, SLOT / 2)
+                k = k if k >= ux + 3.3 else round(k + SLOT, 3)
+                k = k if k <= ux + 4.9 else round(k - SLOT, 3)
+                yh = hy + side * 0.51
+                yk = yh + side * 30.0
+                d.rect("met1", k - 0.25, yh, k + 0.25, yk)
+                d.rect("rm1", k - 0.25, yh, k + 0.25, yk)
+                d.rect("met1", k - 0.25, yk, k + 0.25, yk + side * 0.6)
+                ye = yk + side * 0.3
+                d.cut("via1", k, ye)
+                d.rect("met2", k - 0.25, ye - 0.25, k + 0.25, ye + 0.25)
+                (above if side > 0 else below).append(("K" if side > 0 else "SNSK", k, ye, "met2"))
+        else:
+            if unit[0] == "T":
+                t, b = chain_nets("T", unit[1], N_SET, "K", "SET", "s")
+            else:
+                t, b = chain_nets("R", unit[1], N_REP, "K", "RS", "r")
+            for net, (hx, hy), side in ((t, top, 1), (b, bot, -1)):
+                s = snap_slot(hx, SLOT / 2)
+                d.cut("via1", s, hy)
+                d.rect("met2", s - 0.2, hy - 0.2, s + 0.2, hy + 0.2)
+                (above if side > 0 else below).append((net, s, hy, "met2"))
+    x_end = x0 + (len(units) - 1) * pitch + RES_W
+    # buses: met4, 30 um wide over the heads; patches over each sense unit, marked segments between
+    ht = y0 + H - 1.04
+    hb = y0 + 1.04
+    seg = 3.0
+    first = sense_x[1] + 1.3 - 1.5
+    last = sense_x[N_SENSE] + 1.3 + 1.5
+    top_bus = (x0 - 6.0, ht - 2.0, last, ht + 28.0)
+    bot_bus = (first, hb - 28.0, x_end + 12.0, hb + 2.0)
+    d.rect("met4", *top_bus)
+    d.rect("met4", *bot_bus)
+    d.rect("rm4", first - seg, top_bus[1], first, top_bus[3])
+    d.rect("rm4", last, bot_bus[1], last + seg, bot_bus[3])
+    for i in range(1, N_SENSE):
+        a = sense_x[i] + 1.3 + 1.5
+        b = sense_x[i + 1] + 1.3 - 1.5
+        d.rect("rm4", a, top_bus[1], b, top_bus[3])
+        d.rect("rm4", a, bot_bus[1], b, bot_bus[3])
+    d.label("met4", "VDDF", top_bus[0] + 2.0, (top_bus[1] + top_bus[3]) / 2)
+    d.label("met4", "SNSF", bot_bus[2] - 2.0, (bot_bus[1] + bot_bus[3]) / 2)
+    # dummies: all of each end's dummies and the well tap under one met1 plate, on VDDF
+    ring = (x0 - 1.2 - 0.29, y0 - 1.2 - 0.29, x_end + 1.2 + 0.29, y0 + H + 1.2 + 0.29)
+    for xa, xb in ((ring[0], x0 + (N_DUMMY - 1) * pitch + RES_W),
+                   (x0 + (len(units) - N_DUMMY) * pitch, ring[2])):
+        d.rect("met1", xa, y0 - 0.2, xb, y0 + H + 0.2)
+    via_stack(d, x0 + 2.0, ht, "met4", nx=3, ny=2)
+    # well tap ring (LV n-tap) and the well
+    tap_strip(d, ring[0], ring[1], ring[2], ring[1] + 0.29, False)
+    tap_strip(d, ring[0], ring[3] - 0.29, ring[2], ring[3], False)
+    tap_strip(d, ring[0], ring[1] + 0.4, ring[0] + 0.29, ring[3] - 0.4, False)
+    tap_strip(d, ring[2] - 0.29, ring[1] + 0.4, ring[2], ring[3] - 0.4, False)
+    d.rect("tap", ring[0], ring[1], ring[0] + 0.29, ring[3])
+    d.rect("tap", ring[2] - 0.29, ring[1], ring[2], ring[3])
+    d.rect("nsdm", ring[0] - 0.125, ring[1] - 0.125, ring[0] + 0.415, ring[3] + 0.125)
+    d.rect("nsdm", ring[2] - 0.415, ring[1] - 0.125, ring[2] + 0.125, ring[3] + 0.125)
+    for xc in (ring[0] + 0.145, ring[2] - 0.145):
+        for j in range(5):
+            d.cut("mcon", xc, y0 + 3.0 + j * 2.0)
+        d.rect("li", xc - 0.085, y0 + 2.5, xc + 0.085, y0 + 11.5)
+    d.rect("nwell", ring[0] - 0.3, ring[1] - 0.3, ring[2] + 0.3, ring[3] + 0.3)
+    extent = (min(top_bus[0], ring[0]) - 1, bot_bus[1], max(bot_bus[2], ring[2]) + 1, top_bus[3])
+    return below, above, extent
+
+
+# ---------------------------------------------------------------------------------------------
+# Pass array
+# ---------------------------------------------------------------------------------------------
+def draw_pass(d, x0, y0, units):
+    """Rows of PASS_PER_ROW unit fingers, the replica row in the middle. Returns pins going down."""
+    rows_n = units // PASS_PER_ROW
+    assert rows_n * PASS_PER_ROW == units
+    pins = []
+    spine = {"PS": (x0, x0 + 10.0), "PG": (x0 + 12.0, None)}
+    arr_x = x0 + 16.0
+    pg_x = snap_slot(x0 + 12.5)
+    spine["PG"] = (pg_x - 0.17, pg_x + 0.17)
+    y = y0
+    rows = []
+    pass_chain = ([("PS" if k % 2 == 0 else "BAT") for k in range(PASS_PER_ROW + 1)], ["PG"] * PASS_PER_ROW, [])
+    nd = (PASS_PER_ROW - 6) // 2
+    replica_chains = [
+        (["VW"] * (nd + 1), ["VW"] * nd, []),
+        ([REPLICA[2], REPLICA[2], REPLICA[0], REPLICA[0]], [REPLICA[2], REPLICA[1], REPLICA[0]], []),
+        ([DETECTOR[2], DETECTOR[2], DETECTOR[0], DETECTOR[0]], [DETECTOR[2], DETECTOR[1], DETECTOR[0]], []),
+        (["VW"] * (nd + 1), ["VW"] * nd, []),
+    ]
+    width = row_width([pass_chain], PASS_L)
+    order = ["pass"] * (rows_n // 2) + ["replica"] + ["pass"] * (rows_n - rows_n // 2)
+    for kind in order:
+        if kind == "pass":
+            below, above = ["PS", "BAT", "VW"], ["PG"]
+            chains = [pass_chain]
+            bh = 1.5
+        else:
+            below, above = ["PS", "RS", "RD", "DET", "VW"], ["PG", "VW", "RS", "RD", "DET", "PS"]
+            chains = replica_chains
+            bh = 0.5
+        depth = 1.29 + 0.5 + len(below) * (bh + BAR_GAP)
+        yd = y + depth
+        row = draw_row(d, arr_x + 1.59, yd, True, PASS_WF, PASS_L, chains, "VW", below, above, bar_h=bh,
+                       width=width + 3.18)
+        rows.append((kind, row))
+        y = row.box[3] + 1.0
+    x_right = max(r.box[2] for _, r in rows)
+    vw_x = snap_slot(x_right + 1.5)
+    bat0 = x_right + 3.5
+    spine["VW"] = (vw_x - 0.17, vw_x + 0.17)
+    spine["BAT"] = (bat0, bat0 + 10.0)
+    y_lo = min(r.box[1] for _, r in rows)
+    y_hi = max(r.box[3] for _, r in rows)
+    for net, (a, b) in spine.items():
+        d.rect("met3", a, y_lo, b, y_hi)
+    # bars to spines
+    for kind, row in rows:
+        for net, yb, xb0, xb1, side in row.bars:
+            h = (1.5 if (kind == "pass" and net in ("PS", "BAT")) else BAR_H) / 2
+            if net in spine:
+                a, b = spine[net]
+                if b < xb0:
+                    d.rect("met2", a, yb - h, xb0, yb + h)
+                elif a > xb1:
+                    d.rect("met2", xb1, yb - h, b, yb + h)
+                nx = max(1, int((b - a - 0.34) / 0.5) + 1)
+                ny = max(1, int((2 * h - 0.28) / 0.5) + 1)
+                for i in range(nx):
+                    for j in range(ny):
+                        d.cut("via2", (a + b) / 2 + (i - (nx - 1) / 2) * 0.5, yb + (j - (ny - 1) / 2) * 0.5)
+    # replica row: RS, RD, DET bars go down to channel B
+    kind, row = next((k, r) for k, r in rows if k == "replica")
+    s = snap_slot(row.box[0] + 20.0)
+    for net, yb, xb0, xb1, side in row.bars:
+        if net in ("RS", "RD", "DET"):
+            pins.append((net, s, yb, "met2"))
+            s = round(s + SLOT, 3)
+    # the spines go down to the channel as risers
+    pins.append(("PG", pg_x, y_lo + 0.5, "met3"))
+    pins.append(("VW", vw_x, y_lo + 0.5, "met3"))
+    bat_x = snap_slot(bat0 + 5.0)
+    pins.append(("BAT", bat_x, y_lo + 0.5, "met3"))
+    # wells
+    xt0 = min(r.taps[0] for _, r in rows) - 0.4
+    xt1 = max(r.taps[2] for _, r in rows) + 0.4
+    yt0 = min(r.taps[1] for _, r in rows) - 0.4
+    yt1 = max(r.taps[3] for _, r in rows) + 0.4
+    d.rect("nwell", xt0, yt0, xt1, yt1)
+    d.rect("hvi", xt0, yt0, xt1, yt1)
+    d.label("met3", "PS", (spine["PS"][0] + spine["PS"][1]) / 2, (y_lo + y_hi) / 2)
+    d.label("met3", "BAT", (spine["BAT"][0] + spine["BAT"][1]) / 2, (y_lo + y_hi) / 2)
+    return pins, (x0, y_lo, spine["BAT"][1], y_hi)
+
+
+# ---------------------------------------------------------------------------------------------
+def build(units):
+    d = Drawing()
+    pins_a, amp_top, amp_x1 = draw_amplifier(d, 0.0, 20.0)
+    # channel A: the amplifier's risers come up, the array's come down
+    ya = amp_top + 2.0
+    n_guess = 60
+    rnet_y0 = ya + n_guess * TRACK_PITCH + 34.0
+    r_below, r_above, r_ext = draw_rnet(d, 4.0, rnet_y0)
+    keep = {LABEL_NET.get(p, p) for p in PORTS} - {"VDDF", "SNSF", "PS", "BAT", "RSELHB"}
+    cross = ["SET", "RD", "DET", "PG", "VW", "BAT"]
+    x_cross = snap_slot(max(amp_x1, r_ext[2]) + 30.0)
+    cross_x = {}
+    for i, net in enumerate(cross):
+        cross_x[net] = round(x_cross + i * SLOT, 3)
+    pins_a += r_below + [(n, cross_x[n], 0, "cross") for n in cross]
+    track_a, top_a = route_channel(d, pins_a, ya, keep=keep)
+    left_a = route_channel.left
+    assert top_a < r_ext[1] - 2.0, (top_a, r_ext)
+    yb = r_ext[3] + 4.0
+    pass_y0 = yb + 60 * TRACK_PITCH
+    p_pins, p_ext = draw_pass(d, 4.0, pass_y0, units)
+    pins_b = r_above + p_pins + [(n, cross_x[n], 0, "cross") for n in cross]
+    track_b, top_b = route_channel(d, pins_b, yb)
+    assert top_b < pass_y0 - 2.0, (top_b, pass_y0)
+    # cross risers from channel A to channel B
+    for n in cross:
+        x = cross_x[n]
+        d.rect("met3", x - RISER_W / 2, track_a[n] - 0.2, x + RISER_W / 2, track_b[n] + 0.2)
+        d.cut("via3", x, track_a[n])
+        d.cut("via3", x, track_b[n])
+    # labels on channel A tracks
+    for port in PORTS:
+        net = LABEL_NET.get(port, port)
+        if net in track_a:
+            d.label("met4", port, left_a[net] + 0.5, track_a[net])
+    # RSELHB reaches no device in the core: a labelled stub
+    d.rect("met4", -8.0, ya - 3.0, -4.0, ya - 2.5)
+    d.label("met4", "RSELHB", -6.0, ya - 2.75)
+    return d
+
+
+def _track_left(d, y):
+    region = d.regions["met4"] & db.Region(db.Box(-10**9, nm(y) - 5, 10**9, nm(y) + 5))
+    return region.bbox().left / 1000 + 0.5
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__)
+    ap.add_argument("-o", "--out", default="build/gds/core.gds")
+    ap.add_argument("--units", type=int, default=PASS_UNITS, help="pass units (fewer while debugging)")
+    args = ap.parse_args()
+    d = build(args.units)
+    d.write(args.out)
+    box = d.bbox()
+    print(f"wrote {args.out}: {box.width() / 1000:.1f} x {box.height() / 1000:.1f} um")
+
+
+if __name__ == "__main__":
+    main()
