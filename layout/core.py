@@ -263,7 +263,7 @@ def row_width(chains, L, gap=0.6):
     return sum(len(g) * (0.29 + L) + 0.29 for _, g, _ in chains) + gap * (len(chains) - 1)
 
 
-def draw_row(d, x0, y0, ptype, wf, L, chains, tapnet, below, above, bar_h=BAR_H, width=None, gap=0.6):
+def draw_row(d, x0, y0, ptype, wf, L, chains, tapnet, below, above, bar_h=BAR_H, width=None, gap=0.6, clip=()):
     """Draw a row whose first diffusion starts at x0 and whose diffusion bottom is y0.
     below: S/D nets in bar order (top down), the tap net last; above: gate nets (bottom up)."""
     row = Row()
@@ -275,12 +275,18 @@ def draw_row(d, x0, y0, ptype, wf, L, chains, tapnet, below, above, bar_h=BAR_H,
     ygate = {net: y0 + wf + 0.565 + 0.4 + bar_h / 2 + j * (bar_h + BAR_GAP) for j, net in enumerate(above)}
     x = x0
     diff_boxes = []
+    used_x = {}
+
+    def use(net, xa):
+        lo, hi = used_x.get(net, (xa, xa))
+        used_x[net] = (min(lo, xa), max(hi, xa))
     for cols, gates, _ in chains:
         cx1 = x + len(gates) * pitch + 0.29
         d.rect("diff", x, y0, cx1, y0 + wf)
         diff_boxes.append((x, cx1))
         for k, net in enumerate(cols):
             c = x + k * pitch + 0.145
+            use(net, c)
             n = int((wf - 0.12 - 0.17) / 0.34 + 1e-9) + 1
             s0 = y0 + (wf - (n - 1) * 0.34) / 2
             for i in range(n):
@@ -296,6 +302,7 @@ def draw_row(d, x0, y0, ptype, wf, L, chains, tapnet, below, above, bar_h=BAR_H,
             d.cut("via1", c, yb)
         for j, gnet in enumerate(gates):
             gx0 = x + 0.29 + j * pitch
+            use(gnet, gx0 + L / 2)
             d.rect("poly", gx0, y0 - 0.13, gx0 + L, y0 + wf + 0.485)
             n = int((L - 0.2 - 0.17) / 0.34 + 1e-9) + 1
             g0 = gx0 + (L - (n - 1) * 0.34) / 2
@@ -335,12 +342,11 @@ def draw_row(d, x0, y0, ptype, wf, L, chains, tapnet, below, above, bar_h=BAR_H,
     d.rect("met1", tc - 0.16, yb - 0.16, tc + 0.16, y0 - 0.655)
     d.cut("via1", tc, yb)
     # bars
-    for net, yb in ybar.items():
-        d.rect("met2", xb0, yb - bar_h / 2, xb1, yb + bar_h / 2)
-        row.bars.append((net, yb, xb0, xb1, "below"))
-    for net, yg in ygate.items():
-        d.rect("met2", xb0, yg - bar_h / 2, xb1, yg + bar_h / 2)
-        row.bars.append((net, yg, xb0, xb1, "above"))
+    for side, levels in (("below", ybar), ("above", ygate)):
+        for net, yb in levels.items():
+            a, b = (used_x[net][0] - 1.0, used_x[net][1] + 1.0) if net in clip else (xb0, xb1)
+            d.rect("met2", a, yb - bar_h / 2, b, yb + bar_h / 2)
+            row.bars.append((net, yb, a, b, side))
     ylo = min(ybar.values()) - bar_h / 2
     yhi = max(ygate.values()) + bar_h / 2
     row.box = (xb0, ylo, xb1, yhi)
@@ -664,7 +670,7 @@ def draw_pass(d, x0, y0, units):
         depth = 1.29 + 0.5 + len(below) * (bh + BAR_GAP)
         yd = y + depth
         row = draw_row(d, arr_x + 1.59, yd, True, PASS_WF, PASS_L, chains, "VW", below, above, bar_h=bh,
-                       width=width + 3.18)
+                       width=width + 3.18, clip=("RS", "RD", "DET"))
         rows.append((kind, row))
         y = row.box[3] + 1.0
     x_right = max(r.box[2] for _, r in rows)
@@ -693,11 +699,15 @@ def draw_pass(d, x0, y0, units):
                         d.cut("via2", (a + b) / 2 + (i - (nx - 1) / 2) * 0.5, yb + (j - (ny - 1) / 2) * 0.5)
     # replica row: RS, RD, DET bars go down to channel B
     kind, row = next((k, r) for k, r in rows if k == "replica")
-    s = snap_slot(row.box[0] + 20.0)
+    taken = set()
     for net, yb, xb0, xb1, side in row.bars:
         if net in ("RS", "RD", "DET"):
+            s = snap_slot(xb0 + 0.6)
+            while s in taken or s < xb0 + 0.4:
+                s = round(s + SLOT, 3)
+            assert s < xb1 - 0.4, (net, xb0, xb1)
+            taken.add(s)
             pins.append((net, s, yb, "met2"))
-            s = round(s + SLOT, 3)
     # the spines go down to the channel as risers
     pins.append(("PG", pg_x, y_lo + 0.5, "met3"))
     pins.append(("VW", vw_x, y_lo + 0.5, "met3"))
