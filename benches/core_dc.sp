@@ -1,0 +1,41 @@
+core_dc: charge current of the drawn core alone at codes 0 and 15 (row core_current)
+* The core with its 10 mA ports joined through the charger_analog wiring resistors and its
+* OTAOUT-PG strap; SET sunk by a bench current of (n+1) x 2.5 uA (the DAC's place), 10 uA sunk
+* from IBOTA, enabled, test switch off, TEST held at 1.0 V, the cell as 1 ohm + 0.6 V.
+* Prints ichg_err_pct (charge current against (n+1) x 0.625 mA, in %) once for each code.
+.param code=15
+VVDD vddp 0 {vdd}
+RVDD vddp vdd 0.1
+XDUT vdd vddf snsf ps batc 0 set test otaout pg enh enhb rselh rselhb ibota core
+* 10 mA wiring and the strap, as in charger_analog
+RWVDD vdd vddf sky130_fd_pr__res_generic_m5 w=20 l=300
+RWSNS snsf ps sky130_fd_pr__res_generic_m5 w=40 l=60
+RWBAT batc bat sky130_fd_pr__res_generic_m5 w=20 l=300
+RSTRAP otaout pg sky130_fd_pr__res_generic_m2 w=1 l=10
+* cell
+RCELL bat cell 1
+VCELL cell 0 0.6
+* set current and amplifier bias, the DAC's place
+ISET set 0 {(code + 1) * 2.5u}
+IIB ibota 0 10u
+* static logic levels through a driver's resistance
+VHI hi 0 {vdd}
+RENH hi enh 1k
+RENHB enhb 0 1k
+RRSL rselh 0 1k
+RRSLB hi rselhb 1k
+* tester
+RTEST test testp 100
+VTEST testp 0 1.0
+.control
+foreach n 0 15
+  alterparam code = $n
+  reset
+  op
+  let ich = i(vcell) * 1e3
+  let err = (ich / (($n + 1) * 0.625) - 1) * 100
+  echo "ichg_ma_code$n = $&ich"
+  echo "ichg_err_pct = $&err"
+end
+.endc
+.end
