@@ -416,6 +416,7 @@ def route_channel(d, pins, y_base, keep=(), gap=1.6):
         d.rect("met3", x - h, y0 - 0.2, x + h, y1 + 0.2)
         d.cut("via3", x, yt)
     top = y_base + 0.5 + len(tracks) * TRACK_PITCH + 0.5
+    route_channel.count = len(tracks)
     route_channel.left = {net: spans[net][0] - (3.0 if net in keep else 0.3) for net in nets}
     return ytrack, top
 
@@ -726,13 +727,13 @@ def draw_pass(d, x0, y0, units):
 
 
 # ---------------------------------------------------------------------------------------------
-def build(units):
+def build(units, tracks_a=60, tracks_b=60):
+    """Draw the core; tracks_a and tracks_b reserve room for the two channels."""
     d = Drawing()
     pins_a, amp_top, amp_x1 = draw_amplifier(d, 0.0, 20.0)
     # channel A: the amplifier's risers come up, the array's come down
     ya = amp_top + 2.0
-    n_guess = 60
-    rnet_y0 = ya + n_guess * TRACK_PITCH + 34.0
+    rnet_y0 = ya + tracks_a * TRACK_PITCH + 34.0
     r_below, r_above, r_ext = draw_rnet(d, 4.0, rnet_y0)
     keep = {LABEL_NET.get(p, p) for p in PORTS} - {"VDDF", "SNSF", "PS", "BAT", "RSELHB"}
     cross = ["SET", "RD", "DET", "PG", "VW", "BAT"]
@@ -743,12 +744,14 @@ def build(units):
     pins_a += r_below + [(n, cross_x[n], 0, "cross") for n in cross]
     track_a, top_a = route_channel(d, pins_a, ya, keep=keep)
     left_a = route_channel.left
+    used_a = route_channel.count
     assert top_a < r_ext[1] - 2.0, (top_a, r_ext)
     yb = r_ext[3] + 4.0
-    pass_y0 = yb + 60 * TRACK_PITCH
+    pass_y0 = yb + tracks_b * TRACK_PITCH + 4.0
     p_pins, p_ext = draw_pass(d, 4.0, pass_y0, units)
     pins_b = r_above + p_pins + [(n, cross_x[n], 0, "cross") for n in cross]
     track_b, top_b = route_channel(d, pins_b, yb)
+    used_b = route_channel.count
     assert top_b < pass_y0 - 2.0, (top_b, pass_y0)
     # cross risers from channel A to channel B
     for n in cross:
@@ -764,12 +767,7 @@ def build(units):
     # RSELHB reaches no device in the core: a labelled stub
     d.rect("met4", -8.0, ya - 3.0, -4.0, ya - 2.5)
     d.label("met4", "RSELHB", -6.0, ya - 2.75)
-    return d
-
-
-def _track_left(d, y):
-    region = d.regions["met4"] & db.Region(db.Box(-10**9, nm(y) - 5, 10**9, nm(y) + 5))
-    return region.bbox().left / 1000 + 0.5
+    return d, used_a, used_b
 
 
 def main():
@@ -777,7 +775,9 @@ def main():
     ap.add_argument("-o", "--out", default="build/gds/core.gds")
     ap.add_argument("--units", type=int, default=PASS_UNITS, help="pass units (fewer while debugging)")
     args = ap.parse_args()
-    d = build(args.units)
+    _, used_a, used_b = build(args.units)
+    d, again_a, again_b = build(args.units, used_a, used_b)
+    assert (again_a, again_b) == (used_a, used_b)
     d.write(args.out)
     box = d.bbox()
     print(f"wrote {args.out}: {box.width() / 1000:.1f} x {box.height() / 1000:.1f} um")
