@@ -91,31 +91,40 @@ def _times(name, n):
 
 
 ROWS = [
+    # bias, tail, input pair, NMOS side of the fold and the slew enhancement
+    ("n", ["MNCB"]),
+    ("n", ["MSN", "MSB"]),
+    ("n", _times("MBS", 40) + ["MND"] + _times("MT", 40) + ["MND"] + _times("MBS", 40)),
     ("n", ["MIP", "MIN", "MIN", "MIP"]),
-    ("n", _times("MBS", 40) + ["MND"] + _times("MT", 20) + ["MDL"] + _times("MDL2", 4) + _times("MT", 20) + ["MND"] + _times("MBS", 40)),
     ("n", ["MNB1", "MNB2"]),
     ("n", ["MNC1", "MNC2"]),
-    ("n", ["MB2", "MB1", "XST"]),
-    ("n", ["MSR4"]),
-    ("n", ["MSN", "MSB", "MSD"]),
     ("n", ["MSR2"]),
     ("n", ["MSR3", "MSR3"]),
-    ("n", ["MDD", "MDM", "MDM", "MDM", "MDM"]),
-    ("n", ["MX1N"]),
-    ("n", ["MX2N"]),
-    ("n", ["MNCB"]),
+    ("n", ["MSR4"]),
+    # PMOS mirror family, fold cascodes, enable switches
     ("p", sum([["MPS1", "MPS1", "MPS2", "MPS2"] for _ in range(5)], []) + ["MPS1", "MPS2"]
      + _times("MPD", 4) + ["MPL1", "MPL1", "MPL2"] + _times("MPD", 4)
      + sum([["MPS2", "MPS2", "MPS1", "MPS1"] for _ in range(6)], [])),
     ("p", ["MPC1", "MPC2"]),
+    ("p", ["MPF1", "MPF2"]),
+    ("p", ["MSR5", "MSR5", "MPLC"]),
+    ("p", ["MSR1"]),
     ("p", ["MSU"]),
-    ("p", ["MSP", "MX2P"]),
-    ("p", ["MPF1", "MSX", "MPF2"]),
-    ("p", ["MX1P"]),
+    ("p", ["MSP"]),
+    # boost, TEST switch and the boost release detector, under the pass's replica row (the
+    # replica row is placed over "replica"), so that DET and the comparator nodes stay short
+    ("n", ["MB2", "MB1", "XST"]),
+    ("n", ["MX2N"]),
+    ("n", ["MX1N"]),
+    ("n", ["MDL", "MDL2", "MDL2", "MDL2", "MDL2"]),
+    ("n", ["MSD"]),
+    ("n", ["MDD", "MDM", "MDM", "MDM", "MDM"]),
+    "replica",
     ("p", ["MDB"]),
     ("p", ["MDP"]),
-    ("p", ["MPLC", "MSR5", "MSR5"]),
-    ("p", ["MSR1"]),
+    ("p", ["MSX"]),
+    ("p", ["MX1P"]),
+    ("p", ["MX2P"]),
     ("w", ["XW1", "XW2"]),
     ("w", ["XPU"]),
 ]
@@ -454,12 +463,19 @@ def draw_amplifier(d, x_start, y0):
         d.rect("met1", hx - 0.16, hy - 0.16, hx + 0.16, hy + 0.16)
         pins.append((net, s, hy, "met2"))
     x = rx + 12.0
-    sections = {}
+    groups = []
+    boundary = {}
     top = y0
     last_section = None
-    for section, fingers in ROWS:
-        if last_section is not None and section != last_section:
-            x += 6.0
+    for entry in ROWS:
+        if entry == "replica":
+            boundary["replica"] = x + 3.0
+            continue
+        section, fingers = entry
+        if section != last_section:
+            if last_section is not None:
+                x += 6.0
+            groups.append((section, []))
         last_section = section
         kinds = {DEVICES[f][0] for f in fingers}
         wfs = {DEVICES[f][5] / DEVICES[f][7] for f in fingers}
@@ -475,11 +491,11 @@ def draw_amplifier(d, x_start, y0):
         row = draw_row(d, x + 1.59, y0, ptype, wf, L, chains, tapnet, below, above, width=need)
         xb0, ylo, xb1, yhi = row.box
         take_slots([(n, y) for n, y, *_ in row.bars], xb0, xb1)
-        sections.setdefault(section, []).append(row)
+        groups[-1][1].append(row)
         top = max(top, yhi)
         x = xb1 + 1.5
     # wells and thick-oxide marker
-    for section, rows in sections.items():
+    for section, rows in groups:
         x0 = min(r.taps[0] for r in rows) - 0.4
         x1 = max(r.taps[2] for r in rows) + 0.4
         y_lo = min(r.taps[1] for r in rows) - 0.4
@@ -487,7 +503,7 @@ def draw_amplifier(d, x_start, y0):
         if section in ("p", "w"):
             d.rect("nwell", x0, y_lo, x1, y_hi)
         d.rect("hvi", x0 - 0.4, y_lo - 0.4, x1 + 0.4, y_hi + 0.4)
-    return pins, top, x
+    return pins, top, x, used, boundary["replica"]
 
 
 def draw_poly_res(d, x0, y0, w, l, slots=8, nwell_body=False):
@@ -558,6 +574,7 @@ def draw_rnet(d, x0, y0):
     H = RES_L + 2 * 2.08
     below, above = [], []
     sense_x = {}
+    draw_rnet.blocked = [(x0 + 2.0 - 1.0, x0 + 2.0 + 1.0)]
     for u, unit in enumerate(units):
         ux = x0 + u * pitch
         bot, top = draw_poly_res(d, ux, y0, RES_W, RES_L)
@@ -569,6 +586,7 @@ def draw_rnet(d, x0, y0):
             for (hx, hy), side in ((top, 1), (bot, -1)):
                 # bus stack at the left of the head, Kelvin tap at the right
                 via_stack(d, ux + 1.3, hy, "met4", nx=3, ny=2, pitch=0.6)
+                draw_rnet.blocked.append((ux + 1.3 - 0.8, ux + 1.3 + 0.8))
                 k = snap_slot(ux + 4.1, SLOT / 2)
                 k = k if k >= ux + 3.3 else round(k + SLOT, 3)
                 k = k if k <= ux + 4.9 else round(k - SLOT, 3)
@@ -638,8 +656,15 @@ def draw_rnet(d, x0, y0):
 # ---------------------------------------------------------------------------------------------
 # Pass array
 # ---------------------------------------------------------------------------------------------
-def draw_pass(d, x0, y0, units):
-    """Rows of PASS_PER_ROW unit fingers, the replica row in the middle. Returns pins going down."""
+def replica_offset():
+    """x of the replica row's middle (between the replica and the detector) from the array's x0."""
+    dummies = ([0] * 23, [0] * ((PASS_PER_ROW - 6) // 2), [])
+    return 16.0 + 1.59 + row_width([dummies], PASS_L) + 0.6 + row_width([([0] * 4, [0] * 3, [])], PASS_L) + 0.3
+
+
+def draw_pass(d, x0, y0, units, free=lambda s: True):
+    """Rows of PASS_PER_ROW unit fingers, the replica row in the middle. Returns the pins going
+    down to channel B, those going straight down to channel A (RD and DET), and the extent."""
     rows_n = units // PASS_PER_ROW
     assert rows_n * PASS_PER_ROW == units
     pins = []
@@ -700,15 +725,25 @@ def draw_pass(d, x0, y0, units):
                         d.cut("via2", (a + b) / 2 + (i - (nx - 1) / 2) * 0.5, yb + (j - (ny - 1) / 2) * 0.5)
     # replica row: RS, RD, DET bars go down to channel B
     kind, row = next((k, r) for k, r in rows if k == "replica")
+    # each of RS, RD, DET: a met3 jumper joins its bar above to its bar below, and one riser
+    # leaves from the bar below (RD and DET straight to channel A, kept 4 slots apart)
     taken = set()
-    for net, yb, xb0, xb1, side in row.bars:
-        if net in ("RS", "RD", "DET"):
-            s = snap_slot(xb0 + 0.6)
-            while s in taken or s < xb0 + 0.4:
-                s = round(s + SLOT, 3)
-            assert s < xb1 - 0.4, (net, xb0, xb1)
-            taken.add(s)
-            pins.append((net, s, yb, "met2"))
+    through = []
+    for net in ("RS", "RD", "DET"):
+        lo_bar = [(yb, xb0, xb1) for n, yb, xb0, xb1, side in row.bars if n == net and side == "below"][0]
+        hi_bar = [(yb, xb0, xb1) for n, yb, xb0, xb1, side in row.bars if n == net and side == "above"][0]
+        xb0, xb1 = max(lo_bar[1], hi_bar[1]), min(lo_bar[2], hi_bar[2])
+        s = snap_slot((xb0 + xb1) / 2)
+        tries = 0
+        while any(abs(s - t) < 4 * SLOT - 0.01 for t in taken) or not free(s):
+            tries += 1
+            s = round(snap_slot((xb0 + xb1) / 2) + ((tries + 1) // 2) * SLOT * (1 if tries % 2 else -1), 3)
+            assert xb0 + 0.4 < s < xb1 - 0.4 and tries < 40, (net, xb0, xb1)
+        taken.add(s)
+        d.rect("met3", s - RISER_W / 2, lo_bar[0] - 0.2, s + RISER_W / 2, hi_bar[0] + 0.2)
+        d.cut("via2", s, lo_bar[0])
+        d.cut("via2", s, hi_bar[0])
+        (pins if net == "RS" else through).append((net, s, lo_bar[0], "met3"))
     # the spines go down to the channel as risers
     pins.append(("PG", pg_x, y_lo + 0.5, "met3"))
     pins.append(("VW", vw_x, y_lo + 0.5, "met3"))
@@ -723,32 +758,39 @@ def draw_pass(d, x0, y0, units):
     d.rect("hvi", xt0, yt0, xt1, yt1)
     d.label("met3", "PS", (spine["PS"][0] + spine["PS"][1]) / 2, (y_lo + y_hi) / 2)
     d.label("met3", "BAT", (spine["BAT"][0] + spine["BAT"][1]) / 2, (y_lo + y_hi) / 2)
-    return pins, (x0, y_lo, spine["BAT"][1], y_hi)
+    return pins, through, (x0, y_lo, spine["BAT"][1], y_hi)
 
 
 # ---------------------------------------------------------------------------------------------
 def build(units, tracks_a=60, tracks_b=60):
     """Draw the core; tracks_a and tracks_b reserve room for the two channels."""
     d = Drawing()
-    pins_a, amp_top, amp_x1 = draw_amplifier(d, 0.0, 20.0)
-    # channel A: the amplifier's risers come up, the array's come down
+    pins_a, amp_top, amp_x1, amp_used, boundary = draw_amplifier(d, 0.0, 20.0)
+    # channel A: the amplifier's risers come up, the array's and RD/DET's come down
     ya = amp_top + 2.0
     rnet_y0 = ya + tracks_a * TRACK_PITCH + 34.0
     r_below, r_above, r_ext = draw_rnet(d, 4.0, rnet_y0)
+    blocked = draw_rnet.blocked
+    yb = r_ext[3] + 4.0
+    pass_y0 = yb + tracks_b * TRACK_PITCH + 4.0
+    pass_x = snap_slot(boundary - replica_offset())
+
+    def free(s):
+        return (all(abs(s - u) > 0.5 for u in amp_used) and not any(a - 0.5 < s < b + 0.5 for a, b in blocked)
+                and all(abs(s - x) > 1.0 for _, x, _, _ in r_below + r_above))
+
+    p_pins, through, p_ext = draw_pass(d, pass_x, pass_y0, units, free)
     keep = {LABEL_NET.get(p, p) for p in PORTS} - {"VDDF", "SNSF", "PS", "BAT", "RSELHB"}
-    cross = ["SET", "RD", "DET", "PG", "VW", "BAT"]
-    x_cross = snap_slot(max(amp_x1, r_ext[2]) + 30.0)
+    cross = ["SET", "PG", "VW", "BAT"]
+    x_cross = snap_slot(max(amp_x1, r_ext[2], p_ext[2]) + 30.0)
     cross_x = {}
     for i, net in enumerate(cross):
-        cross_x[net] = round(x_cross + i * SLOT, 3)
-    pins_a += r_below + [(n, cross_x[n], 0, "cross") for n in cross]
+        cross_x[net] = round(x_cross + 2 * i * SLOT, 3)
+    pins_a += r_below + through + [(n, cross_x[n], 0, "cross") for n in cross]
     track_a, top_a = route_channel(d, pins_a, ya, keep=keep)
     left_a = route_channel.left
     used_a = route_channel.count
     assert top_a < r_ext[1] - 2.0, (top_a, r_ext)
-    yb = r_ext[3] + 4.0
-    pass_y0 = yb + tracks_b * TRACK_PITCH + 4.0
-    p_pins, p_ext = draw_pass(d, 4.0, pass_y0, units)
     pins_b = r_above + p_pins + [(n, cross_x[n], 0, "cross") for n in cross]
     track_b, top_b = route_channel(d, pins_b, yb)
     used_b = route_channel.count
