@@ -111,23 +111,28 @@ ROWS = [
     ("p", ["MSR1"]),
     ("p", ["MSU"]),
     ("p", ["MSP"]),
-    # boost, TEST switch and the boost release detector, under the pass's replica row (the
-    # replica row is placed over "replica"), so that DET and the comparator nodes stay short
+    # boost and TEST switch, under the pass's replica row (placed over "replica")
     ("n", ["MB2", "MB1", "XST"]),
-    ("n", ["MX2N"]),
-    ("n", ["MX1N"]),
-    ("n", ["MDL", "MDL2", "MDL2", "MDL2", "MDL2"]),
+    "replica",
+    ("w", ["XW1", "XW2"]),
+    ("w", ["XPU"]),
+]
+
+# The boost release detector sits in an island inside the pass array, next to the detector
+# finger, so that DET and the comparator's nodes stay short
+ISLAND = [
     ("n", ["MSD"]),
     ("n", ["MDD", "MDM", "MDM", "MDM", "MDM"]),
-    "replica",
+    ("n", ["MDL", "MDL2", "MDL2", "MDL2", "MDL2"]),
+    ("n", ["MX1N"]),
+    ("n", ["MX2N"]),
     ("p", ["MDB"]),
     ("p", ["MDP"]),
     ("p", ["MSX"]),
     ("p", ["MX1P"]),
     ("p", ["MX2P"]),
-    ("w", ["XW1", "XW2"]),
-    ("w", ["XPU"]),
 ]
+ISLAND_TRACKS = 14
 
 # Ports of .subckt core and the net each is labelled on
 PORTS = ["VDD", "VDDF", "SNSF", "PS", "BAT", "VSS", "SET", "TEST", "OTAOUT", "PG", "ENH", "ENHB",
@@ -353,7 +358,7 @@ def draw_row(d, x0, y0, ptype, wf, L, chains, tapnet, below, above, bar_h=BAR_H,
     # bars
     for side, levels in (("below", ybar), ("above", ygate)):
         for net, yb in levels.items():
-            a, b = (used_x[net][0] - 1.0, used_x[net][1] + 1.0) if net in clip else (xb0, xb1)
+            a, b = (used_x[net][0] - 5.0, used_x[net][1] + 5.0) if net in clip else (xb0, xb1)
             d.rect("met2", a, yb - bar_h / 2, b, yb + bar_h / 2)
             row.bars.append((net, yb, a, b, side))
     ylo = min(ybar.values()) - bar_h / 2
@@ -419,6 +424,9 @@ def route_channel(d, pins, y_base, keep=(), gap=1.6):
         h = RISER_W / 2
         if layer == "cross":
             continue
+        if layer == "through":
+            d.cut("via3", x, ytrack[net])
+            continue
         if layer == "met2":
             d.cut("via2", x, y)
         y0, y1 = sorted((y, yt))
@@ -433,8 +441,9 @@ def route_channel(d, pins, y_base, keep=(), gap=1.6):
 # ---------------------------------------------------------------------------------------------
 # Amplifier strip
 # ---------------------------------------------------------------------------------------------
-def draw_amplifier(d, x_start, y0):
-    """The amplifier, the pass's small devices and R2 along one strip. Returns pins and the strip's top."""
+def draw_strip(d, rows, x_start, y0, r2=True):
+    """Rows of devices side by side (and R2 first). Returns the risers' pins, the strip's top and
+    right end, the riser slots used and the x of the "replica" mark."""
     pins = []
     x = x_start
     used = set()
@@ -452,8 +461,10 @@ def draw_amplifier(d, x_start, y0):
 
     # R2 first, on the substrate
     rx = x + 2.0
-    a, b = draw_poly_res(d, rx, y0, R2[2], R2[3], slots=1)
-    for (net, (hx, hy)), side in zip(((R2[0], a), (R2[1], b)), (0, 1)):
+    if not r2:
+        rx = x - 12.0
+    heads = draw_poly_res(d, rx, y0, R2[2], R2[3], slots=1) if r2 else ()
+    for (net, (hx, hy)), side in zip(((R2[0], heads[0]), (R2[1], heads[1])) if r2 else (), (0, 1)):
         s = snap_slot(rx - 1.0 + side * 3 * SLOT)
         while s in used:
             s = round(s + SLOT, 3)
@@ -467,7 +478,7 @@ def draw_amplifier(d, x_start, y0):
     boundary = {}
     top = y0
     last_section = None
-    for entry in ROWS:
+    for entry in rows:
         if entry == "replica":
             boundary["replica"] = x + 3.0
             continue
@@ -503,7 +514,7 @@ def draw_amplifier(d, x_start, y0):
         if section in ("p", "w"):
             d.rect("nwell", x0, y_lo, x1, y_hi)
         d.rect("hvi", x0 - 0.4, y_lo - 0.4, x1 + 0.4, y_hi + 0.4)
-    return pins, top, x, used, boundary["replica"]
+    return pins, top, x, used, boundary.get("replica")
 
 
 def draw_poly_res(d, x0, y0, w, l, slots=8, nwell_body=False):
@@ -683,8 +694,15 @@ def draw_pass(d, x0, y0, units, free=lambda s: True):
         (["VW"] * (nd + 1), ["VW"] * nd, []),
     ]
     width = row_width([pass_chain], PASS_L)
-    order = ["pass"] * (rows_n // 2) + ["replica"] + ["pass"] * (rows_n - rows_n // 2)
+    order = ["pass"] * (rows_n // 2) + ["island", "replica"] + ["pass"] * (rows_n - rows_n // 2)
+    island = None
     for kind in order:
+        if kind == "island":
+            iy0 = y + 9.0
+            ipins, itop, _, iused, _ = draw_strip(d, ISLAND, x0 + replica_offset() - 60.0, iy0, r2=False)
+            island = (ipins, itop + 1.0, iused, len(rows))
+            y = itop + 1.0 + ISLAND_TRACKS * TRACK_PITCH + 1.0 + 4.0
+            continue
         if kind == "pass":
             below, above = ["PS", "BAT", "VW"], ["PG"]
             chains = [pass_chain]
@@ -729,32 +747,57 @@ def draw_pass(d, x0, y0, units, free=lambda s: True):
     # leaves from the bar below (RD and DET straight to channel A, kept 4 slots apart)
     taken = set()
     through = []
+    ipins, iy, iused, n_lower = island
+
+    def ok(s, apart):
+        return (free(s) and all(abs(s - u) > 0.5 for u in iused)
+                and all(abs(s - t) > apart * SLOT - 0.01 for t in taken))
+
     for net in ("RS", "RD", "DET"):
         lo_bar = [(yb, xb0, xb1) for n, yb, xb0, xb1, side in row.bars if n == net and side == "below"][0]
         hi_bar = [(yb, xb0, xb1) for n, yb, xb0, xb1, side in row.bars if n == net and side == "above"][0]
         xb0, xb1 = max(lo_bar[1], hi_bar[1]), min(lo_bar[2], hi_bar[2])
         s = snap_slot((xb0 + xb1) / 2)
         tries = 0
-        while any(abs(s - t) < 4 * SLOT - 0.01 for t in taken) or not free(s):
+        while not ok(s, 4):
             tries += 1
             s = round(snap_slot((xb0 + xb1) / 2) + ((tries + 1) // 2) * SLOT * (1 if tries % 2 else -1), 3)
-            assert xb0 + 0.4 < s < xb1 - 0.4 and tries < 40, (net, xb0, xb1)
+            assert xb0 + 0.4 < s < xb1 - 0.4 and tries < 60, (net, xb0, xb1)
         taken.add(s)
         d.rect("met3", s - RISER_W / 2, lo_bar[0] - 0.2, s + RISER_W / 2, hi_bar[0] + 0.2)
         d.cut("via2", s, lo_bar[0])
         d.cut("via2", s, hi_bar[0])
-        (pins if net == "RS" else through).append((net, s, lo_bar[0], "met3"))
+        {"RS": pins, "RD": through, "DET": ipins}[net].append((net, s, lo_bar[0], "met3"))
+    # the island's channel; its nets from outside come straight down from it to channel A
+    outside = ["pb", "vnb", "ENH", "ENHB", "VDD", "VSS", "bst"]
+    centre = sum(x for _, x, _, _ in ipins) / len(ipins)
+    jumps = []
+    for net in outside:
+        s = snap_slot(centre)
+        tries = 0
+        while not ok(s, 2):
+            tries += 1
+            s = round(snap_slot(centre) + ((tries + 1) // 2) * SLOT * (1 if tries % 2 else -1), 3)
+            assert tries < 200, net
+        taken.add(s)
+        jumps.append((net, s))
+    itrack, itop = route_channel(d, ipins + [(n, s, 0, "through") for n, s in jumps], iy)
+    assert route_channel.count <= ISLAND_TRACKS, route_channel.count
+    through += [(n, s, itrack[n], "met3") for n, s in jumps]
     # the spines go down to the channel as risers
     pins.append(("PG", pg_x, y_lo + 0.5, "met3"))
     pins.append(("VW", vw_x, y_lo + 0.5, "met3"))
     bat_x = snap_slot(bat0 + 5.0)
     pins.append(("BAT", bat_x, y_lo + 0.5, "met3"))
-    # wells
+    # wells: one below the island, one above
     xt0 = min(r.taps[0] for _, r in rows) - 0.4
     xt1 = max(r.taps[2] for _, r in rows) + 0.4
+    for part in (rows[:n_lower], rows[n_lower:]):
+        yt0 = min(r.taps[1] for _, r in part) - 0.4
+        yt1 = max(r.taps[3] for _, r in part) + 0.4
+        d.rect("nwell", xt0, yt0, xt1, yt1)
     yt0 = min(r.taps[1] for _, r in rows) - 0.4
     yt1 = max(r.taps[3] for _, r in rows) + 0.4
-    d.rect("nwell", xt0, yt0, xt1, yt1)
     d.rect("hvi", xt0, yt0, xt1, yt1)
     d.label("met3", "PS", (spine["PS"][0] + spine["PS"][1]) / 2, (y_lo + y_hi) / 2)
     d.label("met3", "BAT", (spine["BAT"][0] + spine["BAT"][1]) / 2, (y_lo + y_hi) / 2)
@@ -765,7 +808,7 @@ def draw_pass(d, x0, y0, units, free=lambda s: True):
 def build(units, tracks_a=60, tracks_b=60):
     """Draw the core; tracks_a and tracks_b reserve room for the two channels."""
     d = Drawing()
-    pins_a, amp_top, amp_x1, amp_used, boundary = draw_amplifier(d, 0.0, 20.0)
+    pins_a, amp_top, amp_x1, amp_used, boundary = draw_strip(d, ROWS, 0.0, 20.0)
     # channel A: the amplifier's risers come up, the array's and RD/DET's come down
     ya = amp_top + 2.0
     rnet_y0 = ya + tracks_a * TRACK_PITCH + 34.0
