@@ -49,8 +49,4 @@ XW2  VW VDD BAT VW sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 ad=6 as=6 pd=21.2 ps=
 * Gate on ENH, which is low whenever the supply is absent or the charger disabled, so PG sits at
 * VW even with VDD floating near the cell's level, where a gate on VDD left it loose.
 XPU  PG ENH VW VW sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=2.4 as=2.4 pd=9.2 ps=9.2
-
-* wire load estimates
-CWRD replica_out VSS 10f
-CWDT DET VSS 10f
 .ends pass
