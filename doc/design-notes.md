@@ -1,31 +1,16 @@
 # Design notes
 
-Two parts: the project's review table (one line for each finding of the plan's design review,
-DR1-DR9, with the test or run that covers it and its state now), then the design failures met,
-each as what failed, its cause and its fix. The cases of the second review of the plan are in
-`doc/design_review.rst`.
+Each design failure met while building the charger: what failed, its cause and its fix. The
+review table, with the test or run that covers each case, is `doc/design_review.rst`.
 
-Every figure here names its run; "schematic" means the hand-written netlists of cells/ simulated
-in ngspice 45 with the kit's models (no layout exists yet).
+Every figure names its run. "Schematic" means the hand-written netlists of cells/ simulated in
+ngspice 45 with the kit's models; "extracted" means the drawn core's own extracted netlist (the
+fingers regrouped, every parasitic capacitor kept) inside the schematic of the rest.
 
-## Review table
+## First cut (2026-12-22)
 
-| finding | covered by | state now |
-|---|---|---|
-| DR1 enable at code 0 | OTA turn-on boost (~98 uA) released by the detector finger, plus slew enhancement; rows settle and overshoot (enable bench: codes 0 and 15, cell 0/0.6/1.2 V, every corner) and the first dwell of the system bench | met at every corner: settle 9.5-16.9 us at code 0 and 5.3-6.8 us at code 15, overshoot < 0.002 % (`signoff run signoff/charger.toml`, 2026-12-22, schematic) |
-| DR2 gate capacitance against replica area | C_PG derived from the unit (cells/pass.spice, ~195 pF; 194 pF from the loop bench's gm and UGF at code 15); loop bench prints ugf_khz beside pm_deg; rows settle and supply_current | code-0 UGF 65 kHz at tt, 91 kHz ss_cold, 66 kHz sf_cold, 44.6 kHz ff_hot (under A5's 46 kHz, settle still met); Iq 114 uA at tt (`signoff run signoff/charger.toml`, 2026-12-22, schematic) |
-| DR3 replica sizing and drain term | unit W=L=10 (100 um2); row replica (codes 0 and 15, cell 0 and 1.2 V, 16 samples, every corner) | open: code 15 within -0.3..+0.9 %, code 0 -3.3..+2.9 % (`signoff run signoff/charger.toml`, 2026-12-22, schematic); listed in signoff/pending; attempt 1 of 3 recorded below |
-| DR4 supplies absent or out of order | guard block (VDD18-good, IREF-good, weak always-on pull-ups); its block bench blk_guard (eight cases, every corner); power bench | guard bench right in all cases at four corners (block bench); power bench not built (signoff/pending: power_bench) |
-| DR5 VDD removed with the cell in place | well switch VW = max(VDD, BAT) and PG pull-up to VW in cells/pass.spice; reverse bench | circuit in place, not simulated yet (signoff/pending: reverse_bench) |
-| DR6 leaving test mode without the clock | rtl/test_seq.sv clears the test state asynchronously on TM low; sequencer bench cases | one Icarus run by hand of the RTL and gate netlist (not kept) passed these cases; the committed bench is not built (signoff/pending: seqbench) |
-| DR7 level shifters' worst case | ls_up sized 8:1 pull-down to latch; locked corner sf_cold in every row; blk_ls_up at sf_cold with VDD18 1.5 V; crossings | every row at sf_cold met except replica at code 0; shifter flips at sf_cold, VDD18 1.5 V, in 2.55 ns (block bench); crossings not run (signoff/pending: crossings) |
-| DR8 line-regulation budget | cascoded DAC (632 Mohm at FS, tt, block bench); OTA CMRR and PSRR (blk_ota); row line_reg at every corner | dfs_pct 0.006-0.016 % over all corners (`signoff run signoff/charger.toml`, 2026-12-22, schematic); OTA CMRR/PSRR worst 89/103 dB with mismatch at tt, 91/98 dB at ff_hot (blk_ota, 16 and 8 samples) |
-| DR9 wiring inside the Kelvin loop | per-unit Kelvin taps in cells/rnet.spice; 10 mA wiring as kit metal resistors between VDDF, SNSF, PS and BAT in charger_analog; blk_rnet; rows fs_current and replica on the extracted core; doubled-bus run | rnet: Rset/Rsense ratio off by 0.006 % with 4.4 mV across the buses (blk_rnet, tt); fs_current met at every corner (9.94-10.08 mA, 16 samples); extracted core and doubled-bus run wait for the layout (signoff/pending: core_layout) |
-
-## Design failures
-
-Each: what failed, its cause, its fix. Runs are schematic, 2026-12-22, by the command named
-(`signoff sim signoff/charger.toml BENCH --corner C` unless stated).
+Runs are schematic, 2026-12-22, by the command named (`signoff sim signoff/charger.toml BENCH
+--corner C` unless stated).
 
 ### Replica error at code 0 (attempt 1 of 3 at the replica row)
 - What: with an ideal amplifier in the OTA's place (blk_pass, tt) the replica reads -1.89 % at
@@ -36,11 +21,9 @@ Each: what failed, its cause, its fix. Runs are schematic, 2026-12-22, by the co
 - Cause: TEST holds the replica's drain at 1.0 V while the pass drain follows the cell (0-1.2 V).
   A DC sweep of the unit (pfet_g5v0d10v5, W = L, drain 0 / 1.0 / 1.2 V, plain ngspice at tt)
   gives -1.13, -1.48, -1.48 % per volt at ~0.65 uA for L = 5, 10, 20 um and -0.45, -0.42,
-  -0.41 %/V at ~10 uA: the drain term does not fall with L, so A5's "choose L by a DC sweep"
-  cannot close it. Mismatch adds ~1 % a sigma at code 0, as A5 predicted.
-- Fix: not yet. Next attempts: a common cascode on the pass and replica drains, so that both
-  inner drains sit at one voltage (headroom at ss_cold is the cost), or a larger replica area for
-  the mismatch share. The row stays in signoff/pending with its best figure.
+  -0.41 %/V at ~10 uA: the drain term does not fall with L, so the plan's "choose L by a DC sweep"
+  cannot close it. Mismatch adds ~1 % a sigma at code 0, as the budget predicted.
+- Fix: attempt 2 below (drain cascodes and a four-unit replica), which meets the row.
 
 ### OTA slew at full-scale enable (fixed)
 - What: at code 15 the charge current ramped for ~17 us after the boost released: settle 21.0-21.3
@@ -105,7 +88,7 @@ Each: what failed, its cause, its fix. Runs are schematic, 2026-12-22, by the co
 - pass: A3 lists no VSS for the pass block, but the TEST switch is an NMOS whose body is the
   substrate. Fix: VSS added to the block's ports (cells/pass.spice says so).
 
-### Open, noted here for the corners stage
+### Open at the end of the first cut (each is taken up below)
 - The guard passes ENH from VDD18 at 0.88-1.03 V, while the level shifter at sf_cold takes 202 ns
   at 1.0 V and gave no result at 0.9 V (blk_ls_up by hand): between about 0.9 and 1.2 V of VDD18
   ENH may be on while the shifters are slow. The power bench must cover it.
@@ -114,5 +97,63 @@ Each: what failed, its cause, its fix. Runs are schematic, 2026-12-22, by the co
   1.25 uA) also flows through Rsense, ~0.1 % of the charge current at code 0.
 - At the EN edge the charge current swings by up to -0.67 mA for about 2 ns (enable bench, tt,
   code 0, cell 0.6 V), while ENH switches; its coupling path is not traced yet.
-- The OTA's PG pull-up is a PMOS gated by ENH (A3 says "driven by ENHB"; the logic is the same:
-  on while disabled).
+- The OTA's PG pull-up is a PMOS gated by ENH (on while disabled).
+
+## Corners, protection and the drawn core (2026-12-23)
+
+Runs are by `signoff sim CONFIG BENCH --corner C` (`-j 2`, each in its own `--out` folder) on
+2026-12-23 unless stated; "schematic" or "extracted" as said.
+
+### Replica error at code 0 (attempt 2 of 3: met)
+- What: attempt 1 left the replica at -3.3..+2.9 % at code 0 over 16 samples and four corners.
+- Cause: the drain term (TEST at 1.0 V against the cell at 0-1.2 V) and the unit's Vt mismatch,
+  both undegenerated at code 0's 15.6 mV source drop.
+- Fix: every pass group and the replica get a drain cascode (W=1000 L=1 nf=100 a group, W=10 L=1
+  for the replica) with its gate on VSS and its well on VW. The body effect alone lifts both
+  inner drains to 1.3-1.8 V, above the cell and the test pin, so pass and replica see one drain
+  voltage and need no bias. The replica became W=20 L=20 nf=2: the unit's W/L and finger width
+  in four times its area, which halves its Vt sigma.
+- Result (schematic): the row's 256 values lie within -1.74..+1.62 %, code-0 sigma 0.59-0.68 %
+  (`replica --corner tt,ss_cold,ff_hot,sf_cold`, 16 samples). 200 samples at code 0: none of 400
+  values outside +-3 % at ss_cold (-1.40..+1.37 %, sigma 0.53 %) and none at ff, 3.6 V, -20 C
+  (-2.27..+0.70 %, mean -0.73 %, sigma 0.56 %), `replica --samples 200 --at code=0`.
+- On the way: a 3 x 3 series-parallel stack of unit fingers read -9.5 % at code 0 (a stack with a
+  common well is not a longer device: the lower sources lose current to the body effect), and a
+  single W=20 L=20 finger fell in another model bin than the W=10 unit (-0.77..-1.74 % at code 0
+  over the corners). nf=2 keeps the unit's bin.
+- Margin: at the ff, 85 C, 3.0 V crossing the pass cascode sits 8.8 mV into triode at full scale
+  with the cell at 1.2 V (blk_pass); the replica moves only +0.09 % there.
+
+### Guard windows (R2, R3, R9)
+- What: the first cut's VDD18-good detector (a W=1 L=2 NMOS against a weak pull-up) passed ENH
+  from VDD18 at 0.88-1.07 V, where the level shifters are slow or fail, and nothing locked the
+  charger out below a working supply: with VDD at 1.0 V, ENH followed VDD and the cell
+  discharged into the supply.
+- Cause: a bias-free detector spreads by about 10 % over the corners, wider than either window.
+- Fix: two five-transistor comparators against the reference diode (VREF, 1.10-1.18 V), their
+  tails half units mirrored from it. VDD18 x 16/19 sets VDD18-good; VDD x 13/28 releases the
+  lockout and, once good, a PMOS shorts three of the top units so that VDD x 13/25 trips it.
+  The dividers are poly units of one size (w=0.35 l=50, about 40 kohm), so only their ratio
+  counts. An output reads "good" only when the comparator's mirror pulls it up, so an unbiased
+  or starved comparator (no reference, VDD too low) reads "bad".
+- First attempt at the default "bad": a W=0.42 L=20 NMOS with its gate on VDD pulled ~3 uA and
+  held both outputs low (ENH never rose). The pull-down is now a twentieth of a unit from VREF.
+- Result (blk_guard, schematic): lockout release 2.45-2.60 V, trip 2.15-2.28 V, VDD18-good
+  1.35-1.43 V over the four corners (limits: release <= 2.8 V, trip >= 1.6 V, VDD18-good
+  1.2-1.5 V); static supply current 5.0-6.6 uA (the VDD divider draws ~3 uA).
+
+### DAC's OTA-bias cascodes at ss_cold (R10)
+- What: the OTA-bias cascodes kept 0.24 V of VDS at ss_cold.
+- Cause: the OTA's bias pin sits only ~1.45 V above ground there, and the cascode's source sits
+  at the reference diode's voltage.
+- Fix: the four OTA-bias units drop their cascodes; the bare W=8 L=20 units keep over 1.2 V.
+  IBOTA reads 10.00 uA at ss_cold and 10.03 uA at ff_hot (blk_idac, schematic).
+
+### Operating points that need the transient fallback
+- What: in the first run of signoff/charger_own.toml, 4 of 128 inl runs and 2 of 128 loop runs
+  (ss_cold and sf_cold samples) found their operating point only through ngspice's transient
+  fallback after gmin and source stepping failed.
+- Cause: not traced; the guard's comparators with their hysteresis and the level-shifter latches
+  are the likely bistable nodes.
+- State: the figures of those runs lie with their neighbours (for example code-0 error 2.0-7.0 %,
+  UGF 159-171 kHz), and signoff notes the fallback. Open.
