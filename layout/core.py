@@ -66,19 +66,22 @@ DEVICES = {
     "MPF1": ("p", "f1", "ENH", "VDD", "VDD", 1, 0.5, 1),
     "MPF2": ("p", "f2", "ENH", "VDD", "VDD", 1, 0.5, 1),
     # pass: small devices (drawn in the amplifier row)
-    "XST": ("n", "RD", "RSELH", "TEST", "VSS", 10, 0.5, 1),
+    "XST": ("n", "replica_out", "RSELH", "TEST", "VSS", 10, 0.5, 1),
     "XW1": ("p", "VW", "BAT", "VDD", "VW", 10, 0.5, 1),
     "XW2": ("p", "VW", "VDD", "BAT", "VW", 10, 0.5, 1),
-    "XPU": ("p", "PG", "VDD", "VW", "VW", 4, 0.5, 1),
+    "XPU": ("p", "PG", "ENH", "VW", "VW", 4, 0.5, 1),
 }
 # ota R2: res_high_po w=1 l=75 between pb and IB (body VSS)
 R2 = ("pb", "IB", 1.0, 75.0)
 
-# Pass device: unit finger W=10 L=10; 1000 units, plus the replica and the detector fingers
-PASS_WF, PASS_L, PASS_UNITS = 10.0, 10.0, 1000
+# Pass device, read by hand from cells/pass.spice. A row holds PASS_PER_ROW pass fingers (W=10
+# L=10, PS to inner) and as many drain cascode fingers (W=10 L=1, gate VSS, inner to BAT) in one
+# diffusion: PS |pass| inner |casc| BAT |casc| inner |pass| PS ... 1000 units in all.
+PASS_WF, PASS_L, CASC_L, PASS_UNITS = 10.0, 10.0, 1.0, 1000
 PASS_PER_ROW = 50
-REPLICA = ("RD", "PG", "RS")      # drain, gate, source
-DETECTOR = ("DET", "PG", "PS")
+REPLICA_L = 20.0        # replica: two fingers W=10 L=20 from RS to replica_inner
+PASS_NETS = {"inner": "inner", "RI": "replica_inner", "RO": "replica_out"}
+INNER, RI, RO = PASS_NETS["inner"], PASS_NETS["RI"], PASS_NETS["RO"]
 
 # rnet unit: res_high_po w=5.73 l=9.75; 25 Rsense, 10 Rset, 40 Rrep, two dummies at each end
 RES_W, RES_L = 5.73, 9.75
@@ -273,15 +276,27 @@ class Row:
         self.box = None
 
 
+def gate_lengths(chain, L):
+    """A chain's gate lengths: its own fourth entry if it has one, else L for every gate."""
+    return list(chain[3]) if len(chain) > 3 else [L] * len(chain[1])
+
+
+def column_x(chain, L, x):
+    """Left edges of a chain's diffusion columns (0.29 wide) from the chain's left end x."""
+    xs = [x]
+    for length in gate_lengths(chain, L):
+        xs.append(xs[-1] + 0.29 + length)
+    return xs
+
+
 def row_width(chains, L, gap=0.6):
-    return sum(len(g) * (0.29 + L) + 0.29 for _, g, _ in chains) + gap * (len(chains) - 1)
+    return sum(column_x(c, L, 0.0)[-1] + 0.29 for c in chains) + gap * (len(chains) - 1)
 
 
 def draw_row(d, x0, y0, ptype, wf, L, chains, tapnet, below, above, bar_h=BAR_H, width=None, gap=0.6, clip=()):
     """Draw a row whose first diffusion starts at x0 and whose diffusion bottom is y0.
     below: S/D nets in bar order (top down), the tap net last; above: gate nets (bottom up)."""
     row = Row()
-    pitch = 0.29 + L
     natural = row_width(chains, L, gap)
     xu0, xu1 = x0 - 1.29, x0 + natural + 1.29
     xb0, xb1 = xu0 - 0.3, max(xu1 + 0.3, (x0 - 1.59) + (width or 0))
@@ -294,12 +309,15 @@ def draw_row(d, x0, y0, ptype, wf, L, chains, tapnet, below, above, bar_h=BAR_H,
     def use(net, xa):
         lo, hi = used_x.get(net, (xa, xa))
         used_x[net] = (min(lo, xa), max(hi, xa))
-    for cols, gates, _ in chains:
-        cx1 = x + len(gates) * pitch + 0.29
+    for chain in chains:
+        cols, gates = chain[0], chain[1]
+        lengths = gate_lengths(chain, L)
+        xs = column_x(chain, L, x)
+        cx1 = xs[-1] + 0.29
         d.rect("diff", x, y0, cx1, y0 + wf)
         diff_boxes.append((x, cx1))
         for k, net in enumerate(cols):
-            c = x + k * pitch + 0.145
+            c = xs[k] + 0.145
             use(net, c)
             n = int((wf - 0.12 - 0.17) / 0.34 + 1e-9) + 1
             s0 = y0 + (wf - (n - 1) * 0.34) / 2
@@ -315,16 +333,17 @@ def draw_row(d, x0, y0, ptype, wf, L, chains, tapnet, below, above, bar_h=BAR_H,
             d.rect("met1", c - 0.16, yb - 0.16, c + 0.16, yb + 0.16)
             d.cut("via1", c, yb)
         for j, gnet in enumerate(gates):
-            gx0 = x + 0.29 + j * pitch
-            use(gnet, gx0 + L / 2)
-            d.rect("poly", gx0, y0 - 0.13, gx0 + L, y0 + wf + 0.485)
-            n = int((L - 0.2 - 0.17) / 0.34 + 1e-9) + 1
-            g0 = gx0 + (L - (n - 1) * 0.34) / 2
+            gx0 = xs[j] + 0.29
+            gl = lengths[j]
+            use(gnet, gx0 + gl / 2)
+            d.rect("poly", gx0, y0 - 0.13, gx0 + gl, y0 + wf + 0.485)
+            n = int((gl - 0.2 - 0.17) / 0.34 + 1e-9) + 1
+            g0 = gx0 + (gl - (n - 1) * 0.34) / 2
             ly = y0 + wf + 0.32
             for i in range(n):
                 d.cut("licon", g0 + i * 0.34, ly)
             d.rect("li", g0 - 0.165, ly - 0.085, g0 + (n - 1) * 0.34 + 0.165, ly + 0.245)
-            gc = gx0 + L / 2
+            gc = gx0 + gl / 2
             d.cut("mcon", gc, ly)
             yg = ygate[gnet]
             d.rect("met1", gc - 0.16, ly - 0.145, gc + 0.16, yg + 0.16)
@@ -667,33 +686,56 @@ def draw_rnet(d, x0, y0):
 # ---------------------------------------------------------------------------------------------
 # Pass array
 # ---------------------------------------------------------------------------------------------
+def pass_chain():
+    """One pass row: pass and cascode fingers alternating in pairs around PS and BAT."""
+    cols, gates, lengths = [], [], []
+    for _ in range(PASS_PER_ROW // 2):
+        cols += ["PS", INNER, "BAT", INNER]
+        gates += ["PG", "VSS", "VSS", "PG"]
+        lengths += [PASS_L, CASC_L, CASC_L, PASS_L]
+    return (cols + ["PS"], gates, [], lengths)
+
+
+def replica_chains():
+    """The replica row: the replica (two long fingers and its cascode) and the detector finger in
+    the middle, VW dummies of the pass's length filling the row out to the pass rows' width."""
+    d20 = (["VW", "VW"], ["VW"], [], [REPLICA_L])
+    d10 = (["VW", "VW"], ["VW"], [])
+    replica = ([RI, "RS", RI, RO], ["PG", "PG", "VSS"], [], [REPLICA_L, REPLICA_L, CASC_L])
+    detector = (["PS", "DET"], ["PG"], [])
+    middle = [d20, replica, d10, detector, d10]
+    spare = row_width([pass_chain()], PASS_L) - row_width(middle, PASS_L) - 2 * 0.6
+    nd = max(1, int((spare / 2 - 0.29) / (PASS_L + 0.29)))
+    dummies = (["VW"] * (nd + 1), ["VW"] * nd, [])
+    return [dummies] + middle + [dummies]
+
+
+ARRAY_DX = 18.0     # the pass rows' start right of the PS spine's left edge
+
+
 def replica_offset():
-    """x of the replica row's middle (between the replica and the detector) from the array's x0."""
-    dummies = ([0] * 23, [0] * ((PASS_PER_ROW - 6) // 2), [])
-    return 16.0 + 1.59 + row_width([dummies], PASS_L) + 0.6 + row_width([([0] * 4, [0] * 3, [])], PASS_L) + 0.3
+    """x of the replica row's middle (the dummy between the replica and the detector) from the
+    array's x0."""
+    chains = replica_chains()
+    return ARRAY_DX + 1.59 + row_width(chains[:3], PASS_L) + 0.6 + row_width([chains[3]], PASS_L) / 2
 
 
 def draw_pass(d, x0, y0, units, free=lambda s: True):
     """Rows of PASS_PER_ROW unit fingers, the replica row in the middle. Returns the pins going
-    down to channel B, those going straight down to channel A (RD and DET), and the extent."""
+    down to channel B, those going straight down to channel A (replica_out and the island's), and
+    the extent."""
     rows_n = units // PASS_PER_ROW
     assert rows_n * PASS_PER_ROW == units
     pins = []
-    spine = {"PS": (x0, x0 + 10.0), "PG": (x0 + 12.0, None)}
-    arr_x = x0 + 16.0
+    spine = {"PS": (x0, x0 + 10.0)}
+    arr_x = x0 + ARRAY_DX
     pg_x = snap_slot(x0 + 12.5)
+    vss_x = round(pg_x + SLOT, 3)
     spine["PG"] = (pg_x - 0.17, pg_x + 0.17)
+    spine["VSS"] = (vss_x - 0.17, vss_x + 0.17)
     y = y0
     rows = []
-    pass_chain = ([("PS" if k % 2 == 0 else "BAT") for k in range(PASS_PER_ROW + 1)], ["PG"] * PASS_PER_ROW, [])
-    nd = (PASS_PER_ROW - 6) // 2
-    replica_chains = [
-        (["VW"] * (nd + 1), ["VW"] * nd, []),
-        ([REPLICA[2], REPLICA[2], REPLICA[0], REPLICA[0]], [REPLICA[2], REPLICA[1], REPLICA[0]], []),
-        ([DETECTOR[2], DETECTOR[2], DETECTOR[0], DETECTOR[0]], [DETECTOR[2], DETECTOR[1], DETECTOR[0]], []),
-        (["VW"] * (nd + 1), ["VW"] * nd, []),
-    ]
-    width = row_width([pass_chain], PASS_L)
+    width = row_width([pass_chain()], PASS_L)
     order = ["pass"] * (rows_n // 2) + ["island", "replica"] + ["pass"] * (rows_n - rows_n // 2)
     island = None
     for kind in order:
@@ -704,23 +746,25 @@ def draw_pass(d, x0, y0, units, free=lambda s: True):
             y = itop + 1.0 + ISLAND_TRACKS * TRACK_PITCH + 1.0 + 4.0
             continue
         if kind == "pass":
-            below, above = ["PS", "BAT", "VW"], ["PG"]
-            chains = [pass_chain]
+            below, above = ["PS", "BAT", INNER, "VW"], ["PG", "VSS"]
+            chains = [pass_chain()]
             bh = 1.5
         else:
-            below, above = ["PS", "RS", "RD", "DET", "VW"], ["PG", "VW", "RS", "RD", "DET", "PS"]
-            chains = replica_chains
+            below, above = ["PS", "RS", RI, RO, "DET", "VW"], ["PG", "VSS", "VW"]
+            chains = replica_chains()
             bh = 0.5
         depth = 1.29 + 0.5 + len(below) * (bh + BAR_GAP)
         yd = y + depth
         row = draw_row(d, arr_x + 1.59, yd, True, PASS_WF, PASS_L, chains, "VW", below, above, bar_h=bh,
-                       width=width + 3.18, clip=("RS", "RD", "DET"))
+                       width=width + 3.18, clip=("RS", RI, RO, "DET"))
         rows.append((kind, row))
         y = row.box[3] + 1.0
     x_right = max(r.box[2] for _, r in rows)
     vw_x = snap_slot(x_right + 1.5)
-    bat0 = x_right + 3.5
+    inner_x = round(vw_x + SLOT, 3)
+    bat0 = inner_x + 1.2
     spine["VW"] = (vw_x - 0.17, vw_x + 0.17)
+    spine[INNER] = (inner_x - 0.17, inner_x + 0.17)
     spine["BAT"] = (bat0, bat0 + 10.0)
     y_lo = min(r.box[1] for _, r in rows)
     y_hi = max(r.box[3] for _, r in rows)
@@ -741,10 +785,9 @@ def draw_pass(d, x0, y0, units, free=lambda s: True):
                 for i in range(nx):
                     for j in range(ny):
                         d.cut("via2", (a + b) / 2 + (i - (nx - 1) / 2) * 0.5, yb + (j - (ny - 1) / 2) * 0.5)
-    # replica row: RS, RD, DET bars go down to channel B
+    # replica row: one riser from each of the RS, replica_out and DET bars (replica_out straight
+    # to channel A, DET to the island's channel, RS to channel B), kept 4 slots apart
     kind, row = next((k, r) for k, r in rows if k == "replica")
-    # each of RS, RD, DET: a met3 jumper joins its bar above to its bar below, and one riser
-    # leaves from the bar below (RD and DET straight to channel A, kept 4 slots apart)
     taken = set()
     through = []
     ipins, iy, iused, n_lower = island
@@ -753,10 +796,8 @@ def draw_pass(d, x0, y0, units, free=lambda s: True):
         return (free(s) and all(abs(s - u) > 0.5 for u in iused)
                 and all(abs(s - t) > apart * SLOT - 0.01 for t in taken))
 
-    for net in ("RS", "RD", "DET"):
-        lo_bar = [(yb, xb0, xb1) for n, yb, xb0, xb1, side in row.bars if n == net and side == "below"][0]
-        hi_bar = [(yb, xb0, xb1) for n, yb, xb0, xb1, side in row.bars if n == net and side == "above"][0]
-        xb0, xb1 = max(lo_bar[1], hi_bar[1]), min(lo_bar[2], hi_bar[2])
+    for net in ("RS", RO, "DET"):
+        yb, xb0, xb1 = [(yb, xb0, xb1) for n, yb, xb0, xb1, side in row.bars if n == net and side == "below"][0]
         s = snap_slot((xb0 + xb1) / 2)
         tries = 0
         while not ok(s, 4):
@@ -764,10 +805,7 @@ def draw_pass(d, x0, y0, units, free=lambda s: True):
             s = round(snap_slot((xb0 + xb1) / 2) + ((tries + 1) // 2) * SLOT * (1 if tries % 2 else -1), 3)
             assert xb0 + 0.4 < s < xb1 - 0.4 and tries < 60, (net, xb0, xb1)
         taken.add(s)
-        d.rect("met3", s - RISER_W / 2, lo_bar[0] - 0.2, s + RISER_W / 2, hi_bar[0] + 0.2)
-        d.cut("via2", s, lo_bar[0])
-        d.cut("via2", s, hi_bar[0])
-        {"RS": pins, "RD": through, "DET": ipins}[net].append((net, s, lo_bar[0], "met3"))
+        {"RS": pins, RO: through, "DET": ipins}[net].append((net, s, yb, "met2"))
     # the island's channel; its nets from outside come straight down from it to channel A
     outside = ["pb", "vnb", "ENH", "ENHB", "VDD", "VSS", "bst"]
     centre = sum(x for _, x, _, _ in ipins) / len(ipins)
@@ -786,6 +824,7 @@ def draw_pass(d, x0, y0, units, free=lambda s: True):
     through += [(n, s, itrack[n], "met3") for n, s in jumps]
     # the spines go down to the channel as risers
     pins.append(("PG", pg_x, y_lo + 0.5, "met3"))
+    pins.append(("VSS", vss_x, y_lo + 0.5, "met3"))
     pins.append(("VW", vw_x, y_lo + 0.5, "met3"))
     bat_x = snap_slot(bat0 + 5.0)
     pins.append(("BAT", bat_x, y_lo + 0.5, "met3"))
@@ -824,7 +863,7 @@ def build(units, tracks_a=60, tracks_b=60):
 
     p_pins, through, p_ext = draw_pass(d, pass_x, pass_y0, units, free)
     keep = {LABEL_NET.get(p, p) for p in PORTS} - {"VDDF", "SNSF", "PS", "BAT", "RSELHB"}
-    cross = ["SET", "PG", "VW", "BAT"]
+    cross = ["SET", "PG", "VW", "BAT", "VSS"]
     x_cross = snap_slot(max(amp_x1, r_ext[2], p_ext[2]) + 30.0)
     cross_x = {}
     for i, net in enumerate(cross):
