@@ -8,12 +8,15 @@
 #                   configuration in signoff/, and print signoff/pending
 #   make seq        synthesise the sequencer and write its SPICE netlist (build/seq/)
 #   make sim BENCH=loop CORNER=tt   one bench at one corner, while designing
+#                   (CONFIG=benches/blocks.toml for the block benches on their schematics)
+#   make layout     draw the core, extract it and regroup the pass fingers (build/extracted/)
 #   make plots      the datasheet plots (doc/img/) from the last `signoff run`
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CONFIG ?= signoff/charger.toml
 BENCH ?= fullscale
 CROSSINGS := fs_cold_3v0 ff_hot_3v0 ss_hot_3v0 ff_cold_3v6 ff_res_high ss_res_low
 CROSSING_BENCHES := blk_ls_up blk_guard blk_idac blk_ota blk_pass blk_rnet fullscale replica enable loop
@@ -23,6 +26,7 @@ CORNER ?= tt
 all: main
 
 include mk/seq.mk
+include mk/layout.mk
 
 setup:
 	apt-get update -qq
@@ -33,7 +37,7 @@ setup:
 	  test -d $(PDK_ROOT)/sky130A || { echo "MISSING: the sky130A kit under $(PDK_ROOT)"; missing=1; }; \
 	  test $$missing = 0 || { echo "a tool the project needs is missing"; exit 1; }
 
-main: build/seq/test_seq.spice
+main: build/seq/test_seq.spice $(CORE_GROUPED)
 	@echo "== charge current at every code, tt, cell at 0 and 1.2 V (a few seconds)"
 	@$(SIGNOFF) sim signoff/charger.toml inl --corner tt --samples 0 --out build/main/codes > build/main-codes.log
 	@$(PYTHON) tools/code_table.py build/main/codes/spec/inl/tt_vbat_0/run.log build/main/codes/spec/inl/tt_vbat_1.2/run.log
@@ -46,7 +50,7 @@ pytest:
 
 # The configurations run side by side, each on its share of the cores; each log is printed
 # whole when its run ends, and any run that fails fails the target.
-signoff: build/seq/test_seq.spice
+signoff: build/seq/test_seq.spice $(CORE_GROUPED)
 	@mkdir -p build/ci
 	@for c in $(CONFIGS); do n=$$(basename $$c .toml); \
 	  case $$n in charger) j=5 ;; charger_own) j=2 ;; *) j=1 ;; esac; \
@@ -56,17 +60,17 @@ signoff: build/seq/test_seq.spice
 	  echo "== signoff run $$c"; cat build/ci/$$n.log; \
 	  test "$$(cat build/ci/$$n.rc)" = 0 || status=1; done; exit $$status
 
-test: build/seq/test_seq.spice pytest signoff
+test: build/seq/test_seq.spice $(CORE_GROUPED) pytest signoff
 	@echo "== signoff/pending (what is not met or not built yet)"
 	@cat signoff/pending
 
-sim: build/seq/test_seq.spice
-	$(SIGNOFF) sim signoff/charger.toml $(BENCH) --corner $(CORNER)
+sim: build/seq/test_seq.spice $(CORE_GROUPED)
+	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 crossings: build/seq/test_seq.spice
 	@mkdir -p build/crossings
 	@for c in $(CROSSINGS); do echo "== crossing $$c"; \
-	  $(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$c --samples 0 \
+	  $(SIGNOFF) sim benches/blocks.toml $(CROSSING_BENCHES) --corner $$c --samples 0 \
 	    --out build/crossings/$$c 2>&1 | tee build/crossings/$$c.log | grep -v "^row "; done
 
 plots:
