@@ -95,7 +95,7 @@ CFC   innc 0 1e6
 CLC   outc 0 220p
 IBC   ibc 0 10u
 RIBC  ibc 0 30meg
-RDC   vddm detc 100k
+RDC   vddm detc 470k
 XC    inpc innc outc detc ibc enh enhb vddm vddm 0 ota
 
 * ---- XD: enable transient at code 0 with the loop closed through the pass stand-in ----
@@ -144,6 +144,25 @@ XE    inpe inne oute dete ibe enh enhb vddm vddm 0 ota
 set num_threads=1
 set vdd_v = "$&vddc"
 * Each analysis opens a new plot, so figures are carried between analyses as shell variables.
+* ---------------- operating point: output branch currents (XA full scale, XB code 0) ----------------
+op
+let ib_a1 = @m.xa.xmnb1.msky130_fd_pr__nfet_g5v0d10v5[id]
+let ib_a2 = @m.xa.xmnb2.msky130_fd_pr__nfet_g5v0d10v5[id]
+let ib_b1 = @m.xb.xmnb1.msky130_fd_pr__nfet_g5v0d10v5[id]
+let ib_b2 = @m.xb.xmnb2.msky130_fd_pr__nfet_g5v0d10v5[id]
+let it_a = @m.xa.xmt.msky130_fd_pr__nfet_g5v0d10v5[id]
+let if_a1 = -@m.xa.xmps1.msky130_fd_pr__pfet_g5v0d10v5[id]
+let ibr = vector(4)
+let ibr[0] = ib_a1
+let ibr[1] = ib_a2
+let ibr[2] = ib_b1
+let ibr[3] = ib_b2
+let ibr_min_ua = vecmin(ibr)*1e6
+let itail_ua = it_a*1e6
+let ifold_ua = if_a1*1e6
+echo "ibr_min_ua = $&ibr_min_ua"
+echo "itail_ua = $&itail_ua"
+echo "ifold_ua = $&ifold_ua"
 * ---------------- AC, differential input (XA, XB, XE) ----------------
 alter VINPA acmag = 1
 alter VINPB acmag = 1
