@@ -67,14 +67,22 @@ XMX2N bst dxb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.6 as=0.6 pd=3.
 XMX2P bst dxb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
 
 * gate drive clamp
-* The finger's current / 8 against 2 uA: above ~16 uA (1.6 x full scale) the excess, x160,
-* pulls OUT up, so the pass's gate drive cannot pass what ~20 mA needs, even with the cell open.
-* The x160 outweighs the amplifier's largest pull-down.
+* The finger's current / 8 against 1.5 uA: above ~12 uA (1.2 x full scale) the excess, x256,
+* pulls OUT up. The low threshold bounds the gate charge stored while the cell is open, which
+* comes out as a current surge when it is reconnected; x256 outweighs the amplifier's pull-down.
 XMCM cy DET VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=2 ad=0.6 as=0.6 pd=3.2 ps=3.2
-XMCR cy pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=16 L=4 ad=9.6 as=9.6 pd=33.2 ps=33.2
+XMCR cy pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=12 L=4 ad=7.2 as=7.2 pd=25.2 ps=25.2
 XMCY cy cy VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 ad=0.6 as=0.6 pd=3.2 ps=3.2
-XMCP up cy VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=160 L=1 nf=8 ad=54 as=54 pd=185.4 ps=185.4
+XMCP up cy VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=256 L=1 nf=16 ad=81.6 as=81.6 pd=282.2 ps=282.2
 XMSY cy ENH VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
+
+* OUT low clamp
+* Reconnecting the cell pulls the pass drain down by volts within nanoseconds, and the gate
+* follows through the channel; MCL sources mA into OUT once it falls below ~0 V, gate held just
+* under an NMOS threshold by a 40x smaller diode on tens of nA.
+XMLB vlo pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 ad=0.6 as=0.6 pd=3.2 ps=3.2
+XMLD vlo vlo VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=1 ad=6 as=6 pd=21.2 ps=21.2
+XMCL VDD vlo OUT VSS sky130_fd_pr__nfet_g5v0d10v5 W=200 L=0.5 nf=10 ad=66 as=66 pd=226.6 ps=226.6
 
 * turn-on boost
 XMB1 nb1 bst nb2 VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 ad=6 as=6 pd=21.2 ps=21.2

@@ -1,7 +1,9 @@
 reconnect: charge current and PG when the cell is opened while charging, then reconnected
 * charger_analog at code 15, EN raised at 5 us (as in enable); the cell (0.6 V through 1 ohm) is
 * opened at 40 us for 100 us by a switch of 1 Mohm off-resistance with 10 ns edges, and
-* reconnected at 140 us. Prints ipk_ma (peak charge current after reconnection), pg_min_v (lowest
+* reconnected at 140 us. Prints ipk_ma (peak current the pass delivers after reconnection: the
+* supply current's rise over its value while charging), icell_pk_ma (peak cell current, which
+* adds the discharge of the pass drain's own capacitance through 1 ohm), pg_min_v (lowest
 * PG over the whole run), pg_open_v (PG just before reconnection), ich_ma (settled current) and
 * t_back_us (from reconnection until the current stays within 1 % of its settled value).
 * The switch is a bench stand-in outside the product circuit.
@@ -28,28 +30,33 @@ VENP enxp 0 dc 0 pulse(0 {vdd18} 5u 2n 2n 1 2)
 RENP enxp enx 1k
 XDUT vdd 0 vdd18 bat test iref c0 c1 c2 c3 enx rsel charger_analog
 .control
-save i(vcell) v(xdut.pg) v(bat)
+save i(vcell) i(vvdd) v(xdut.pg) v(bat)
 tran 10n 220u 0 20n
 let ich = i(vcell)
 meas tran ich_set avg ich from=30u to=40u
 meas tran ich_end avg ich from=210u to=220u
 meas tran ipk max ich from=140u to=220u
+let isup = -i(vvdd)
+meas tran isup_pk max isup from=140u to=220u
+meas tran isup_set avg isup from=30u to=40u
 meas tran pg_min min v(xdut.pg)
 meas tran pg_open find v(xdut.pg) at=139.9u
 let err = abs(ich/ich_end - 1)
 meas tran t_last when err=0.01 cross=last from=140u
-let ipk_ma = ipk*1e3
+let icell_pk_ma = ipk*1e3
+let ipk_ma = (isup_pk - isup_set + ich_set)*1e3
 let ich_ma = ich_end*1e3
 let ich_before_ma = ich_set*1e3
 let t_back_us = (t_last - 140u)*1e6
 let pg_min_v = pg_min
 let pg_open_v = pg_open
 echo "ipk_ma = $&ipk_ma"
+echo "icell_pk_ma = $&icell_pk_ma"
 echo "pg_min_v = $&pg_min_v"
 echo "pg_open_v = $&pg_open_v"
 echo "ich_before_ma = $&ich_before_ma"
 echo "ich_ma = $&ich_ma"
 echo "t_back_us = $&t_back_us"
-wrdata reconnect.dat ich v(xdut.pg) v(bat)
+wrdata reconnect.dat ich v(xdut.pg) v(bat) isup
 .endc
 .end
