@@ -22,7 +22,8 @@ XMIN f2 INN tail VSS sky130_fd_pr__nfet_g5v0d10v5 W=400 L=1.5 nf=4 ad=150 as=150
 
 * folded cascode
 * Fold sources: 27 PMOS units each, half the tail (24 units) plus 3 units for the output branch.
-* The 3.75 uA margin is about 9 sigma of the tail's mismatch against the fold sources.
+* The margin is ten times the branch current's spread from the mirrors' mismatch (0.35 uA at
+* ss_cold), so no draw starves the output; grow the fold sources with the tail.
 XMPS1 f1 pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=270 L=4 nf=27 ad=84 as=84 pd=296.8 ps=296.8
 XMPS2 f2 pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=270 L=4 nf=27 ad=84 as=84 pd=296.8 ps=296.8
 XMPC1 nb IB f1 VDD sky130_fd_pr__pfet_g5v0d10v5 W=20 L=1 ad=12 as=12 pd=41.2 ps=41.2

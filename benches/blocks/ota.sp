@@ -15,7 +15,10 @@ ota block bench: error amplifier into the pass gate; gain, UGF, PM, CMRR, PSRR, 
 *   XE  OUT held at VDD - 1 V by a source: gm (AC short-circuit output current, DM input) and, in
 *       the transient, the boost current (DET current dropped to 0 at 30 us) and the detector's
 *       release threshold (DET current ramped from 33 us; figure det_thr_ua).
-* Figures: gm_us (XE), adc_db (XA), adc0_db, ugf_khz, pm_deg (XB), ugf0_khz = ugf_khz x 0.135
+* Figures: ibr_min_ua, the smallest output-branch current (MNB1, MNB2 of XA and XB at their
+* operating points): a starved amplifier (tail >= both fold sources) reads ~0 here while its
+* loop still reads a fine phase margin; itail_ua and ifold_ua (XA's tail and one fold source);
+* gm_us (XE), adc_db (XA), adc0_db, ugf_khz, pm_deg (XB), ugf0_khz = ugf_khz x 0.135
 * (code-0 loop estimate, k0 of A5), ugf_fs_khz, pm_fs_deg (XA), cmrr_db, psrr_db (XA, at 1 mHz),
 * vout_min, vout_max (XC), iq_ua (XD's VDD pin, settled, code 0), iq_fs_ua (XA's, full scale),
 * ioff_ua and out_off_mv (XD before the enable: supply current, VDD - OUT), vos_mv (XA's
@@ -95,6 +98,7 @@ CFC   innc 0 1e6
 CLC   outc 0 220p
 IBC   ibc 0 10u
 RIBC  ibc 0 30meg
+* DET fed ~5 uA, a mid-code finger current (below the gate-drive clamp's threshold)
 RDC   vddm detc 470k
 XC    inpc innc outc detc ibc enh enhb vddm vddm 0 ota
 
