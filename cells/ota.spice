@@ -39,7 +39,13 @@ XMNB2 nc2 nb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=4 ad=6 as=6 pd=21.2 ps=
 XMI OUT iso up VW sky130_fd_pr__pfet_g5v0d10v5 W=20 L=0.5 ad=12 as=12 pd=41.2 ps=41.2
 XMIVP iso ENH VW VW sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
 XMIVN iso ENH VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
-XMSU OUT ENH VW VW sky130_fd_pr__pfet_g5v0d10v5 W=20 L=0.5 ad=12 as=12 pd=41.2 ps=41.2
+* pull-up while disabled: from VDD, not VW, so PG's charge is not drawn through the well
+* switch; MSU2 (well on VW) opens it when VDD falls below the cell, its gate on vdl
+XMSU su ENH VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=20 L=0.5 ad=12 as=12 pd=41.2 ps=41.2
+XMSU2 OUT vdl su VW sky130_fd_pr__pfet_g5v0d10v5 W=20 L=0.5 ad=12 as=12 pd=41.2 ps=41.2
+* vdl: VW when VDD is absent, 0 otherwise
+XMVDP vdl VDD VW VW sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
+XMVDN vdl VDD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
 
 * enable
 XMSP pb ENH VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2

@@ -2,7 +2,8 @@ enedge: charge current and well node at the enable edges
 * charger_analog at {code}, cell at {vbat} through 1 ohm (fixture); EN rises at 5 us and falls
 * at 45 us (1.8 V logic through 1 kohm, 2 ns edges). Prints the charge current's extremes in
 * the 1 us after each edge (kick_on_min_ma, kick_on_max_ma; kick_off_min_ma, kick_off_max_ma),
-* the well node's largest drop below VDD (vw_drop_mv) and PG's lowest value (pg_min_v).
+* the well node's largest drop below VDD (vw_drop_mv; vw_drop_on_mv and vw_drop_off_mv in the
+* windows after each edge) and PG's lowest value (pg_min_v).
 .param code=15 en=0 rsel=0 vbat=0.6
 .include benches/common/fixture.spice
 .include benches/common/code_dc.spice
@@ -21,6 +22,9 @@ meas tran kon_max max ich from=4.9u to=6u
 meas tran koff_min min ich from=44.9u to=46u
 meas tran koff_max max ich from=44.9u to=46u
 meas tran vw_drop max vwd
+meas tran vw_drop_on max vwd from=4.9u to=10u
+meas tran vw_drop_off max vwd from=44.9u to=55u
+meas tran t_vw when vwd=vw_drop_off from=44.9u to=55u
 meas tran pg_min min v(xdut.pg)
 let kick_on_min_ma = kon_min
 let kick_on_max_ma = kon_max
@@ -33,6 +37,10 @@ echo "kick_on_max_ma = $&kick_on_max_ma"
 echo "kick_off_min_ma = $&kick_off_min_ma"
 echo "kick_off_max_ma = $&kick_off_max_ma"
 echo "vw_drop_mv = $&vw_drop_mv"
+let vw_drop_on_mv = vw_drop_on
+let vw_drop_off_mv = vw_drop_off
+echo "vw_drop_on_mv = $&vw_drop_on_mv"
+echo "vw_drop_off_mv = $&vw_drop_off_mv"
 echo "pg_min_v = $&pg_min_v"
 .endc
 .end
