@@ -1,11 +1,14 @@
 reconnect: charge current and PG when the cell is opened while charging, then reconnected
 * charger_analog at code 15, EN raised at 5 us (as in enable); the cell (0.6 V through 1 ohm) is
-* opened at 40 us for 100 us by a switch of 1 Mohm off-resistance with 10 ns edges, and
-* reconnected at 140 us. Prints ipk_ma (peak current the pass delivers after reconnection: the
-* supply current's rise over its value while charging), icell_pk_ma (peak cell current, which
+* opened at 40 us for 100 us by a switch of 1 Mohm off-resistance (1 mohm on; its control has
+* 10 ns edges, but the switch changes state at once), and reconnected at 140 us. Prints ipk_ma
+* (peak supply current after reconnection less the quiescent current: the pass's surge plus
+* the discharge of the sense-side capacitance), icell_pk_ma (peak cell current, which
 * adds the discharge of the pass drain's own capacitance through 1 ohm), pg_min_v (lowest
 * PG over the whole run), pg_open_v (PG just before reconnection), ich_ma (settled current) and
-* t_back_us (from reconnection until the current stays within 1 % of its settled value).
+* t_back_us (from reconnection until the current stays within 1 % of its settled value); the
+* cell current 10 ns, 100 ns and 1 us after reconnection (ich_10ns_ma, ich_100ns_ma, ich_1us_ma),
+* the time it stays above 10.5 mA (t_over_us) and the time PG spends below -0.3 V (t_pg_neg_ns).
 * The switch is a bench stand-in outside the product circuit.
 .param code=15 en=0 rsel=0 vbat=0.6
 .param topen=40u tclose=140u
@@ -40,6 +43,12 @@ let isup = -i(vvdd)
 meas tran isup_pk max isup from=140u to=220u
 meas tran isup_set avg isup from=30u to=40u
 meas tran pg_min min v(xdut.pg)
+meas tran i10n find ich at=140.01u
+meas tran i100n find ich at=140.1u
+meas tran i1u find ich at=141u
+meas tran t_hi when ich=10.5m fall=last from=140u
+let m = v(xdut.pg) lt -0.3
+meas tran t_neg integ m from=140u to=220u
 meas tran pg_open find v(xdut.pg) at=139.9u
 let err = abs(ich/ich_end - 1)
 meas tran t_last when err=0.01 cross=last from=140u
@@ -57,6 +66,16 @@ echo "pg_open_v = $&pg_open_v"
 echo "ich_before_ma = $&ich_before_ma"
 echo "ich_ma = $&ich_ma"
 echo "t_back_us = $&t_back_us"
+let ich_10ns_ma = i10n*1e3
+let ich_100ns_ma = i100n*1e3
+let ich_1us_ma = i1u*1e3
+let t_over_us = (t_hi - 140u)*1e6
+let t_pg_neg_ns = t_neg*1e9
+echo "ich_10ns_ma = $&ich_10ns_ma"
+echo "ich_100ns_ma = $&ich_100ns_ma"
+echo "ich_1us_ma = $&ich_1us_ma"
+echo "t_over_us = $&t_over_us"
+echo "t_pg_neg_ns = $&t_pg_neg_ns"
 wrdata reconnect.dat ich v(xdut.pg) v(bat) isup
 .endc
 .end
