@@ -83,14 +83,6 @@ XMCY cy cy VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 ad=0.6 as=0.6 pd=3.2 ps=
 XMCP up cy VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=256 L=1 nf=16 ad=81.6 as=81.6 pd=282.2 ps=282.2
 XMSY cy ENH VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
 
-* OUT low clamp
-* Reconnecting the cell pulls the pass drain down by volts within nanoseconds, and the gate
-* follows through the channel; MCL sources mA into OUT once it falls below ~0 V, gate held just
-* under an NMOS threshold by a 40x smaller diode on tens of nA.
-XMLB vlo pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 ad=0.6 as=0.6 pd=3.2 ps=3.2
-XMLD vlo vlo VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=1 ad=6 as=6 pd=21.2 ps=21.2
-XMCL VDD vlo OUT VSS sky130_fd_pr__nfet_g5v0d10v5 W=200 L=0.5 nf=10 ad=66 as=66 pd=226.6 ps=226.6
-
 * turn-on boost
 XMB1 nb1 bst nb2 VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 ad=6 as=6 pd=21.2 ps=21.2
 XMB2 OUT ENH nb1 VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 ad=6 as=6 pd=21.2 ps=21.2
