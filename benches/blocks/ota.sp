@@ -15,7 +15,10 @@ ota block bench: error amplifier into the pass gate; gain, UGF, PM, CMRR, PSRR, 
 *   XE  OUT held at VDD - 1 V by a source: gm (AC short-circuit output current, DM input) and, in
 *       the transient, the boost current (DET current dropped to 0 at 30 us) and the detector's
 *       release threshold (DET current ramped from 33 us; figure det_thr_ua).
-* Figures: gm_us (XE), adc_db (XA), adc0_db, ugf_khz, pm_deg (XB), ugf0_khz = ugf_khz x 0.135
+* Figures: ibr_min_ua, the smallest output-branch current (MNB1, MNB2 of XA and XB at their
+* operating points): a starved amplifier (tail >= both fold sources) reads ~0 here while its
+* loop still reads a fine phase margin; itail_ua and ifold_ua (XA's tail and one fold source);
+* gm_us (XE), adc_db (XA), adc0_db, ugf_khz, pm_deg (XB), ugf0_khz = ugf_khz x 0.135
 * (code-0 loop estimate, k0 of A5), ugf_fs_khz, pm_fs_deg (XA), cmrr_db, psrr_db (XA, at 1 mHz),
 * vout_min, vout_max (XC), iq_ua (XD's VDD pin, settled, code 0), iq_fs_ua (XA's, full scale),
 * ioff_ua and out_off_mv (XD before the enable: supply current, VDD - OUT), vos_mv (XA's
@@ -95,7 +98,8 @@ CFC   innc 0 1e6
 CLC   outc 0 220p
 IBC   ibc 0 10u
 RIBC  ibc 0 30meg
-RDC   vddm detc 100k
+* DET fed ~5 uA, a mid-code finger current (below the gate-drive clamp's threshold)
+RDC   vddm detc 470k
 XC    inpc innc outc detc ibc enh enhb vddm vddm 0 ota
 
 * ---- XD: enable transient at code 0 with the loop closed through the pass stand-in ----
@@ -144,6 +148,25 @@ XE    inpe inne oute dete ibe enh enhb vddm vddm 0 ota
 set num_threads=1
 set vdd_v = "$&vddc"
 * Each analysis opens a new plot, so figures are carried between analyses as shell variables.
+* ---------------- operating point: output branch currents (XA full scale, XB code 0) ----------------
+op
+let ib_a1 = @m.xa.xmnb1.msky130_fd_pr__nfet_g5v0d10v5[id]
+let ib_a2 = @m.xa.xmnb2.msky130_fd_pr__nfet_g5v0d10v5[id]
+let ib_b1 = @m.xb.xmnb1.msky130_fd_pr__nfet_g5v0d10v5[id]
+let ib_b2 = @m.xb.xmnb2.msky130_fd_pr__nfet_g5v0d10v5[id]
+let it_a = @m.xa.xmt.msky130_fd_pr__nfet_g5v0d10v5[id]
+let if_a1 = -@m.xa.xmps1.msky130_fd_pr__pfet_g5v0d10v5[id]
+let ibr = vector(4)
+let ibr[0] = ib_a1
+let ibr[1] = ib_a2
+let ibr[2] = ib_b1
+let ibr[3] = ib_b2
+let ibr_min_ua = vecmin(ibr)*1e6
+let itail_ua = it_a*1e6
+let ifold_ua = if_a1*1e6
+echo "ibr_min_ua = $&ibr_min_ua"
+echo "itail_ua = $&itail_ua"
+echo "ifold_ua = $&ifold_ua"
 * ---------------- AC, differential input (XA, XB, XE) ----------------
 alter VINPA acmag = 1
 alter VINPB acmag = 1
