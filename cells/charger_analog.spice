@@ -9,8 +9,8 @@ XL3 C3 VDD18 VDD VSS B3 BB3 ls_up
 XLE EN VDD18 VDD VSS ENL ENLB ls_up
 XLR RSEL VDD18 VDD VSS RSL RSLB ls_up
 
-* guard: lockout, VDD18 and reference checks
-Xguard ENL RSL VDD18 IRSNS IREF VDD VSS ENH ENHB RSELH RSELHB guard
+* guard: lockout, VDD18, reference and open-cell checks
+Xguard ENL RSL VDD18 IRSNS IREF BAT VDD VSS ENH ENHB RSELH RSELHB guard
 
 * current DAC
 Xidac IREF B0 B1 B2 B3 BB0 BB1 BB2 BB3 ENH ENHB SET IBOTA IRSNS VDD VSS idac

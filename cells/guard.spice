@@ -1,5 +1,5 @@
 * Supply and reference guard
-.subckt guard ENIN RSELIN VDD18 IRSNS VREF VDD VSS ENH ENHB RSELH RSELHB
+.subckt guard ENIN RSELIN VDD18 IRSNS VREF BAT VDD VSS ENH ENHB RSELH RSELHB
 
 * comparator bias
 * Tails are half units mirrored from the reference diode (VREF), so with the reference gone
@@ -87,6 +87,15 @@ XIA2 B18 G18 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2
 XIB1 BV GV VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
 XIB2 BV GV VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
 
+* open-cell detector, CO high = cell present
+* With the cell open the pass pulls BAT up to the supply, and its stored gate charge would come
+* out as a surge at reconnection. The PMOS sees VDD - BAT (at least 1.8 V while charging, near 0
+* with the cell open) against half a unit from the reference, and draws no current from the cell.
+XCP CO BAT VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1.2 as=1.2 pd=5.2 ps=5.2
+XCN CO VREF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 ad=2.4 as=2.4 pd=9.2 ps=9.2
+XIC1 BC CO VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
+XIC2 BC CO VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
+
 * IREF-good detector, IRSNS high = reference absent
 * Weak pull-up of four long devices in series, 0.31-0.53 uA over the corners, against the DAC's
 * 2.5 uA sense unit.
@@ -97,13 +106,15 @@ XPB4 IRSNS VSS IRS_3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.252 as=0.
 * Holds IRSNS at "absent" while VDD ramps faster than the pull-up can follow.
 XCR VDD IRSNS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
-* OK = NOR(B18, BV, IRSNS)
+* OK = NOR(B18, BV, BC, IRSNS)
 XOP1 OK_1 B18 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
 XOP2 OK_2 BV OK_1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
-XOP3 OK IRSNS OK_2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
+XOP4 OK_3 BC OK_2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
+XOP3 OK IRSNS OK_3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
 XON1 OK B18 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
 XON2 OK BV VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
 XON3 OK IRSNS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
+XON4 OK BC VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
 
 * ENH = ENIN and OK
 XEP1 ENP ENIN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2

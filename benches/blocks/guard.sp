@@ -36,7 +36,9 @@ BRS rssrc 0 V = v(rsl)*v(vdd)
 REN ensrc enin 1k
 RRS rssrc rselin 1k
 
-XDUT enin rselin vdd18 irsns vref vdd vss enh enhb rselh rselhb guard
+XDUT enin rselin vdd18 irsns vref bat vdd vss enh enhb rselh rselhb guard
+* a flat cell, so that the open-cell detector stays quiet while the supply ramps
+VBAT bat 0 0
 
 CL1 enh 0 0.5p
 CL2 enhb 0 0.5p

@@ -1,8 +1,10 @@
 power_reconnect: cell opened for 100 us while charging, then reconnected
 * Charging at code 15 from the operating point; the cell's lead opens at 40 us (a 1 Mohm bench switch) and
-* closes at 140 us. Prints pg_min_v (the pass gate's lowest level), peak_ma (the largest charge
-* current after reconnection) and, from tools/measure.py step, settle_us (from reconnection into
-* 1 % of the final current).
+* closes at 140 us. Prints pg_min_v (the pass gate's lowest level), peak_ma (the largest cell
+* current after reconnection, which includes the discharge of the pin's own capacitance from
+* the supply level), supply_peak_ma (the largest current from VDD after reconnection, the pass's
+* surge) and, from tools/measure.py step, settle_us (from reconnection into 1 % of the final
+* current).
 .param vbat=0.6 code=15 en=1 rsel=0
 VVDD vddp 0 {vdd}
 RVDD vddp vdd 0.1
@@ -24,13 +26,16 @@ VTEST testp 0 1.0
 .include cells/charger_analog.spice
 XDUT vdd 0 vdd18 bat test iref c0 c1 c2 c3 en rsel charger_analog
 .control
-save i(vcell) v(evt) v(xdut.pg)
+save i(vcell) i(vvdd) v(evt) v(xdut.pg)
 tran 20n 200u
 meas tran pg_min_v min v(xdut.pg) from=1u to=200u
 meas tran imax max i(vcell) from=140u to=200u
 let peak_ma = imax*1e3
+meas tran isup min i(vvdd) from=140u to=200u
+let supply_peak_ma = -isup*1e3
 echo "pg_min_v = $&pg_min_v"
 echo "peak_ma = $&peak_ma"
+echo "supply_peak_ma = $&supply_peak_ma"
 wrdata step.dat i(vcell) v(evt)
 .endc
 .end
