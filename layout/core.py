@@ -18,53 +18,65 @@ import klayout.db as db
 DEVICES = {
     # ota: bias
     "MPD": ("p", "pb", "pb", "VDD", "VDD", 80, 4, 8),
-    "MPL1": ("p", "nl1", "pb", "VDD", "VDD", 20, 4, 2),
-    "MPLC": ("p", "vnb", "IB", "nl1", "VDD", 4, 1, 1),
+    "MPL1": ("p", "nl1", "pb", "VDD", "VDD", 40, 4, 4),
+    "MPLC": ("p", "vnb", "IB", "nl1", "VDD", 8, 1, 1),
+    "MND": ("n", "vnb", "vnb", "VSS", "VSS", 8, 8, 4),
     "MPL2": ("p", "vcn", "pb", "VDD", "VDD", 10, 4, 1),
     "MNCB": ("n", "vcn", "vcn", "VSS", "VSS", 1, 5, 1),
-    "MND": ("n", "vnb", "vnb", "VSS", "VSS", 8, 2, 2),
     # ota: input stage and folded cascode
-    "MT": ("n", "tail", "vnb", "VSS", "VSS", 160, 2, 40),
-    "MIP": ("n", "f1", "SET", "tail", "VSS", 200, 1.5, 2),
-    "MIN": ("n", "f2", "SNSK", "tail", "VSS", 200, 1.5, 2),
-    "MPS1": ("p", "f1", "pb", "VDD", "VDD", 230, 4, 23),
-    "MPS2": ("p", "f2", "pb", "VDD", "VDD", 230, 4, 23),
+    "MT": ("n", "tail", "vnb", "VSS", "VSS", 96, 8, 48),
+    "MIP": ("n", "f1", "SET", "tail", "VSS", 400, 1.5, 4),
+    "MIN": ("n", "f2", "SNSK", "tail", "VSS", 400, 1.5, 4),
+    "MPS1": ("p", "f1", "pb", "VDD", "VDD", 270, 4, 27),
+    "MPS2": ("p", "f2", "pb", "VDD", "VDD", 270, 4, 27),
     "MPC1": ("p", "nb", "IB", "f1", "VDD", 20, 1, 1),
-    "MPC2": ("p", "OTAOUT", "IB", "f2", "VDD", 20, 1, 1),
+    "MPC2": ("p", "up", "IB", "f2", "VDD", 20, 1, 1),
     "MNC1": ("n", "nb", "vcn", "nc1", "VSS", 10, 2, 1),
     "MNC2": ("n", "OTAOUT", "vcn", "nc2", "VSS", 10, 2, 1),
     "MNB1": ("n", "nc1", "nb", "VSS", "VSS", 10, 4, 1),
     "MNB2": ("n", "nc2", "nb", "VSS", "VSS", 10, 4, 1),
+    # ota: output isolation and the pull-up's isolation, on VW
+    "MI": ("p", "OTAOUT", "iso", "up", "VW", 20, 0.5, 1),
+    "MIVP": ("p", "iso", "ENH", "VW", "VW", 2, 0.5, 1),
+    "MIVN": ("n", "iso", "ENH", "VSS", "VSS", 1, 0.5, 1),
+    "MSU": ("p", "su", "ENH", "VDD", "VDD", 20, 0.5, 1),
+    "MSU2": ("p", "OTAOUT", "vdl", "su", "VW", 20, 0.5, 1),
+    "MVDP": ("p", "vdl", "VDD", "VW", "VW", 2, 0.5, 1),
+    "MVDN": ("n", "vdl", "VDD", "VSS", "VSS", 1, 0.5, 1),
     # ota: enable
-    "MSU": ("p", "OTAOUT", "ENH", "VDD", "VDD", 20, 0.5, 1),
     "MSP": ("p", "pb", "ENH", "VDD", "VDD", 2, 0.5, 1),
     "MSN": ("n", "vnb", "ENHB", "VSS", "VSS", 2, 0.5, 1),
     "MSB": ("n", "nb", "ENHB", "VSS", "VSS", 2, 0.5, 1),
     "MSD": ("n", "DET", "ENHB", "VSS", "VSS", 2, 0.5, 1),
+    "MPF1": ("p", "f1", "ENH", "VDD", "VDD", 1, 0.5, 1),
+    "MPF2": ("p", "f2", "ENH", "VDD", "VDD", 1, 0.5, 1),
     # ota: boost release detector
     "MDB": ("p", "DET", "pb", "VDD", "VDD", 1, 20, 1),
-    "MDD": ("n", "DET", "DET", "ns1", "VSS", 1, 1, 1),
-    "MDM": ("n", "dx", "DET", "ns2", "VSS", 4, 1, 4),
-    "MDL": ("n", "ns1", "vnb", "VSS", "VSS", 4, 2, 1),
-    "MDL2": ("n", "ns2", "vnb", "VSS", "VSS", 16, 2, 4),
+    "MDD": ("n", "DET", "DET", "VSS", "VSS", 4, 1, 4),
+    "MDM": ("n", "dx", "DET", "VSS", "VSS", 16, 1, 16),
     "MDP": ("p", "dx", "pb", "VDD", "VDD", 7, 4, 1),
     "MSX": ("p", "dx", "ENH", "VDD", "VDD", 1, 0.5, 1),
     "MX1N": ("n", "dxb", "dx", "VSS", "VSS", 1, 2, 1),
     "MX1P": ("p", "dxb", "dx", "VDD", "VDD", 4, 0.5, 1),
     "MX2N": ("n", "bst", "dxb", "VSS", "VSS", 1, 0.5, 1),
     "MX2P": ("p", "bst", "dxb", "VDD", "VDD", 2, 0.5, 1),
+    # ota: gate-drive clamp on the detector finger
+    "MCM": ("n", "cy", "DET", "VSS", "VSS", 1, 2, 1),
+    "MCR": ("p", "cy", "pb", "VDD", "VDD", 12, 4, 1),
+    "MCY": ("p", "cy", "cy", "VDD", "VDD", 1, 1, 1),
+    "MCP": ("p", "up", "cy", "VDD", "VDD", 256, 1, 16),
+    "MSY": ("p", "cy", "ENH", "VDD", "VDD", 1, 0.5, 1),
     # ota: turn-on boost
     "MB1": ("n", "nb1", "bst", "nb2", "VSS", 10, 0.5, 1),
     "MB2": ("n", "OTAOUT", "ENH", "nb1", "VSS", 10, 0.5, 1),
-    "MBS": ("n", "nb2", "vnb", "VSS", "VSS", 320, 2, 80),
+    "MBS": ("n", "nb2", "vnb", "VSS", "VSS", 160, 8, 80),
+    "MBP": ("p", "nb1", "ENH", "VDD", "VDD", 1, 0.5, 1),
     # ota: slew enhancement
     "MSR1": ("p", "sr1", "f2", "VDD", "VDD", 2, 1, 1),
     "MSR2": ("n", "sr1", "sr1", "VSS", "VSS", 2, 1, 1),
     "MSR3": ("n", "sr3", "sr1", "VSS", "VSS", 8, 1, 2),
     "MSR4": ("n", "OTAOUT", "ENH", "sr3", "VSS", 8, 0.5, 1),
-    "MSR5": ("p", "OTAOUT", "f1", "VDD", "VDD", 8, 1, 2),
-    "MPF1": ("p", "f1", "ENH", "VDD", "VDD", 1, 0.5, 1),
-    "MPF2": ("p", "f2", "ENH", "VDD", "VDD", 1, 0.5, 1),
+    "MSR5": ("p", "up", "f1", "VDD", "VDD", 8, 1, 2),
     # pass: small devices (drawn in the amplifier row)
     "XST": ("n", "replica_out", "RSELH", "TEST", "VSS", 10, 0.5, 1),
     "XW1": ("p", "VW", "BAT", "VDD", "VW", 10, 0.5, 1),
@@ -97,41 +109,52 @@ ROWS = [
     # bias, tail, input pair, NMOS side of the fold and the slew enhancement
     ("n", ["MNCB"]),
     ("n", ["MSN", "MSB"]),
-    ("n", _times("MBS", 40) + ["MND"] + _times("MT", 40) + ["MND"] + _times("MBS", 40)),
-    ("n", ["MIP", "MIN", "MIN", "MIP"]),
+    ("n", ["MIVN", "MVDN"]),
+    # the tail, its diode and the boost's source: four rows of the same unit, one above the other
+    ("n", _times("MBS", 10) + _times("MT", 6) + ["MND"] + _times("MT", 6) + _times("MBS", 10)),
+    ("n", _times("MBS", 10) + _times("MT", 6) + ["MND"] + _times("MT", 6) + _times("MBS", 10), "above"),
+    ("n", _times("MBS", 10) + _times("MT", 6) + ["MND"] + _times("MT", 6) + _times("MBS", 10), "above"),
+    ("n", _times("MBS", 10) + _times("MT", 6) + ["MND"] + _times("MT", 6) + _times("MBS", 10), "above"),
+    ("n", ["MIP", "MIN", "MIN", "MIP", "MIN", "MIP", "MIP", "MIN"]),
     ("n", ["MNB1", "MNB2"]),
     ("n", ["MNC1", "MNC2"]),
     ("n", ["MSR2"]),
     ("n", ["MSR3", "MSR3"]),
     ("n", ["MSR4"]),
     # PMOS mirror family, fold cascodes, enable switches
-    ("p", sum([["MPS1", "MPS1", "MPS2", "MPS2"] for _ in range(5)], []) + ["MPS1", "MPS2"]
-     + _times("MPD", 4) + ["MPL1", "MPL1", "MPL2"] + _times("MPD", 4)
-     + sum([["MPS2", "MPS2", "MPS1", "MPS1"] for _ in range(6)], [])),
+    ("p", sum([["MPS1", "MPS1", "MPS2", "MPS2"] for _ in range(6)], []) + ["MPS1", "MPS2"]
+     + _times("MPD", 4) + ["MPL1", "MPL1", "MPL2", "MPL1", "MPL1"] + _times("MPD", 4)
+     + sum([["MPS2", "MPS2", "MPS1", "MPS1"] for _ in range(7)], [])),
     ("p", ["MPC1", "MPC2"]),
-    ("p", ["MPF1", "MPF2"]),
-    ("p", ["MSR5", "MSR5", "MPLC"]),
+    ("p", ["MPF1", "MPF2", "MBP"]),
+    ("p", ["MSR5", "MSR5"]),
+    ("p", ["MPLC"]),
     ("p", ["MSR1"]),
     ("p", ["MSU"]),
     ("p", ["MSP"]),
     # boost and TEST switch, under the pass's replica row (placed over "replica")
     ("n", ["MB2", "MB1", "XST"]),
     "replica",
+    # devices on the well switch's VW
     ("w", ["XW1", "XW2"]),
     ("w", ["XPU"]),
+    ("w", ["MI", "MSU2"]),
+    ("w", ["MIVP", "MVDP"]),
 ]
 
-# The boost release detector sits in an island inside the pass array, next to the detector
-# finger, so that DET and the comparator's nodes stay short
+# The boost release detector and the gate-drive clamp sit in an island inside the pass array,
+# next to the detector finger, so that DET, cy and the comparator's nodes stay short
 ISLAND = [
     ("n", ["MSD"]),
-    ("n", ["MDD", "MDM", "MDM", "MDM", "MDM"]),
-    ("n", ["MDL", "MDL2", "MDL2", "MDL2", "MDL2"]),
-    ("n", ["MX1N"]),
+    ("n", _times("MDM", 8) + _times("MDD", 4) + _times("MDM", 8)),
+    ("n", ["MX1N", "MCM"]),
     ("n", ["MX2N"]),
     ("p", ["MDB"]),
     ("p", ["MDP"]),
-    ("p", ["MSX"]),
+    ("p", ["MCR"]),
+    ("p", ["MSX", "MSY"]),
+    ("p", ["MCY"]),
+    ("p", _times("MCP", 16)),
     ("p", ["MX1P"]),
     ("p", ["MX2P"]),
 ]
@@ -497,11 +520,13 @@ def draw_strip(d, rows, x_start, y0, r2=True):
     boundary = {}
     top = y0
     last_section = None
+    row_x = x_next = x
     for entry in rows:
         if entry == "replica":
             boundary["replica"] = x + 3.0
             continue
-        section, fingers = entry
+        section, fingers = entry[:2]
+        stacked = entry[2:] == ("above",)
         if section != last_section:
             if last_section is not None:
                 x += 6.0
@@ -518,12 +543,20 @@ def draw_strip(d, rows, x_start, y0, r2=True):
         below, above = row_nets(chains, tapnet)
         nbars = len(below) + len(above)
         need = nbars * SLOT + 1.2
-        row = draw_row(d, x + 1.59, y0, ptype, wf, L, chains, tapnet, below, above, width=need)
+        yrow = y0
+        if stacked:
+            # on top of the previous row, at its x; its risers pass over this one on met3
+            last = groups[-1][1][-1]
+            x = row_x
+            yrow = last.box[3] + 1.0 + 1.79 + len(below) * BAR_H + (len(below) - 1) * BAR_GAP
+        row_x = x
+        row = draw_row(d, x + 1.59, yrow, ptype, wf, L, chains, tapnet, below, above, width=need)
         xb0, ylo, xb1, yhi = row.box
         take_slots([(n, y) for n, y, *_ in row.bars], xb0, xb1)
         groups[-1][1].append(row)
         top = max(top, yhi)
-        x = xb1 + 1.5
+        x_next = max(x_next, xb1 + 1.5) if stacked else xb1 + 1.5
+        x = x_next
     # wells and thick-oxide marker
     for section, rows in groups:
         x0 = min(r.taps[0] for r in rows) - 0.4
@@ -807,7 +840,9 @@ def draw_pass(d, x0, y0, units, free=lambda s: True):
         taken.add(s)
         {"RS": pins, RO: through, "DET": ipins}[net].append((net, s, yb, "met2"))
     # the island's channel; its nets from outside come straight down from it to channel A
-    outside = ["pb", "vnb", "ENH", "ENHB", "VDD", "VSS", "bst"]
+    inside = {n for _, fingers in ISLAND for f in fingers for n in DEVICES[f][1:5]}
+    rest = {n for entry in ROWS if entry != "replica" for f in entry[1] for n in DEVICES[f][1:5]}
+    outside = sorted((inside & rest) - {"DET"})
     centre = sum(x for _, x, _, _ in ipins) / len(ipins)
     jumps = []
     for net in outside:
