@@ -158,6 +158,8 @@ ISLAND = [
     ("p", ["MX1P"]),
     ("p", ["MX2P"]),
 ]
+# nets whose bars are drawn short and farthest from the diffusion
+SENSITIVE = ("DET", "cy")
 ISLAND_TRACKS = 14
 
 # Ports of .subckt core and the net each is labelled on
@@ -400,7 +402,7 @@ def draw_row(d, x0, y0, ptype, wf, L, chains, tapnet, below, above, bar_h=BAR_H,
     # bars
     for side, levels in (("below", ybar), ("above", ygate)):
         for net, yb in levels.items():
-            a, b = (used_x[net][0] - 5.0, used_x[net][1] + 5.0) if net in clip else (xb0, xb1)
+            a, b = (max(xb0, used_x[net][0] - 5.0), min(xb1, used_x[net][1] + 5.0)) if net in clip else (xb0, xb1)
             d.rect("met2", a, yb - bar_h / 2, b, yb + bar_h / 2)
             row.bars.append((net, yb, a, b, side))
     ylo = min(ybar.values()) - bar_h / 2
@@ -490,16 +492,15 @@ def draw_strip(d, rows, x_start, y0, r2=True):
     x = x_start
     used = set()
 
-    def take_slots(nets_bars, xlo, xhi):
-        s = snap_slot(xlo + 0.6)
-        for net, yb in nets_bars:
+    def take_slots(bars):
+        for net, yb, xlo, xhi in bars:
+            s = snap_slot(xlo + 0.6)
             while s in used or s < xlo + 0.4:
                 s = round(s + SLOT, 3)
             if s > xhi - 0.4:
                 raise SystemExit(f"no riser slot left in [{xlo}, {xhi}] for {net}")
             used.add(s)
             pins.append((net, s, yb, "met2"))
-            s = round(s + SLOT, 3)
 
     # R2 first, on the substrate
     rx = x + 2.0
@@ -541,6 +542,8 @@ def draw_strip(d, rows, x_start, y0, r2=True):
         chains = chains_of(fingers)
         tapnet = DEVICES[fingers[0]][4]
         below, above = row_nets(chains, tapnet)
+        # sensitive nets' bars farthest from the diffusion (few straps cross them) and short
+        below = sorted(below[:-1], key=lambda n: n in SENSITIVE) + below[-1:]
         nbars = len(below) + len(above)
         need = nbars * SLOT + 1.2
         yrow = y0
@@ -550,9 +553,10 @@ def draw_strip(d, rows, x_start, y0, r2=True):
             x = row_x
             yrow = last.box[3] + 1.0 + 1.79 + len(below) * BAR_H + (len(below) - 1) * BAR_GAP
         row_x = x
-        row = draw_row(d, x + 1.59, yrow, ptype, wf, L, chains, tapnet, below, above, width=need)
+        row = draw_row(d, x + 1.59, yrow, ptype, wf, L, chains, tapnet, below, above, width=need,
+                       clip=SENSITIVE)
         xb0, ylo, xb1, yhi = row.box
-        take_slots([(n, y) for n, y, *_ in row.bars], xb0, xb1)
+        take_slots(sorted(((n, y, a, b) for n, y, a, b, _ in row.bars), key=lambda t: t[3] - t[2]))
         groups[-1][1].append(row)
         top = max(top, yhi)
         x_next = max(x_next, xb1 + 1.5) if stacked else xb1 + 1.5
