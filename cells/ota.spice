@@ -63,9 +63,10 @@ XMDB DET pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 ad=0.6 as=0.6 pd=3.2 p
 XMDD DET DET VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=1 nf=4 ad=1.5 as=1.5 pd=8 ps=8
 
 * boost release comparator
-* x4 against 0.9 uA: the boost ends when the finger passes ~0.2 uA, a third of code 0's.
+* x4 against 0.45 uA: the boost ends when the finger passes ~0.1 uA, a sixth of code 0's.
+* The low threshold leaves room for the delay that the drawn comparator's wiring adds.
 XMDM dx DET VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=16 L=1 nf=16 ad=5.1 as=5.1 pd=27.2 ps=27.2
-XMDP dx pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=7 L=4 ad=4.2 as=4.2 pd=15.2 ps=15.2
+XMDP dx pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=3.5 L=4 ad=2.1 as=2.1 pd=8.2 ps=8.2
 XMSX dx ENH VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
 * strong P, weak N: trips early on dx's fall
 XMX1N dxb dx VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=2 ad=0.6 as=0.6 pd=3.2 ps=3.2

@@ -54,7 +54,7 @@ DEVICES = {
     "MDB": ("p", "DET", "pb", "VDD", "VDD", 1, 20, 1),
     "MDD": ("n", "DET", "DET", "VSS", "VSS", 4, 1, 4),
     "MDM": ("n", "dx", "DET", "VSS", "VSS", 16, 1, 16),
-    "MDP": ("p", "dx", "pb", "VDD", "VDD", 7, 4, 1),
+    "MDP": ("p", "dx", "pb", "VDD", "VDD", 3.5, 4, 1),
     "MSX": ("p", "dx", "ENH", "VDD", "VDD", 1, 0.5, 1),
     "MX1N": ("n", "dxb", "dx", "VSS", "VSS", 1, 2, 1),
     "MX1P": ("p", "dxb", "dx", "VDD", "VDD", 4, 0.5, 1),
