@@ -53,7 +53,7 @@ pytest:
 signoff: build/seq/test_seq.spice $(CORE_GROUPED)
 	@mkdir -p build/ci
 	@for c in $(CONFIGS); do n=$$(basename $$c .toml); \
-	  case $$n in charger) j=5 ;; charger_own) j=2 ;; *) j=1 ;; esac; \
+	  case $$n in charger) j=6 ;; charger_own) j=3 ;; *) j=1 ;; esac; \
 	  echo "== signoff run $$c on $$j cores (log build/ci/$$n.log)"; \
 	  ( $(SIGNOFF) run $$c -j $$j > build/ci/$$n.log 2>&1; echo $$? > build/ci/$$n.rc ) & \
 	  done; wait; status=0; for c in $(CONFIGS); do n=$$(basename $$c .toml); \
