@@ -157,3 +157,99 @@ Runs are by `signoff sim CONFIG BENCH --corner C` (`-j 2`, each in its own `--ou
   are the likely bistable nodes.
 - State: the figures of those runs lie with their neighbours (for example code-0 error 2.0-7.0 %,
   UGF 159-171 kHz), and signoff notes the fallback. Open.
+
+### Amplifier starved under mismatch (R5)
+- What: in one of 30 draws at ss_cold the first cut's tail took 57 uA against fold sources of
+  28.5 + 28.5 uA, the output branches carried nothing and the loop's UGF fell to 88-345 Hz,
+  while phase margin and full scale still passed.
+- Cause: the tail and the fold sources came from different mirror families with only ~3.5 uA
+  of margin in each output branch.
+- Fix: one NMOS reference, and the tail (48 units of W=2 L=8, 60 uA) and each fold source (27
+  PMOS units: 24 for its half of the tail and 3, 3.75 uA, for the output branch) are grown from
+  the same units, so corners move them together and the margin is six sigma of their mismatch.
+- Result (blk_ota, ss_cold, 16 samples, schematic): smallest output-branch current 2.58-3.85 uA,
+  every run complete. The own row ugf (16 samples, four corners) has a floor of 25 kHz, which a
+  starved amplifier (0.09-0.35 kHz) cannot meet.
+
+### Code-0 settling (R8)
+- What: code 0 settled in 18.0-18.4 us at ff_hot (20 samples), 2 us inside the limit before
+  extraction.
+- Fix: the input pair widened to W=400 L=1.5 on the larger tail: gm 579 uS against 474 uS
+  (blk_ota, tt). Enable at code 0, 16 samples, schematic: worst 14.6 us at ff_hot (was 17.7 us).
+
+### Reverse current through the amplifier (R1)
+- What: with VDD at 0 V and the cell at 1.2 V, 10 uA (tt) and 21 uA (ff_hot) left the cell
+  through the pass's well switch and PG pull-up into the amplifier's PMOS drains on PG
+  (MSU, MPC2, MSR5), whose wells sat on VDD.
+- Cause: moving only the wells to VW was not enough (24 uA at ff_hot in a trial): MPC2 (gate
+  at IB, near 0) and MSR5 (gate at f1, near 0) still conduct from OUT to VDD through their
+  channels.
+- Fix: every PMOS path up to OUT passes an isolation PMOS (MI) whose well is on VW and whose
+  gate inverter runs from VW. The disabled pull-up comes from VDD through a second PMOS (MSU2)
+  with its well on VW that opens when VDD is gone; the pass's own pull-up has its gate on ENH.
+  A first pull-up on VW drew PG's charge through the well switch at the disable edge (VW fell
+  658 mV at tt); the VDD-fed pull-up brings that to 2.6 mV.
+- Result (own row reverse_cell, schematic, tt): 3e-5 uA out of the cell in all four cases.
+
+### Surge when the cell is reconnected (R4, P2)
+- What: with the cell open for 100 us while charging at code 15 the first cut drove PG to
+  -2.3 V, and reconnection gave 65-82 mA.
+- First fix, in the amplifier: the detector finger's whole current (Ichg/1000) feeds a diode; a
+  clamp pulls OUT up, with a gain of 256, when the finger passes more than ~12 uA, so the pass's
+  gate drive never exceeds what ~1.2 x full scale needs. It bounded the drive while the cell
+  was open (PG 0.99 V instead of 0), but PG still fell to -1.4 V at reconnection (tt): the open
+  pass is a switch of a few ohms, BAT falls ~2.7 V within a nanosecond and PG follows through the
+  gate capacitance. A clamp holding OUT above ground did not help and broke the block bench's
+  first time step in 6 of 16 draws at ss_cold, so it was removed.
+- Second fix, in the guard: an open-cell detector. A PMOS with its source on VDD and its gate on
+  BAT sees VDD - BAT, at least 1.8 V while charging and near 0 with the cell open, against half a
+  unit from the reference; it draws no current from the cell. With the cell open ENH falls, PG is
+  parked at VDD, and at reconnection the charger re-enters through its enable path (boost and
+  loop) with no gate charge stored.
+- Result (own rows, tt, ss_cold, ff_hot, sf_cold, schematic): PG never below 0.75 V, back within
+  1 % in 5.2-6.5 us; the supply's surge 10.1-21.9 mA for a moment; the cell current's own peak
+  (124-255 mA) is the pin's capacitance discharging from the supply level into the 1 ohm cell.
+
+### Enable-edge kick (R10)
+- What: the charge current swung -0.46..+0.10 mA for ~2 ns at the enable edge (tt).
+- Cause: XMB2 charging the boost source's drain from PG.
+- Fix: the boost path is held at VDD while disabled (MBP), so it takes no charge from PG:
+  -0.17..+0.07 mA at tt (blk_enedge, schematic). A smaller kick remains (PG's fall couples into VW).
+- Still open: on a 1 ms supply ramp the lockout's release shows 26-51 uA out of the cell for
+  under 1 ns (own row ramp_discharge, tt, schematic). VW dips 1.5 mV as the amplifier's VW-well
+  devices switch, and the pass drains' junction capacitance to VW carries it; about 50 fC, no
+  steady path. Listed in signoff/pending.
+
+### Layout: the boost release detector (extracted)
+- What: the first drawing of the core gave 164.7 % overshoot at enable (tt, code 0, cell 0 V,
+  extracted) against 0.0008 % on the schematic.
+- Cause: wiring on the detector's nodes: DET carried 322 fF (the schematic estimate was 40-60 fF)
+  and dx 135 fF, because the detector sat ~300 um of risers away from the detector finger.
+  Removing DET's capacitors from a copy of the extracted netlist gave 0.0008 %.
+- Fix: the detector and the clamp in an island inside the pass array beside the detector finger
+  (DET 48-53 fF), DET and cy bars short and far from the diffusion (DET-to-dx coupling 6.4 fF):
+  3.75 % at tt and 5.8 % at ss_cold (extracted, nominal). Then the release threshold was halved
+  (comparator reference 0.45 uA against the finger's current x 4, release at ~0.1 uA), which
+  leaves room for the comparator's delay: overshoot under 0.002 % and settle 7.3-13.7 us at code
+  0 over the four corners (`enable --samples 0 --at code=0 --at vbat=0,1.2`, extracted).
+
+### Layout: other slips (fixed)
+- Port labels landed on other nets' tracks where several nets share one height; a label now
+  sits at its own net's track end.
+- Kelvin tap resistors extracted at W=0.385-0.485 instead of 0.5 where a tap sat partly off the
+  head pad.
+- Replica-row bars ran the row's whole length and coupled DET to the replica's drain by 223 fF;
+  they are cut to their fingers.
+- The new tail (48 fingers of L=8) would have made a 1460 um row; it is drawn as four stacked
+  rows, common-centroid by row.
+
+### Simulation time of the extracted core (P5, P6)
+- What: an enable run on the extracted core took 46 s against 6 s on the schematic.
+- Cause: the default sparse solver spent ~8 ms a factorisation on the extracted core's
+  coupling capacitors (33 of the 45 s).
+- Fix: KLU (`options = "method=gear klu"`): 5.4 s of analysis. The whole-circuit test-mode run
+  on the extracted core took 9 min 17 s at tt (`signoff sim signoff/charger.toml system`).
+- The extracted netlist is Magic's with the pass fingers regrouped as the schematic groups them
+  (tools/regroup_fingers.py): 2342 fingers become 82 devices and every capacitor is kept.
+  On an earlier drawing the replica bench (16 samples, tt) took 92 s regrouped and 360 s one
+  device a finger; code-0 replica sigma read 1.52 % and 1.27 %, a difference not explained yet.
