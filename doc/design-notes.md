@@ -253,3 +253,26 @@ Runs are by `signoff sim CONFIG BENCH --corner C` (`-j 2`, each in its own `--ou
   (tools/regroup_fingers.py): 2342 fingers become 82 devices and every capacitor is kept.
   On an earlier drawing the replica bench (16 samples, tt) took 92 s regrouped and 360 s one
   device a finger; code-0 replica sigma read 1.52 % and 1.27 %, a difference not explained yet.
+
+### 10 mA wiring from the drawn core (R9's wiring, open)
+- What: the drawn core puts the SNSF bus end at (645, 166) um and the foot of the PS spine at
+  (463, 233) um, and the PS spine is met3 10 um wide and 562 um long (2.6 ohm end to end),
+  tapped evenly by the 20 pass rows. The plan's budget for SNSF to the pass sources is 0.05 ohm.
+- Cause: the extraction keeps capacitance only, so the spine's resistance was in no simulation;
+  it degenerates the pass and not the replica.
+- State: charger_analog now carries a 60 um met5 strap (0.12 ohm) and a third of the spine (187
+  um of met3, what an evenly tapped line fed at one end puts in series). The replica reads
+  +1.82 % at full scale at tt and +1.88 % at ss_cold (was +0.2 %; `replica --corner tt,ss_cold
+  --samples 0 --at code=0,15`, extracted); code 0 moves little (+0.21 %, +0.57 %). The row still
+  holds, with less margin. A met4 and met5 mesh over the pass array for PS would bring the spine
+  to ~0.1 ohm; not drawn yet.
+
+### Doubled bus resistance
+- Run: the rnet schematic's bus segments at half their width (twice their resistance), against
+  the nominal, full scale and replica at code 15 with the cell at 0.6 V, tt, ss_cold and ff_hot
+  (`signoff sim signoff/charger.toml fullscale replica --schematic --samples 0 --at code=15
+  --at vbat=0.6`, a scratch copy of the tree for the doubled case, 2026-12-23).
+- Result: full scale 9.9833 / 9.9812 / 9.9866 mA in both cases (no change in the fourth digit,
+  far under the 0.2 % allowed): the Kelvin taps keep the buses out of the measured path. The
+  replica moves +0.30 %, +0.30 %, +0.29 %, since the buses degenerate the pass and not the
+  replica.
