@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
 """Datasheet plots from a finished `signoff run signoff/charger.toml` (make plots).
 
-Reads the run folders under build/signoff/charger/spec and writes doc/img/*.png:
+Reads the run folders under build/signoff/charger/spec (or $PLOT_SPEC) and writes doc/img/*.png:
   system_tt.png    the whole charger in test mode at tt: charge current over the first four dwells
   enable_tt.png    charge current after enable at codes 0 and 15, tt, cell at 0.6 V
   inl_tt.png       INL of each code (endpoint fit) for the 16 mismatch samples at tt, cell at 0 V
-Every plot is from the schematic. A missing run folder or file stops it with an error.
+The core is its extracted netlist in every plot. A missing run folder or file stops it with
+an error.
 """
 import glob
 import os
@@ -18,7 +19,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
 
-SPEC = "build/signoff/charger/spec"
+SPEC = os.environ.get("PLOT_SPEC", "build/signoff/charger/spec")
 OUT = "doc/img"
 
 
@@ -55,14 +56,15 @@ def system_plot():
         ax.annotate(f"code {c}: {ic * 1e3:.4f} mA", (tq * 1e6, ic * 1e3), textcoords="offset points",
                     xytext=(-95, 6), fontsize=7)
     ax.set_ylim(-0.2, 3.0)      # clips the TEST spike as RSEL closes at test-mode entry
-    finish(fig, ax, "time (us)", "mA", "Test mode, codes 0-3, tt, schematic (dots: end of each dwell)",
+    finish(fig, ax, "time (us)", "mA", "Test mode, codes 0-3, tt, extracted core (dots: end of each dwell)",
            "upper left", "system_tt.png")
 
 
 def enable_plot():
     fig, ax = figure()
     for code in (0, 15):
-        t, i, en = measure.read_columns(need(f"{SPEC}/enable/tt_code_{code}_vbat_0.6/enable.dat"), 2)
+        runs = sorted(glob.glob(f"{SPEC}/enable/tt_code_{code}_vbat_0.6*/enable.dat"))
+        t, i, en = measure.read_columns(need(runs[0] if runs else f"{SPEC}/enable/tt_code_{code}_vbat_0.6/enable.dat"), 2)
         edge = measure.enable_edge(t, en)
         settle, _ = measure.settle_and_overshoot(t, i, edge)
         ax.plot([(x - edge) * 1e6 for x in t], [y / i[-1] for y in i], lw=1.2,
@@ -71,7 +73,7 @@ def enable_plot():
     ax.set_xlim(-2, 40)
     ax.set_ylim(-0.1, 1.15)     # clips a 2 ns spike at the EN edge (its path is not traced yet)
     finish(fig, ax, "time after the EN edge (us)", "charge current / final",
-           "Enable, tt, cell at 0.6 V, schematic", "lower right", "enable_tt.png")
+           "Enable, tt, cell at 0.6 V, extracted core, first mismatch sample", "lower right", "enable_tt.png")
 
 
 def inl_plot():
@@ -88,7 +90,7 @@ def inl_plot():
         worst = max(worst, measure.endpoint_inl(i))
         ax.plot(range(16), inl, lw=0.8, marker=".", ms=3)
     finish(fig, ax, "code", "INL (LSB, endpoint fit)",
-           f"INL, tt, cell at 0 V, {len(runs)} mismatch samples, schematic (worst {worst:.3f} LSB; limit 0.5)",
+           f"INL, tt, cell at 0 V, {len(runs)} mismatch samples, extracted core (worst {worst:.3f} LSB; limit 0.5)",
            None, "inl_tt.png")
 
 
