@@ -75,11 +75,12 @@ XMX2N bst dxb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.6 as=0.6 pd=3.
 XMX2P bst dxb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
 
 * gate drive clamp
-* The finger's current / 8 against 1.5 uA: above ~12 uA (1.2 x full scale) the excess, x256,
-* pulls OUT up. The low threshold bounds the gate charge stored while the cell is open, which
-* comes out as a current surge when it is reconnected; x256 outweighs the amplifier's pull-down.
+* The finger's current / 8 against 3 uA: above ~24 uA (about 2.4 x full scale) the excess,
+* x256, pulls OUT up and bounds the pass's gate drive; x256 outweighs the amplifier's pull-down.
+* At 1.2 x full scale the small mirror's mismatch clamped regulation (full scale 1.1 % low at
+* sf_cold, 3.0 V); the open cell itself is handled by the guard.
 XMCM cy DET VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=2 ad=0.6 as=0.6 pd=3.2 ps=3.2
-XMCR cy pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=12 L=4 ad=7.2 as=7.2 pd=25.2 ps=25.2
+XMCR cy pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=24 L=4 nf=2 ad=10.8 as=10.8 pd=37.8 ps=37.8
 XMCY cy cy VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 ad=0.6 as=0.6 pd=3.2 ps=3.2
 XMCP up cy VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=256 L=1 nf=16 ad=81.6 as=81.6 pd=282.2 ps=282.2
 XMSY cy ENH VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2

@@ -62,7 +62,7 @@ DEVICES = {
     "MX2P": ("p", "bst", "dxb", "VDD", "VDD", 2, 0.5, 1),
     # ota: gate-drive clamp on the detector finger
     "MCM": ("n", "cy", "DET", "VSS", "VSS", 1, 2, 1),
-    "MCR": ("p", "cy", "pb", "VDD", "VDD", 12, 4, 1),
+    "MCR": ("p", "cy", "pb", "VDD", "VDD", 24, 4, 2),
     "MCY": ("p", "cy", "cy", "VDD", "VDD", 1, 1, 1),
     "MCP": ("p", "up", "cy", "VDD", "VDD", 256, 1, 16),
     "MSY": ("p", "cy", "ENH", "VDD", "VDD", 1, 0.5, 1),
@@ -151,7 +151,7 @@ ISLAND = [
     ("n", ["MX2N"]),
     ("p", ["MDB"]),
     ("p", ["MDP"]),
-    ("p", ["MCR"]),
+    ("p", _times("MCR", 2)),
     ("p", ["MSX", "MSY"]),
     ("p", ["MCY"]),
     ("p", _times("MCP", 16)),
