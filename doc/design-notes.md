@@ -276,3 +276,17 @@ Runs are by `signoff sim CONFIG BENCH --corner C` (`-j 2`, each in its own `--ou
   far under the 0.2 % allowed): the Kelvin taps keep the buses out of the measured path. The
   replica moves +0.30 %, +0.30 %, +0.29 %, since the buses degenerate the pass and not the
   replica.
+
+### Gate-drive clamp too close to full scale
+- What: in the first CI run on the drawn core, line_reg read up to 0.67 % at sf_cold (cell 1.2 V,
+  16 samples; 0.016 % in the first cut), and one full-scale sample read 9.91 mA
+  (`signoff run signoff/charger.toml`, 2026-12-23, extracted; the run was stopped after its
+  linereg, loop, fullscale and inl benches to take the changes below).
+- Cause, first suspect: the amplifier's clamp on the detector finger engaged at ~1.2 x full scale
+  through a W=1 L=2 mirror whose mismatch moves that threshold by tens of percent.
+- Fix: the clamp's reference doubled (W=24 L=4 nf=2): it engages above ~2.4 x full scale. The
+  open cell, the case the clamp was made for, is handled by the guard's open-cell detector.
+- Result: line_reg at sf_cold, 16 samples, still reads up to 0.55 % (sample 10: 9.904 mA at
+  3.0 V against 9.960 mA at 3.6 V; `linereg fullscale --corner sf_cold`, extracted), under the
+  1 % limit. Those runs reach their operating point only through gmin stepping. Cause not traced
+  yet: open.
