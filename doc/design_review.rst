@@ -27,14 +27,14 @@ Plan, first reading
      - Turn-on boost on PG until the detector finger passes ~0.2 uA, below every code's target.
      - Rows settle and overshoot (codes 0 and 15, three cell voltages, 16 samples, four corners);
        the first dwell of the system bench.
-     - STATE_D1
+     - Met on the extracted core: rows settle and overshoot (README, CI run). The release threshold was halved after the drawn comparator gave up to 5.8 % overshoot.
    * - D2
      - The replica's area makes the pass gate ~200 pF, not 60 pF, and the code-0 loop too slow.
      - high
      - Gate capacitance derived from the unit; OTA gm sized from it; Iq re-budgeted.
      - Loop bench prints the UGF beside the phase margin; own row ugf; rows settle and
        supply_current.
-     - STATE_D2
+     - Met: loop UGF 75 kHz at code 0 at tt on the extracted core; own row ugf over four corners with 16 samples (README).
    * - D3
      - Replica sized for one sigma, and the drain difference (TEST 1.0 V against the cell) left out.
      - high
@@ -42,20 +42,20 @@ Plan, first reading
        one voltage; replica of four unit areas (W=20 L=20 nf=2).
      - Row replica (codes 0 and 15, cell 0 and 1.2 V, 16 samples, four corners); a 200-sample
        run at code 0.
-     - STATE_D3
+     - Met: attempt 2 of the replica row (doc/design-notes.md); 200 samples at code 0, none of 400 values outside +-3 % at ss_cold and at ff, 3.6 V, -20 C (schematic).
    * - D4
      - With VDD18 or IREF absent the latches power up at random and the OTA is unbiased: up to
        40 mA into the cell.
      - high
      - Guard: VDD18-good and IREF-good detectors force ENH and RSELH low; PG held at VW.
      - Own rows v18_plateau, lost_off, guard_logic.
-     - STATE_D4
+     - Met: own rows v18_plateau and lost_off (README, CI run).
    * - D5
      - VDD removed with the cell in place: the pass and the replica conduct backwards.
      - high
      - Wells of pass and replica on VW = max(VDD, BAT); PG held at VW while disabled.
      - Own rows reverse_cell and reverse_test.
-     - STATE_D5
+     - Met: own rows reverse_cell and reverse_test (README, CI run).
    * - D6
      - Leaving test mode needed the clock.
      - medium
@@ -68,20 +68,20 @@ Plan, first reading
      - medium
      - Corner sf_cold in every row; the shifter sized to flip there at VDD18 1.5 V.
      - Every row at sf_cold; blk_ls_up; the crossings.
-     - STATE_D7
+     - Met at sf_cold in every locked row (CI); the crossings are not yet run on the final circuits (signoff/pending: crossings).
    * - D8
      - Line regulation budget added up to ~1 %.
      - medium
      - Cascoded DAC (>= 30 Mohm at full scale); OTA CMRR and PSRR >= 72 dB.
      - Row line_reg (16 samples, four corners); blk_idac; blk_ota.
-     - STATE_D8
+     - Met: line_reg over four corners and 16 samples (README); the worst is at sf_cold, where its cause is not traced (doc/design-notes.md).
    * - D9
      - Wiring inside the Kelvin loop was in no budget and no simulation.
      - medium
      - Per-unit Kelvin taps averaged into K and SNSK; the 10 mA path leaves the core at VDDF,
        SNSF, PS and BAT with its resistance added by hand.
      - Rows fs_current and replica on the extracted core; the doubled-bus run.
-     - STATE_D9
+     - Met: fs_current on the extracted core; the doubled-bus run moves full scale by under 0.01 %. The PS spine inside the drawn core costs the replica ~1.6 % at full scale (doc/design-notes.md, open).
 
 Plan, second reading
 --------------------
@@ -125,28 +125,28 @@ First cut, runs outside CI
      - Every device on PG has its well on VW and no channel path to VDD: the OTA's output
        isolation and pull-up switch on VW wells, the pass's pull-up gated by ENH.
      - Own row reverse_cell (VDD at 0 V and floating, VDD18 on and off, four corners).
-     - STATE_R1
+     - Met: own row reverse_cell (README, CI run).
    * - R2
      - VDD floating: the cell back-powers it to 1.19 V through the fully-on pass.
      - high
      - Under-voltage lockout on VDD, referred to the reference diode: release 2.46 V, trip
        2.19 V (nominal).
      - Own rows reverse_cell (float 1), uvlo_release, uvlo_trip.
-     - STATE_R2
+     - Met: own rows uvlo_release 2.45-2.60 V and uvlo_trip 2.15-2.28 V over four corners (blk_guard, schematic); the floating-VDD cases of reverse_cell.
    * - R3
      - VDD held at 1.0 V with everything present: 0.8-1.3 mA from the cell; a 1 ms VDD ramp draws
        0.6-1.6 mA from the cell.
      - high
      - The lockout of R2.
      - Own rows brownout, ramp_discharge, ramp_peak.
-     - STATE_R3
+     - brownout and ramp_peak met; ramp_discharge open: a displacement current of 26-51 uA for under 1 ns at the lockout release (signoff/pending).
    * - R4
      - Cell reconnected after 100 us open: 65-82 mA peak, PG driven to -1.16 V.
      - high
      - The OTA clamps the pass's gate drive, referred to its source, through the detector finger,
        and holds OUT above VSS.
      - Own rows reconnect_pg and reconnect_settle; the peak is printed.
-     - STATE_R4
+     - Met: PG never below 0.75 V, back within 1 % in 5.2-6.8 us over four corners (schematic core); the clamp alone had left PG at -1.4 V.
    * - R5
      - Under mismatch the tail exceeded both fold sources: the output branches starved and the
        UGF fell to 88-345 Hz while PM and full scale still passed.
@@ -155,32 +155,32 @@ First cut, runs outside CI
        mismatch.
      - Own row ugf (codes 0 and 15, 16 samples, four corners, at least 25 kHz); blk_ota prints
        the output branch currents.
-     - STATE_R5
+     - Met by design (blk_ota: smallest output branch 2.58 uA over 16 samples at ss_cold); own row ugf (README, CI run).
    * - R6
      - The loop bench voided sound loops whose dominant pole lies below 10 Hz.
      - medium
      - The sweep starts at 10 mHz; the positive-feedback check stays.
      - Rows phase_margin and ugf.
-     - STATE_R6
+     - Fixed: the loop bench sweeps from 10 mHz; phase_margin met at every code and corner (CI).
    * - R7
      - Replica at code 0 about 1.2 sigma from its limit: 9-12 % of 200 samples outside +-3 %.
      - high
      - As D3 (drain cascodes, four-unit replica).
      - Row replica; a 200-sample run at ss_cold and at ff, 3.6 V, -20 C.
-     - STATE_R7
+     - Met: as D3.
    * - R8
      - Code-0 settling had 2 us left at ff_hot; a code step 15 -> 0 settled in 19.2 us.
      - medium
      - More OTA gm at low codes.
      - Rows settle (16 samples); own rows step_settle and ugf; the crossings.
-     - STATE_R8
+     - Met: code-0 settle 7.3-13.7 us nominal over four corners on the extracted core; own row step_settle (code 15 -> 0 within 20 us).
    * - R9
      - VDD18-good tripped at 0.88-1.07 V, where the shifters are slow or fail.
      - medium
      - A comparator against the reference diode: VDD18 x 16/19 against 1.10-1.18 V, trip
        1.35-1.43 V.
      - Own rows vdd18_good and v18_plateau (0.9, 1.05, 1.2 V with the latches started high).
-     - STATE_R9
+     - Met: VDD18-good 1.35-1.43 V over four corners (own row vdd18_good); v18_plateau met at 0.9, 1.05 and 1.2 V.
    * - R10
      - An EN-edge kick on the charge current; pass junction perimeters far below the kit's rule;
        the DAC's OTA-bias cascodes kept 0.24 V at ss_cold; no figure guarded the absolute current
@@ -189,7 +189,7 @@ First cut, runs outside CI
      - Kick traced and removed in the OTA's enable path; perimeters by the rule; the OTA-bias
        units without cascodes keep over 1.2 V; own row zero_scale.
      - Own rows ramp_discharge (instantaneous current), zero_scale; blk_idac.
-     - STATE_R10
+     - Perimeters and DAC bias fixed; zero_scale met; the enable kick reduced (-0.17 mA for ~2 ns at tt) and its remainder open under ramp_discharge.
    * - R11
      - Decks run outside signoff without the kit's init read multi-finger widths differently.
      - process
@@ -222,29 +222,29 @@ Plan, third reading
      - The clamp acts on the pass's gate drive, measured by the detector finger at the pass's
        source.
      - As R4.
-     - STATE_P2
+     - Met: as R4.
    * - P3
      - A starved OTA passes every planned row.
      - high
      - Margin by design and the own ugf row.
      - As R5.
-     - STATE_P3
+     - Met: as R5.
    * - P4
      - The guard's new windows do not fit a bias-free detector.
      - medium
      - Comparators against the reference diode, resistor dividers of one poly unit.
      - Own rows uvlo_release, uvlo_trip, vdd18_good at four corners; the crossings.
-     - STATE_P4
+     - Met: as R2 and R9.
    * - P5
      - CI time with the corners restored and the core extracted.
      - medium
      - Configurations run side by side; samples only where matching moves a row.
      - The CI run's duration.
-     - STATE_P5
+     - CI duration in the README.
    * - P6
      - The extracted pass (one device a finger) stalls CI, and Magic's merge gives it one
        mismatch draw.
      - high
      - The project's own extracted netlist with the fingers regrouped as in the schematic.
      - tools/regroup_fingers.py and its tests; signoff's pex check of that netlist.
-     - STATE_P6
+     - Done: signoff accepts the regrouped netlist (core.toml pex); per-finger comparison run on an earlier drawing only (doc/design-notes.md).
