@@ -9,9 +9,10 @@ same poly units, so neither the supply nor the poly's value or temperature coeff
 current. A 1:1000 replica of the pass device reports the current on a test pin, and a small
 synthesised sequencer steps the codes in test mode.
 
-State: first cut, schematic only. Every block is transistors and the whole circuit works at
-every corner; the core is not drawn yet, and the model, the sequencer's bench and flow, and the
-planted faults are still to come (see signoff/pending).
+State: every block is transistors; the core (amplifier, resistor array, pass device) is drawn,
+DRC and LVS clean, and every row is simulated on its extracted netlist. The real-number model,
+the sequencer's bench and flow, and their two planted faults are still to come
+(signoff/pending).
 
 ## Block diagram
 
@@ -19,57 +20,85 @@ planted faults are still to come (see signoff/pending).
  CODE[3:0], EN --->+--------+  1.8 V  +--------+  VDD   +-----------+  ENH, RSELH
  TM, CLK, RST_N -->|  seq   |-------->| ls_up  |------->|   guard   |--------------------+
  DONE <------------| (sc_hd)| code,EN,|   x6   | EN,    | VDD18 and |   to idac, OTA,     |
-                   +--------+  RSEL   +--------+ RSEL   | IREF good |   TEST switch       |
-                                          | code        +-----------+                     |
+                   +--------+  RSEL   +--------+ RSEL   | IREF, cell|   TEST switch       |
+                                          | code        | lockout   |                     |
+                                          |             +-----------+                     |
  IREF 10 uA -------------------------> +------+  ISET = (n+1) x 2.5 uA --> SET            |
                                        | idac |  IBOTA = 10 uA --> OTA bias               |
                                        +------+                                           v
  VDD --0.41 ohm-- VDDF ==[ Rsense: 25 x 625 ohm poly units in parallel ]== SNSF --0.041 ohm-- PS
                        top Kelvin taps -> K             bottom Kelvin taps -> SNSK          |
    K --[ Rset: 10 units ]-- SET --> OTA (+)            SNSK --> OTA (-)        pass PMOS, 1000 units
-   K --[ Rrep: 40 units ]-- RS -- replica PMOS, 1 unit --[RSELH]-- TEST       gate PG <-- OTA out
-                                                                             drain --0.41 ohm-- BAT
-   OTA: folded cascode; turn-on boost until a detector finger on PG passes ~0.2 uA (DR1)
+   K --[ Rrep: 40 units ]-- RS -- replica PMOS + cascode --[RSELH]-- TEST    gate PG <-- OTA out
+                                                            drain cascode --0.41 ohm-- BAT
+   OTA: folded cascode; turn-on boost until a detector finger on PG passes ~0.1 uA; a clamp on
+   the same finger bounds the pass's gate drive; output isolated on VW = max(VDD, BAT)
 ```
 
 The OTA forces V(K) - V(SNSK) = Iset x Rset, so Ichg = (n + 1) x Iu x Rset / Rsense with
-Rset / Rsense = 250 (architecture A1). The pass is 1000 unit fingers (W = L = 10 um), the
-replica one finger on a resistor of 1000 x Rsense, the detector one more finger.
+Rset / Rsense = 250. The pass is 1000 unit fingers (W = L = 10 um), each group with a drain
+cascode whose gate sits on VSS, so the pass and replica drains see one voltage whatever the cell
+and the test pin do. The replica is a W=20 L=20 device (the unit's W/L in four times its area)
+on a resistor of 1000 x Rsense; the detector is one more unit finger.
 
-## Results (schematic, every block as transistors)
+## Results (extracted core)
 
-From `signoff run signoff/charger.toml` in CI (`.ci/run` on a clean clone, 2026-12-22; all four
-locked corners; 16 fixed-seed mismatch samples where the row asks for them). Figures are from
-the schematic (no layout yet).
+Figures from the runs named in the last column, all on 2026-12-23 with the core simulated from
+its own extracted netlist (Magic's, pass fingers regrouped, every capacitor kept) and the blocks
+around it as schematics. "CI" is `make test` on a clean clone (`.ci/run`). The CI runs of 2026-12-23 were
+stopped before their end, the first to take two late changes (the amplifier's clamp threshold
+and the wiring re-estimated from the drawn core), so several rows are quoted from `signoff sim`
+runs of the same benches on the final netlists.
 
-| row | limit | tt | all corners | state |
+| row | limit | worst figure | corners, samples | run |
 |---|---|---|---|---|
-| fs_current: full scale, cell 0-1.2 V | 9.5-10.5 mA | 9.945-10.066 mA (16 samples) | 9.939-10.079 mA | met |
-| inl: endpoint fit, 16 codes | <= 0.5 LSB | 0.015 LSB worst of 16 samples | 0.017 LSB | met (stretch 0.25 met) |
-| line_reg: 3.0 -> 3.6 V, absolute change / 10 mA | < 1 % | 0.010 % | 0.016 % | met |
-| phase_margin: every code and cell voltage | >= 60 deg | 90.4 deg (UGF 65 kHz at code 0, 170 kHz at code 15) | 90.2 deg (code-0 UGF 44.6-91.3 kHz) | met |
-| settle: codes 0 and 15, into 1 % | <= 20 us | 12.7 us (code 0), 5.7 us (code 15) | 16.9 us (ff_hot, code 0) | met |
-| overshoot after enable | <= 10 % | 0.001 % | 0.002 % | met |
-| replica: 1000 x I(TEST) against Ichg | +-3 % | -0.2..+0.8 % at code 15; -3.3..+2.2 % at code 0 | -0.3..+0.9 % at code 15; -3.3..+2.9 % at code 0 | **missed at code 0** (pending) |
-| supply_current at full scale (tt only) | < 150 uA | 114.3 uA | - | met |
-| function_tt: codes 0-3 in test mode, sequencer as kit cells | <= 0.5 LSB | 0.003 LSB | - | met |
-| function: the same at every corner | <= 0.5 LSB | 0.003 LSB | 0.006 LSB (ff_hot) | met |
-| model_agreement, logic_bench, logic_reset, flow_* | see the locked file | - | - | not built yet (pending) |
+| fs_current: full scale, cell 0-1.2 V | 9.5-10.5 mA | 9.904-10.048 mA | four, 16 | CI (fullscale bench complete) |
+| inl: endpoint fit, 16 codes | <= 0.5 LSB | 0.091 LSB (stretch 0.25 met) | four, 16 (100 of 128 runs) | CI, stopped |
+| line_reg: 3.0 -> 3.6 V | < 1 % | 0.55 % (sf_cold; 0.016 % in the first cut, open) | sf_cold, 16 | `signoff sim ... linereg --corner sf_cold` |
+| phase_margin: every code and cell voltage | >= 60 deg | 89.5 deg | four, nominal | CI before the last two changes |
+| settle: codes 0 and 15, into 1 % | <= 20 us | 14.35 us (ff_hot, code 0) | four, 16 | `signoff sim ... enable` |
+| overshoot after enable | <= 10 % | 6.56 % (sf_cold, code 0, one sample; 0.023 % at ss_cold and ff_hot) | four, 16 | `signoff sim ... enable` |
+| replica: 1000 x I(TEST) against Ichg | +-3 % | code 15: +1.82 % (tt), +1.88 % (ss_cold) nominal; code 0: -1.52..+0.64 % (tt, 16 samples) | see run | `signoff sim ... replica`; code 0 before the wiring re-estimate |
+| supply_current at full scale | < 150 uA | 142.3 uA | tt | `signoff sim ... iq --corner tt` |
+| function_tt: codes 0-3 in test mode | <= 0.5 LSB | 0.0029 LSB | tt | `signoff sim ... system --corner tt` (9 min 17 s) |
+| function: the same at every corner | <= 0.5 LSB | 0.0070 LSB (ss_cold) | ss_cold, ff_hot, sf_cold | `signoff sim ... system` |
+| model_agreement, logic_bench, logic_reset, flow_* | locked file | - | - | not built yet (signoff/pending) |
 
-In the whole-circuit run at tt the charge current at the end of the four dwells is 0.6255,
-1.2493, 1.8738 and 2.4982 mA. The replica row misses at code 0 because TEST holds the replica's
-drain at 1.0 V while the pass drain follows the cell, and the unit's drain conductance at 0.6 uA
-does not fall with L (doc/design-notes.md).
+The project's own rows (signoff/charger_own.toml, CI, four corners, extracted core):
 
+| row | limit | worst figure |
+|---|---|---|
+| uvlo_release / uvlo_trip (VDD lockout) | <= 2.8 V / >= 1.6 V | 2.60 V / 2.15 V |
+| vdd18_good | 1.2-1.5 V | 1.35-1.43 V |
+| v18_plateau: VDD18 at 0.9-1.2 V, latches started high (tt, sf_cold) | <= 10 uA | 0.18 uA |
+| brownout: VDD held at 1.0 V | <= 1 uA | 0.085 uA |
+| ramp_peak / ramp_discharge: VDD 0 -> 3.3 V in 1 ms | <= 10.5 mA / <= 5 uA | 9.99 mA / **26 uA for under 1 ns** (open, signoff/pending) |
+| lost_off: VDD18 or IREF lost while charging | <= 5 us | 1.9 us |
+| reconnect_pg / reconnect_settle: cell open 100 us, reconnected | >= -0.3 V / <= 20 us | 0.74 V / 6.8 us (supply surge 13.6 mA; the cell current's 355 mA peak is the pin capacitance discharging) |
+| reverse_cell / reverse_test: VDD at 0 V or floating | <= 1 uA | 0.00035 uA / 0.0000023 uA |
+| step_settle / step_overshoot: code, supply and cell steps | <= 20 us / <= 10 % | 16.7 us / 3.4 % |
+| ugf: codes 0 and 15, 16 samples | >= 25 kHz | 48.9 kHz |
+| zero_scale: code-0 error, 16 samples | <= 20 % | 7.1 % |
+
+These own-row figures are from the second CI run, stopped after 19 minutes, whose
+charger_own.toml benches had all run on the final netlists (zero_scale on 20 of its 64 runs).
+
+The drawn core (signoff/core.toml: Magic full DRC and the kit's KLayout deck clean, LVS
+matched, its own row met, the layout fault caught; CI, 2026-12-23) covers 875,790 um2
+(1121 x 781 um): the 79-unit resistor array with dummies and per-unit Kelvin taps, the 1000-finger
+pass with its drain cascodes and the replica and detector fingers in its middle row, the
+amplifier strip, and the boost detector and clamp in an island beside the detector finger.
+
+![Core layout](doc/img/core_layout.png)
 ![Test mode at tt](doc/img/system_tt.png)
 ![Enable at tt](doc/img/enable_tt.png)
 ![INL at tt](doc/img/inl_tt.png)
 
-The plots are made by `make plots` (tools/plot_results.py) from the same `signoff run` at tt
-(schematic): the whole charger in test mode over codes 0-3 (the TEST spike at 5 us comes as
-RSEL closes at test-mode entry); the enable transient at codes 0 and 15 (a 2 ns spike
-of up to -0.67 mA at the EN edge, whose path is not traced yet, is clipped); the INL of the 16
-mismatch samples.
+The layout picture is drawn by KLayout from build/gds/core.gds (`make layout-png`) and shows the
+final core. The three plots are still the first cut's (schematic, from its CI run of
+2026-12-22; each says so in its title): `make plots` (tools/plot_results.py) redraws them from a
+finished `signoff run signoff/charger.toml`, which has not been completed on the drawn core
+yet.
 
 ## Signal interface
 
@@ -88,32 +117,42 @@ mismatch samples.
 
 | view | where |
 |---|---|
-| top and levels above the leaf blocks (schematic) | cells/charger.spice, cells/charger_analog.spice, cells/core.spice |
-| leaf blocks (schematic) | cells/ls_up.spice, guard, idac, ota, rnet, pass |
+| schematics: top levels and leaf blocks | cells/charger.spice, charger_analog, core; cells/ls_up.spice, guard, idac, ota, rnet, pass |
+| drawn core (GDS built by `make layout`, never committed) | layout/core.py, build/gds/core.gds; picture doc/img/core_layout.png |
+| extracted core (Magic, pass fingers regrouped as in the schematic) | build/extracted/core_grouped.spice, by tools/regroup_fingers.py |
 | sequencer (RTL; synthesised to kit cells by make) | rtl/test_seq.sv, rtl/synth.tcl, tools/seq_spice.py |
-| benches of the specification's rows | benches/*.sp (fullscale, inl, linereg, loop, enable, replica, iq, system) |
-| block benches (design aids) | benches/blocks/*.sp |
-| measurements ngspice can't make (endpoint INL, line regulation, settle, dwell reading) | tools/measure.py, tested by tests/test_measure.py |
-| sign-off configuration, locked limits, open items | signoff/charger.toml, signoff/charger.limits.toml, signoff/pending |
-| design notes, review table, failures met | doc/design-notes.md, doc/design_review.rst |
-| layout, real-number model | not built yet |
+| benches of the locked rows | benches/*.sp (fullscale, inl, linereg, loop, enable, replica, iq, system) |
+| benches of the own rows (power, reverse current, steps) | benches/own/*.sp, signoff/charger_own.toml |
+| core alone | benches/core_dc.sp, signoff/core.toml |
+| block benches and crossings (design aids, not in CI) | benches/blocks/*.sp, benches/blocks.toml |
+| measurements ngspice can't make | tools/measure.py, tools/code_table.py, tested in tests/ |
+| planted faults | tests/faults/*.patch |
+| sign-off configurations, locked limits, open items | signoff/*.toml, signoff/charger.limits.toml, signoff/pending |
+| review table, design notes | doc/design_review.rst, doc/design-notes.md |
+| real-number model | not built yet |
 
 ## Running it
 
-On a fresh machine of this kind (the kit, ngspice, Yosys, Icarus and signoff come with it):
+On a fresh machine of this kind (the kit, ngspice, Magic, Netgen, KLayout, Yosys, Icarus and
+signoff come with it):
 
-    make setup && make          # the main job: the whole charger in test mode at tt
+    make setup && make          # the main job: the 16-code table, then the whole charger in test mode at tt
     make setup && make test     # the tests: pytest, then signoff run on every configuration
 
-`make` synthesises the sequencer and runs the whole-circuit bench at the typical corner; it
-prints the charge current at the end of each dwell. `make test` builds everything from source,
-runs the project's tests, runs `signoff run` on each configuration in signoff/, and prints
-signoff/pending. `make sim BENCH=loop CORNER=ss_cold` runs one bench at one corner.
+`make` draws and extracts the core, synthesises the sequencer, prints the charge current at
+every code at tt (seconds), then runs the whole charger in test mode at tt (about 10 minutes)
+and prints the current at the end of each dwell. `make test` builds everything from source,
+runs the project's tests, runs `signoff run` on each configuration in signoff/ side by side,
+and prints signoff/pending. `make sim BENCH=loop CORNER=ss_cold` runs one bench at one corner,
+`make crossings` the block benches at the crossings of the ranges.
 
 The project needs `signoff`, the sign-off command installed on these machines (`signoff help`).
 Its last line is the verdict, and only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means every
 failing item is on the pending list, as now.
 
-CI (`.ci/run`: `make setup`, then `make test`) took 925 s (15 min) on 8 cores on 2026-12-22, 917 s of it in
-the spec check of `signoff run`; the four whole-circuit runs (about 11 minutes each, run side by side) set
-its length.
+CI (`.ci/run`: `make setup`, then `make test`) runs the three configurations side by side on 8
+cores. On the extracted core it takes longer than the 30 minutes aimed at: the first run of
+2026-12-23 had finished signoff/core.toml (about 3 minutes), most of charger_own.toml and the
+fullscale, inl, linereg and loop benches of charger.toml after 40 minutes, and was stopped; its
+length in full is not measured yet. The whole-circuit runs take about 10 minutes each and each
+sampled inl run about 40 s.

@@ -290,3 +290,25 @@ Runs are by `signoff sim CONFIG BENCH --corner C` (`-j 2`, each in its own `--ou
   3.0 V against 9.960 mA at 3.6 V; `linereg fullscale --corner sf_cold`, extracted), under the
   1 % limit. Those runs reach their operating point only through gmin stepping. Cause not traced
   yet: open.
+
+### Crossings of the ranges
+Each block's shortest bench once, nominal, at corners that pair the extremes differently from
+the locked four (`signoff sim benches/blocks.toml <benches> --corner C --samples 0`, the loop's
+own commands as `make crossings` runs them, 2026-12-23). The blocks are schematics here (ota,
+rnet and pass as netlists, not extracted); fullscale, replica, enable and loop run at their
+defaults (code 15 for fullscale and replica, code 0 and cell 0 V for enable and loop).
+
+| crossing | lockout trip / release (V) | VDD18-good (V) | shifter up / down (ns) | OTA branch min (uA) | pass VSD margin (V) | full scale (mA) | replica code 15 (%) | enable code 0 (us) | loop PM (deg) / UGF (kHz) |
+|---|---|---|---|---|---|---|---|---|---|
+| fs, -20 C, 3.0 V, VDD18 1.62 V | 2.33 / 2.64 | 1.46 | 0.61 / 2.15 | 3.51 | 0.59 | 9.980 | +1.53 | 9.28 | 90.4 / 98.6 |
+| ff, 85 C, 3.0 V, res low | 2.16 / 2.44 | 1.35 | 0.49 / 2.04 | 4.10 | 0.54 | 9.986 | +1.72 | 15.50 | 90.3 / 52.5 |
+| ss, 85 C, 3.0 V, res high | 2.22 / 2.52 | 1.40 | 0.61 / 2.48 | 3.66 | 0.38 | 9.983 | +2.38 | 12.24 | 90.4 / 70.4 |
+| ff, -20 C, 3.6 V, res low | 2.22 / 2.52 | 1.39 | 0.35 / 1.42 | 3.92 | 1.09 | 9.984 | +1.32 | 10.23 | 90.3 / 83.8 |
+| ff, 27 C, 3.3 V, res high | 2.19 / 2.49 | 1.38 | 0.42 / 1.69 | 3.77 | 0.74 | 9.984 | +1.97 | 9.66 | 90.3 / 90.7 |
+
+Every block works at these crossings and every figure lies inside its limit (the guard's
+eight static cases read right everywhere). The thinnest margins: VDD18-good at 1.46 V against
+1.5 V at fs, -20 C (the reference diode is highest cold); the replica at full scale, +2.38 %
+against +-3 % at ss, 85 C, 3.0 V, which the PS spine's resistance sets (see the wiring note);
+code-0 settling, 15.5 us against 20 us at ff, 85 C, 3.0 V. The sixth crossing (ss, 27 C, 3.3 V,
+res low) had not finished when these notes were written: its row in signoff/pending stays.
