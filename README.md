@@ -54,11 +54,11 @@ runs of the same benches on the final netlists.
 |---|---|---|---|---|
 | fs_current: full scale, cell 0-1.2 V | 9.5-10.5 mA | 9.904-10.048 mA | four, 16 | CI (fullscale bench complete) |
 | inl: endpoint fit, 16 codes | <= 0.5 LSB | 0.091 LSB (stretch 0.25 met) | four, 16 (100 of 128 runs) | CI, stopped |
-| line_reg: 3.0 -> 3.6 V | < 1 % | 0.55 % (sf_cold; 0.016 % in the first cut, open) | sf_cold, 16 | `signoff sim ... linereg --corner sf_cold` |
-| phase_margin: every code and cell voltage | >= 60 deg | 89.5 deg | four, nominal | CI before the last two changes |
+| line_reg: 3.0 -> 3.6 V | < 1 % | 0.55 % (sf_cold; 0.016 % in the first cut, cause open) | four, 16 | `signoff sim ... linereg` |
+| phase_margin: every code and cell voltage | >= 60 deg | 89.5 deg (ss_cold, code 15) | four, nominal | `signoff sim ... loop` |
 | settle: codes 0 and 15, into 1 % | <= 20 us | 14.35 us (ff_hot, code 0) | four, 16 | `signoff sim ... enable` |
 | overshoot after enable | <= 10 % | 6.56 % (sf_cold, code 0, one sample; 0.023 % at ss_cold and ff_hot) | four, 16 | `signoff sim ... enable` |
-| replica: 1000 x I(TEST) against Ichg | +-3 % | code 15: +1.82 % (tt), +1.88 % (ss_cold) nominal; code 0: -1.52..+0.64 % (tt, 16 samples) | see run | `signoff sim ... replica`; code 0 before the wiring re-estimate |
+| replica: 1000 x I(TEST) against Ichg | +-3 % | -0.79..+2.11 % (+2.11 % at ss_cold, code 15) | four, 16 | `signoff sim ... replica` |
 | supply_current at full scale | < 150 uA | 142.3 uA | tt | `signoff sim ... iq --corner tt` |
 | function_tt: codes 0-3 in test mode | <= 0.5 LSB | 0.0029 LSB | tt | `signoff sim ... system --corner tt` (9 min 17 s) |
 | function: the same at every corner | <= 0.5 LSB | 0.0070 LSB (ss_cold) | ss_cold, ff_hot, sf_cold | `signoff sim ... system` |

@@ -305,10 +305,11 @@ defaults (code 15 for fullscale and replica, code 0 and cell 0 V for enable and 
 | ss, 85 C, 3.0 V, res high | 2.22 / 2.52 | 1.40 | 0.61 / 2.48 | 3.66 | 0.38 | 9.983 | +2.38 | 12.24 | 90.4 / 70.4 |
 | ff, -20 C, 3.6 V, res low | 2.22 / 2.52 | 1.39 | 0.35 / 1.42 | 3.92 | 1.09 | 9.984 | +1.32 | 10.23 | 90.3 / 83.8 |
 | ff, 27 C, 3.3 V, res high | 2.19 / 2.49 | 1.38 | 0.42 / 1.69 | 3.77 | 0.74 | 9.984 | +1.97 | 9.66 | 90.3 / 90.7 |
+| ss, 27 C, 3.3 V, res low | 2.26 / 2.56 | 1.42 | 0.52 / 2.01 | 3.92 | 0.73 | 9.981 | +1.66 | 13.10 | 90.3 / 64.2 |
 
 Every block works at these crossings and every figure lies inside its limit (the guard's
 eight static cases read right everywhere). The thinnest margins: VDD18-good at 1.46 V against
 1.5 V at fs, -20 C (the reference diode is highest cold); the replica at full scale, +2.38 %
 against +-3 % at ss, 85 C, 3.0 V, which the PS spine's resistance sets (see the wiring note);
-code-0 settling, 15.5 us against 20 us at ff, 85 C, 3.0 V. The sixth crossing (ss, 27 C, 3.3 V,
-res low) had not finished when these notes were written: its row in signoff/pending stays.
+code-0 settling, 15.5 us against 20 us at ff, 85 C, 3.0 V. No case missed, so none is kept
+as a row of its own.
