@@ -68,7 +68,7 @@ Plan, first reading
      - medium
      - Corner sf_cold in every row; the shifter sized to flip there at VDD18 1.5 V.
      - Every row at sf_cold; blk_ls_up; the crossings.
-     - Met at sf_cold in every locked row (CI); the crossings are not yet run on the final circuits (signoff/pending: crossings).
+     - Met at sf_cold in every locked row; the six crossings run with every block working and inside its limits (doc/design-notes.md).
    * - D8
      - Line regulation budget added up to ~1 %.
      - medium
