@@ -20,6 +20,15 @@ def run(*args):
                           capture_output=True, text=True)
 
 
+def run_on_record(tmp_path, what, t, i, marker):
+    """Write a two-vector wrdata record, run `measure.py what` on it, return (path, figures)."""
+    p = tmp_path / f"{what}.dat"
+    p.write_text("".join(f"{a:.9e} {b:.9e} {a:.9e} {c:.9e}\n" for a, b, c in zip(t, i, marker)))
+    r = run(what, str(p))
+    assert r.returncode == 0, r.stderr
+    return p, dict(line.split(" = ") for line in r.stdout.strip().split("\n"))
+
+
 def ideal(gain=1.0, offset=0.0):
     return [(k + 1) * LSB * gain + offset for k in range(16)]
 
@@ -253,11 +262,7 @@ def test_step_bad_records_fail():
 def test_step_command_on_a_written_record(tmp_path):
     t, i = step_record(10e-3, 0.625e-3)
     evt = [0.0 if tk < 40e-6 else 1.0 for tk in t]
-    p = tmp_path / "step.dat"
-    p.write_text("".join(f"{a:.9e} {b:.9e} {a:.9e} {c:.9e}\n" for a, b, c in zip(t, i, evt)))
-    r = run("step", str(p))
-    assert r.returncode == 0, r.stderr
-    vals = dict(line.split(" = ") for line in r.stdout.strip().split("\n"))
+    p, vals = run_on_record(tmp_path, "step", t, i, evt)
     band = 0.01 * 0.625 / (10 - 0.625)
     assert float(vals["settle_us"]) == pytest.approx(2 * math.log(1 / band), abs=0.05)
     p.write_text("0 1 0\n")
@@ -362,11 +367,7 @@ def test_columns_garbled_fails(tmp_path):
 def test_enable_command_on_a_written_record(tmp_path):
     t, i = first_order(2e-6, t_edge=5e-6)
     en = [0.0 if tk < 5e-6 else 1.8 for tk in t]
-    p = tmp_path / "enable.dat"
-    p.write_text("".join(f"{a:.9e} {b:.9e} {a:.9e} {c:.9e}\n" for a, b, c in zip(t, i, en)))
-    r = run("enable", str(p))
-    assert r.returncode == 0, r.stderr
-    vals = dict(line.split(" = ") for line in r.stdout.strip().split("\n"))
+    _, vals = run_on_record(tmp_path, "enable", t, i, en)
     assert float(vals["settle_us"]) == pytest.approx(2 * math.log(100), abs=0.05)
     assert float(vals["overshoot_pct"]) == pytest.approx(0.0, abs=1e-6)
 
