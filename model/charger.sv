@@ -1,0 +1,94 @@
+// Charger real-number model
+`timescale 1ns / 1ps
+
+module charger_model #(
+    // set current and resistors
+    parameter real IU      = 2.5e-6,    // DAC unit current (A)
+    parameter real RSET    = 6250.0,    // set resistor (ohm)
+    parameter real RSENSE  = 25.0,      // sense resistor between the Kelvin taps (ohm)
+    // error amplifier
+    parameter real A0      = 1.0e4,     // dc gain (V/V)
+    parameter real VOS     = 0.0,       // input error at the full-scale gate level (V)
+    parameter real UGF     = 100.0e3,   // unity-gain frequency into the pass gate (Hz)
+    // pass device
+    parameter real IQ      = 10.0e-3,   // current at which the pass is linearised (A)
+    parameter real GMP     = 25.0e-3,   // pass transconductance at IQ (A/V)
+    parameter real VHEAD   = 0.5,       // VDD - BAT at which the fully driven pass carries IQ (V)
+    parameter real NREP    = 1000.0,    // pass to replica ratio
+    // guard
+    parameter real VDD_ON  = 2.46,      // lockout release (V)
+    parameter real VDD_OFF = 2.19,      // lockout trip (V)
+    parameter real VDD18_OK = 1.35,     // logic supply good (V)
+    // cell
+    parameter real CCELL   = 30.0,      // (F)
+    parameter real RCELL   = 1.0,       // (ohm)
+    parameter real VCELL0  = 0.0,       // (V)
+    // time step of the model (ns)
+    parameter real STEP_NS = 100.0
+) (
+    input  real        vdd,
+    input  real        vdd18,
+    input  logic       iref_ok,
+    input  logic [3:0] code,
+    input  logic       en,
+    input  logic       rsel,
+    input  real        vtest,
+    output real        ichg,     // into the cell (A)
+    output real        vcell,    // the cell's own voltage (V)
+    output real        vbat,     // BAT pin: vcell + ichg x RCELL (V)
+    output real        itest,    // replica current into the TEST pin (A)
+    output logic       enh       // charging allowed
+);
+    localparam real PI = 3.141592653589793;
+    localparam real DT = STEP_NS * 1.0e-9;
+
+    real iset, vset;
+    real loop_t, ireg, imax, target, gm, k, tau;
+    logic vdd_good, guard_ok;
+
+    initial begin
+        ichg = 0.0;
+        vcell = VCELL0;
+        vbat = VCELL0;
+        itest = 0.0;
+        vdd_good = 1'b0;
+        guard_ok = 1'b0;
+    end
+
+    // set point
+    assign iset = (code + 1) * IU;
+    assign vset = iset * RSET;
+
+    // guard, sampled every step: lockout with hysteresis, logic supply, reference
+    assign enh = en && guard_ok;
+
+    always #(STEP_NS) begin
+        if (vdd >= VDD_ON) vdd_good = 1'b1;
+        else if (vdd < VDD_OFF) vdd_good = 1'b0;
+        guard_ok = vdd_good && (vdd18 >= VDD18_OK) && iref_ok;
+
+        // loop: the amplifier holds the sense drop at vset - VOS, short by the finite loop gain
+        loop_t = A0 * GMP * RSENSE / (1.0 + GMP * RSENSE);
+        ireg = (IQ + loop_t * (vset - VOS) / RSENSE) / (1.0 + loop_t);
+
+        // dropout: the fully driven pass as a resistor VHEAD / IQ
+        imax = IQ * (vdd - vbat) / VHEAD;
+        if (imax < 0.0) imax = 0.0;
+        target = enh ? ((ireg < imax) ? ireg : imax) : 0.0;
+        if (target < 0.0) target = 0.0;
+
+        // first-order settling at the loop's unity-gain frequency: the amplifier's UGF into the
+        // pass gate times the degenerated pass's gain gm Rs / (1 + gm Rs), gm as sqrt(I)
+        gm = GMP * $sqrt(((target > iset) ? target : iset) / IQ);
+        k = gm * RSENSE / (1.0 + gm * RSENSE);
+        tau = 1.0 / (2.0 * PI * UGF * k);
+        ichg = ichg + (target - ichg) * (1.0 - $exp(-DT / tau));
+
+        // cell
+        vcell = vcell + ichg * DT / CCELL;
+        vbat = vcell + ichg * RCELL;
+
+        // replica through the test switch, while the tester holds TEST below the pass's headroom
+        itest = (enh && rsel && vtest < vdd - VHEAD) ? ichg / NREP : 0.0;
+    end
+endmodule
