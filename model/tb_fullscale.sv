@@ -34,9 +34,9 @@ module tb_fullscale;
 
     initial begin
         #2000000;
-        $display("model_ichg_ma_vbat0 = %.6f", ichg0 * 1e3);
-        $display("model_ichg_ma_vbat0.6 = %.6f", ichg6 * 1e3);
-        $display("model_ichg_ma_vbat1.2 = %.6f", ichg12 * 1e3);
+        $display("model_ichg_ma_0v0 = %.6f", ichg0 * 1e3);
+        $display("model_ichg_ma_0v6 = %.6f", ichg6 * 1e3);
+        $display("model_ichg_ma_1v2 = %.6f", ichg12 * 1e3);
         $finish;
     end
 endmodule

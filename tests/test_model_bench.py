@@ -1,0 +1,131 @@
+"""Tests of tools/model_bench.py's readers and measurements."""
+import os
+import sys
+
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(os.path.dirname(HERE), "tools"))
+import model_bench as mb  # noqa: E402
+
+CASES = os.path.join(HERE, "cases")
+
+
+# readers
+
+def test_figures_reads_named_numbers():
+    f = mb.figures("Circuit: model: error amplifier\nvos = -1.2E-05\na0_db               =  1.06e+02\n")
+    assert f == {"vos": -1.2e-05, "a0_db": 106.0}
+
+
+def test_figures_garbled_value_fails():
+    with pytest.raises(mb.BenchError):
+        mb.figures("vos = nan\n")
+    with pytest.raises(mb.BenchError):
+        mb.figures("ugf = failed\n")
+
+
+def test_need_missing_fails():
+    with pytest.raises(mb.BenchError):
+        mb.need({"vos": 0.0}, "ugf")
+
+
+def test_table_known_and_bad():
+    x, y = mb.table(os.path.join(CASES, "model_pass_pg.dat"))
+    assert x == [3.0, 2.0, 1.0, 0.0] and y[2] == 0.015
+    with pytest.raises(mb.BenchError):
+        mb.table(os.path.join(CASES, "model_pass_garbled.dat"))
+    with pytest.raises(mb.BenchError):
+        mb.table(os.path.join(CASES, "no_such_file.dat"))
+
+
+# measurements
+
+def test_crossing_and_slope_on_a_known_curve():
+    x, y = mb.table(os.path.join(CASES, "model_pass_pg.dat"))
+    # 10 mA lies halfway between 2 V (5 mA) and 1 V (15 mA)
+    assert mb.crossing(x, y, 10e-3) == pytest.approx(1.5)
+    assert mb.slope_at(x, y, 1.5) == pytest.approx(-10e-3)
+    assert mb.slope_at(x, y, 2.5) == pytest.approx(-5e-3)
+
+
+def test_crossing_rising_and_falling_and_none():
+    assert mb.crossing([0, 1, 2], [0, 2, 4], 1.0) == pytest.approx(0.5)
+    assert mb.crossing([0, 1, 2], [4, 2, 0], 1.0) == pytest.approx(1.5)
+    with pytest.raises(mb.BenchError):
+        mb.crossing([0, 1, 2], [0, 1, 2], 5.0)
+    with pytest.raises(mb.BenchError):
+        mb.slope_at([0, 1, 2], [0, 1, 2], 3.0)
+
+
+def test_unit_current_known_and_scaled():
+    iu = 2.5e-6
+    assert mb.unit_current([(n + 1) * iu for n in range(16)]) == pytest.approx(iu)
+    # one unit short at every code reads low, not by a factor of two
+    short = [n * iu for n in range(16)]
+    assert 0.85 * iu < mb.unit_current(short) < 0.95 * iu
+    with pytest.raises(mb.BenchError):
+        mb.unit_current([iu] * 15)
+    with pytest.raises(mb.BenchError):
+        mb.unit_current([-(n + 1) * iu for n in range(16)])
+
+
+def test_worst_error_picks_largest_either_order_and_keeps_sign():
+    t = [10e-3, 10e-3, 10e-3]
+    assert mb.worst_error_pct([10.1e-3, 9.8e-3, 10e-3], t) == pytest.approx(-2.0)
+    assert mb.worst_error_pct([9.8e-3, 10.1e-3, 10e-3], t) == pytest.approx(-2.0)
+    assert mb.worst_error_pct([10.3e-3, 9.9e-3, 10e-3], t) == pytest.approx(3.0)
+    assert mb.worst_error_pct([9.9e-3, 10.3e-3, 10e-3], t) == pytest.approx(3.0)
+
+
+def test_worst_error_bad_input_fails():
+    with pytest.raises(mb.BenchError):
+        mb.worst_error_pct([], [])
+    with pytest.raises(mb.BenchError):
+        mb.worst_error_pct([1e-3, 1e-3], [1e-3])
+    with pytest.raises(mb.BenchError):
+        mb.worst_error_pct([1e-3], [0.0])
+
+
+def test_main_without_corner_environment_fails(monkeypatch):
+    for k in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_VDD18"):
+        monkeypatch.delenv(k, raising=False)
+    with pytest.raises(SystemExit) as e:
+        mb.main()
+    assert e.value.code != 0
+
+
+# the model
+
+DESIGN = dict(VDD=3.3, VDD18=1.8, IU=2.5e-6, RSET=6250.0, RSENSE=25.0, A0=1e4, VOS=0.0,
+              UGF=100e3, IQ=10e-3, GMP=25e-3, VHEAD=0.5)
+
+
+def model_run(tmp_path, top, **over):
+    p = dict(DESIGN, **over)
+    (tmp_path / "params.svh").write_text(
+        "".join(f"localparam real P_{k} = {v!r};\n" for k, v in p.items()))
+    return mb.icarus(top, str(tmp_path), ["+curve=charge.dat"])
+
+
+def test_model_full_scale_and_offset_sign(tmp_path):
+    f = model_run(tmp_path, "tb_fullscale")
+    assert f["model_ichg_ma_0v0"] == pytest.approx(10.0, rel=1e-3)
+    # a positive input error of 2.5 mV takes 1 % off the 250 mV set drop
+    f = model_run(tmp_path, "tb_fullscale", VOS=2.5e-3)
+    assert f["model_ichg_ma_1v2"] == pytest.approx(9.9, rel=1e-3)
+
+
+def test_model_dropout_near_the_supply(tmp_path):
+    # a supply of 1.5 V is below the lockout: no current
+    f = model_run(tmp_path, "tb_fullscale", VDD=1.5)
+    assert f["model_ichg_ma_0v0"] == 0.0
+    f = model_run(tmp_path, "tb_fullscale", VHEAD=2.5)
+    # with 2.5 V of headroom needed, a cell at 1.2 V leaves the pass ~2.1 V: below 9 mA
+    assert f["model_ichg_ma_1v2"] < 9.0 < f["model_ichg_ma_0v0"]
+
+
+def test_model_charge_time(tmp_path):
+    # 30 F to 1.2 V at 10 mA is 60 minutes; at 5 mA, 120
+    assert model_run(tmp_path, "tb_charge")["charge_min"] == pytest.approx(60.0, abs=0.2)
+    assert model_run(tmp_path, "tb_charge", IU=1.25e-6)["charge_min"] == pytest.approx(120.0, abs=0.3)

@@ -1,0 +1,224 @@
+#!/usr/bin/env python3
+"""Model bench: block simulations, model parameters, the model against the transistors."""
+import math
+import os
+import re
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+DECKS = os.path.join(ROOT, "model", "decks")
+NCODES = 16
+VBATS = ("0v0", "0v6", "1v2")
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+setcs sourcepath = ( $sourcepath '{root}' )
+"""
+
+
+class BenchError(Exception):
+    """A simulation or a reading that the bench cannot use."""
+
+
+# readers
+
+def figures(text):
+    """The "name = number" lines of a log; a named line that is not a number is an error."""
+    out = {}
+    for line in text.splitlines():
+        if " = " not in line or line.startswith(("*", "#")):
+            continue
+        name, value = (s.strip() for s in line.split(" = ", 1))
+        if not name or " " in name:
+            continue
+        try:
+            out[name] = float(value.split()[0])
+        except (ValueError, IndexError):
+            raise BenchError(f"figure {name} is not a number: {value!r}")
+        if not math.isfinite(out[name]):
+            raise BenchError(f"figure {name} is not finite: {value!r}")
+    return out
+
+
+def need(figs, name):
+    if name not in figs:
+        raise BenchError(f"figure {name} is missing")
+    return figs[name]
+
+
+def table(path):
+    """x and y of an ngspice wrdata file of one vector."""
+    if not os.path.exists(path):
+        raise BenchError(f"{path} is missing")
+    xs, ys = [], []
+    with open(path) as f:
+        for line in f:
+            if not line.strip():
+                continue
+            try:
+                x, y = (float(v) for v in line.split()[:2])
+            except ValueError:
+                raise BenchError(f"{path}: unreadable line {line.strip()!r}")
+            if not (math.isfinite(x) and math.isfinite(y)):
+                raise BenchError(f"{path}: not finite: {line.strip()!r}")
+            xs.append(x)
+            ys.append(y)
+    if len(xs) < 3:
+        raise BenchError(f"{path} holds fewer than three points")
+    return xs, ys
+
+
+# measurements
+
+def crossing(xs, ys, level):
+    """x at the first crossing of level by y, linearly interpolated."""
+    for i in range(1, len(xs)):
+        a, b = ys[i - 1] - level, ys[i] - level
+        if a == 0:
+            return xs[i - 1]
+        if a * b < 0 or b == 0:
+            return xs[i - 1] + (xs[i] - xs[i - 1]) * a / (a - b)
+    raise BenchError(f"the curve never crosses {level:g}")
+
+
+def slope_at(xs, ys, x0):
+    """dy/dx at x0 from the two points that bracket it."""
+    for i in range(1, len(xs)):
+        lo, hi = sorted((xs[i - 1], xs[i]))
+        if lo <= x0 <= hi and xs[i] != xs[i - 1]:
+            return (ys[i] - ys[i - 1]) / (xs[i] - xs[i - 1])
+    raise BenchError(f"{x0:g} lies outside the curve")
+
+
+def unit_current(currents):
+    """DAC unit by least squares through zero: I(n) = (n + 1) x Iu."""
+    if len(currents) != NCODES:
+        raise BenchError(f"{len(currents)} codes instead of {NCODES}")
+    num = sum((n + 1) * i for n, i in enumerate(currents))
+    den = sum((n + 1) ** 2 for n in range(NCODES))
+    iu = num / den
+    if iu <= 0:
+        raise BenchError(f"the DAC unit is not positive: {iu:g}")
+    return iu
+
+
+def worst_error_pct(model, transistors):
+    """Signed error of the model in %, the largest in size over the paired points."""
+    if not model or len(model) != len(transistors):
+        raise BenchError("model and transistor points do not pair up")
+    errs = []
+    for m, t in zip(model, transistors):
+        if t <= 0:
+            raise BenchError(f"transistor current not positive: {t:g}")
+        errs.append(100.0 * (m - t) / t)
+    return max(errs, key=abs)
+
+
+# runs
+
+def spice(name, params, workdir, header, netlist):
+    """Run one deck of model/decks with the corner's header, the netlist and parameters."""
+    with open(os.path.join(DECKS, name + ".sp")) as f:
+        title, body = f.read().split("\n", 1)
+    deck = [title, f".include {header}", f".include {netlist}"]
+    deck += [f".param {k}={v:.10g}" for k, v in params.items()]
+    path = os.path.join(workdir, name + ".sp")
+    with open(path, "w") as f:
+        f.write("\n".join(deck) + "\n" + body)
+    env = dict(os.environ, SPICE_USERINIT_DIR=workdir)
+    log = os.path.join(workdir, name + ".log")
+    with open(log, "w") as f:
+        rc = subprocess.run(["ngspice", "-b", path], cwd=workdir, env=env, stdout=f,
+                            stderr=subprocess.STDOUT).returncode
+    text = open(log).read()
+    if rc != 0 or re.search(r"^\s*(error|fatal)\b", text, re.I | re.M):
+        raise BenchError(f"ngspice failed on {name} (see {log})")
+    return figures(text)
+
+
+def icarus(top, workdir, plusargs=()):
+    src = [os.path.join(ROOT, "model", "charger.sv"), os.path.join(ROOT, "model", top + ".sv")]
+    exe = os.path.join(workdir, top + ".vvp")
+    log = os.path.join(workdir, top + ".log")
+    with open(log, "w") as f:
+        rc = subprocess.run(["iverilog", "-g2012", "-I", workdir, "-o", exe] + src,
+                            stdout=f, stderr=subprocess.STDOUT).returncode
+        if rc == 0:
+            rc = subprocess.run(["vvp", "-n", exe] + list(plusargs), cwd=workdir, stdout=f,
+                                stderr=subprocess.STDOUT).returncode
+    if rc != 0:
+        raise BenchError(f"the model run {top} failed (see {log})")
+    return figures(open(log).read())
+
+
+def main():
+    try:
+        workdir = os.environ["SIGNOFF_DIR"]
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        vdd18 = float(os.environ["SIGNOFF_VDD18"])
+    except (KeyError, ValueError) as e:
+        sys.exit(f"model_bench.py: the corner's environment is incomplete: {e}")
+    with open(os.path.join(workdir, ".spiceinit"), "w") as f:
+        f.write(SPICEINIT.format(root=ROOT))
+    sim = lambda name, **p: spice(name, p, workdir, header, netlist)  # noqa: E731
+    try:
+        # DAC
+        dac = sim("idac")
+        iu = unit_current([need(dac, f"iset_c{n}") for n in range(NCODES)])
+        ibota = need(dac, "ibota")
+        # resistors
+        res = sim("rnet")
+        rsense, rset, rrep = need(res, "rsense"), need(res, "rset"), need(res, "rrep")
+        vset = NCODES * iu * rset
+        ifs = vset / rsense
+        # pass: gate voltage and transconductance at full scale, headroom, gate capacitance
+        sim("pass_dc", rsense=rsense, rrep=rrep)
+        pg, ipg = table(os.path.join(workdir, "pass_pg.dat"))
+        pgq = crossing(pg, ipg, ifs)
+        gm_eff = -slope_at(pg, ipg, pgq)
+        if not 0 < gm_eff * rsense < 1:
+            raise BenchError(f"pass transconductance out of range: {gm_eff:g} S")
+        gmp = gm_eff / (1.0 - gm_eff * rsense)
+        vb, ivb = table(os.path.join(workdir, "pass_head.dat"))
+        vhead = vdd - crossing(vb, ivb, ifs)
+        cpg = need(sim("pass_ac", rsense=rsense, rrep=rrep, pgq=pgq), "cpg")
+        # amplifier
+        ota = sim("ota", vset=vset, ibota=ibota, idet=ifs / 1000.0, vq=pgq, cpg=cpg)
+        vos, a0, ugf = need(ota, "vos"), 10 ** (need(ota, "a0_db") / 20.0), need(ota, "ugf")
+        params = dict(VDD=vdd, VDD18=vdd18, IU=iu, RSET=rset, RSENSE=rsense, A0=a0, VOS=vos,
+                      UGF=ugf, IQ=ifs, GMP=gmp, VHEAD=vhead)
+        with open(os.path.join(workdir, "params.svh"), "w") as f:
+            f.write("// Model parameters, written by tools/model_bench.py from block simulations\n")
+            for k, v in params.items():
+                f.write(f"localparam real P_{k} = {v:.10g};\n")
+        # the model, then the transistors at the same corner
+        mod = icarus("tb_fullscale", workdir)
+        model = [need(mod, f"model_ichg_ma_{v}") * 1e-3 for v in VBATS]
+        charge = need(icarus("tb_charge", workdir, ["+curve=charge.dat"]), "charge_min")
+        fs = sim("fullscale")
+        tran = [need(fs, f"ichg_{v}") for v in VBATS]
+        err = worst_error_pct(model, tran)
+    except BenchError as e:
+        sys.exit(f"model_bench.py: {e}")
+    print(f"iu_ua = {iu * 1e6:.6f}")
+    print(f"rset_ratio = {rset / rsense:.6f}")
+    print(f"a0_db = {20 * math.log10(a0):.3f}")
+    print(f"vos_mv = {vos * 1e3:.6f}")
+    print(f"ugf_khz = {ugf * 1e-3:.3f}")
+    print(f"gmp_ms = {gmp * 1e3:.4f}")
+    print(f"cpg_pf = {cpg * 1e12:.2f}")
+    print(f"vhead_v = {vhead:.4f}")
+    print(f"model_fs_ma = {model[0] * 1e3:.5f}")
+    for v, t in zip(VBATS, tran):
+        print(f"fs_ma_{v} = {t * 1e3:.5f}")
+    print(f"fs_err_pct = {err:.4f}")
+    print(f"charge_min = {charge:.3f}")
+
+
+if __name__ == "__main__":
+    main()
