@@ -2,18 +2,19 @@
 `timescale 1ns / 1ps
 
 module charger_model #(
+    // Defaults: the typical corner's block figures (model bench, tt, schematic blocks, 2026-12-23)
     // set current and resistors
     parameter real IU      = 2.5e-6,    // DAC unit current (A)
     parameter real RSET    = 6250.0,    // set resistor (ohm)
     parameter real RSENSE  = 25.0,      // sense resistor between the Kelvin taps (ohm)
     // error amplifier
-    parameter real A0      = 1.0e4,     // dc gain (V/V)
+    parameter real A0      = 2.0e5,     // dc gain (V/V)
     parameter real VOS     = 0.0,       // input error at the full-scale gate level (V)
-    parameter real UGF     = 100.0e3,   // unity-gain frequency into the pass gate (Hz)
+    parameter real UGF     = 630.0e3,   // unity-gain frequency into the pass gate (Hz)
     // pass device
     parameter real IQ      = 10.0e-3,   // current at which the pass is linearised (A)
-    parameter real GMP     = 25.0e-3,   // pass transconductance at IQ (A/V)
-    parameter real VHEAD   = 0.5,       // VDD - BAT at which the fully driven pass carries IQ (V)
+    parameter real GMP     = 19.5e-3,   // pass transconductance at IQ (A/V)
+    parameter real VHEAD   = 0.44,      // VDD - BAT at which the fully driven pass carries IQ (V)
     parameter real NREP    = 1000.0,    // pass to replica ratio
     // guard
     parameter real VDD_ON  = 2.46,      // lockout release (V)
@@ -78,8 +79,9 @@ module charger_model #(
         if (target < 0.0) target = 0.0;
 
         // first-order settling at the loop's unity-gain frequency: the amplifier's UGF into the
-        // pass gate times the degenerated pass's gain gm Rs / (1 + gm Rs), gm as sqrt(I)
-        gm = GMP * $sqrt(((target > iset) ? target : iset) / IQ);
+        // pass gate times the degenerated pass's gain gm Rs / (1 + gm Rs), gm as sqrt(I) at the
+        // set point, in both directions
+        gm = GMP * $sqrt(ireg / IQ);
         k = gm * RSENSE / (1.0 + gm * RSENSE);
         tau = 1.0 / (2.0 * PI * UGF * k);
         ichg = ichg + (target - ichg) * (1.0 - $exp(-DT / tau));
