@@ -45,18 +45,18 @@ module tb_seq_reset;
         // rst_n low for five cycles, then high for eight; outputs counted at the end of each.
         // Before the reset they are shown but not counted.
         #200;
-        $display("tm = 0, before reset: code %b en %b rsel %b done %b, %0d unknown",
+        $display("tm low, before reset: code %b en %b rsel %b done %b, %0d unknown",
                  code0, en0, rsel0, done0, count_unknown({code0, en0, rsel0, done0}));
-        $display("tm = 1, before reset: code %b en %b rsel %b done %b, %0d unknown",
+        $display("tm high, before reset: code %b en %b rsel %b done %b, %0d unknown",
                  code1, en1, rsel1, done1, count_unknown({code1, en1, rsel1, done1}));
         #30 rst_n = 1'b0;
         #5000;
-        tally("tm = 0", "end of reset", {code0, en0, rsel0, done0});
-        tally("tm = 1", "end of reset", {code1, en1, rsel1, done1});
+        tally("tm low", "end of reset", {code0, en0, rsel0, done0});
+        tally("tm high", "end of reset", {code1, en1, rsel1, done1});
         rst_n = 1'b1;
         #8000;
-        tally("tm = 0", "8 cycles after release", {code0, en0, rsel0, done0});
-        tally("tm = 1", "8 cycles after release", {code1, en1, rsel1, done1});
+        tally("tm low", "8 cycles after release", {code0, en0, rsel0, done0});
+        tally("tm high", "8 cycles after release", {code1, en1, rsel1, done1});
         $display("reset_unknown = %0d", unknown);
         $finish;
     end
