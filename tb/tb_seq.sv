@@ -184,7 +184,7 @@ module tb_seq;
         check("with the clock stopped");
     endtask
 
-    // from a fresh tm rise: the two edges of the tm synchroniser, then steps 0 .. m - 1
+    // pins set, tm rises, then the first of the tm synchroniser's two edges
     task automatic enter(input logic [3:0] c, input logic e);
         set_inputs(c, e);
         set_tm(1'b1);
@@ -225,7 +225,7 @@ module tb_seq;
         stopped(40000);
         check_itest_off("in normal mode, charging at code 12");
 
-        // a whole sequence from pins at code 9 with the charger off; the pins move throughout
+        // a whole sequence, entered with the pins at code 9 and en low; the pins move throughout
         phase = "test mode, first sequence";
         enter(4'd9, 1'b0);
         cycles_noisy(512 + 60);
@@ -285,7 +285,7 @@ module tb_seq;
         cycles(4);
 
         // tm pulses low between two edges: the sequence starts again at code 0; this entry
-        // follows a long time with the charger off
+        // follows 60 cycles with en low
         set_inputs(4'd8, 1'b0);
         cycles(60);
         phase = "test mode, fifth entry";
