@@ -215,10 +215,9 @@ Runs are by `signoff sim CONFIG BENCH --corner C` (`-j 2`, each in its own `--ou
 - Cause: XMB2 charging the boost source's drain from PG.
 - Fix: the boost path is held at VDD while disabled (MBP), so it takes no charge from PG:
   -0.17..+0.07 mA at tt (blk_enedge, schematic). A smaller kick remains (PG's fall couples into VW).
-- Still open: on a 1 ms supply ramp the lockout's release shows 26-51 uA out of the cell for
-  under 1 ns (own row ramp_discharge, tt, schematic). VW dips 1.5 mV as the amplifier's VW-well
-  devices switch, and the pass drains' junction capacitance to VW carries it; about 50 fC, no
-  steady path. Listed in signoff/pending.
+- Still open: on a 1 ms supply ramp the enable that follows the lockout's release draws current
+  out of the cell for a moment (own row ramp_discharge); see "Discharge at the lockout's release"
+  below for the three attempts.
 
 ### Layout: the boost release detector (extracted)
 - What: the first drawing of the core gave 164.7 % overshoot at enable (tt, code 0, cell 0 V,
@@ -313,3 +312,34 @@ eight static cases read right everywhere). The thinnest margins: VDD18-good at 1
 against +-3 % at ss, 85 C, 3.0 V, which the PS spine's resistance sets (see the wiring note);
 code-0 settling, 15.5 us against 20 us at ff, 85 C, 3.0 V. No case missed, so none is kept
 as a row of its own.
+
+## Model, sequencer bench and flow (2026-12-23)
+
+### Discharge at the lockout's release (own row ramp_discharge, three attempts)
+- What: `power_ramp` (VDD 0 -> 3.3 V in 1 ms, enabled, code 15, cell at 1.2 V) reads 24.8 uA out
+  of the cell at tt on the extracted core (13-26 uA over the four corners), against <= 5 uA. The
+  cell current at the end of the ramp is +9.98 mA and no steady discharge is seen.
+- Cause, read from the waveforms (`signoff sim signoff/charger_own.toml power_ramp --corner tt
+  --at vbat=1.2`, with v(enh), v(vw) and v(pg) written out; schematic runs with --schematic,
+  2026-12-23). Two events, both displacement currents into the pass's drain side, which the cell
+  refills through the drain cascodes:
+  1. the ENH edge (~2 ns) couples through the VW-well devices' gate overlap: VW moves +-1.5 mV
+     and the drains' junction capacitance to VW carries -50..+27 uA for under 1 ns (schematic);
+  2. the turn-on boost then slews PG by ~1.3 V/us at a supply of ~2.5 V. The pass's gate-to-well
+     capacitance draws ~100 uA from VW, which the well switch XW1 (W=10, ~0.3 V of overdrive with
+     the cell at 1.2 V) cannot supply: VW sags by up to 280 mV, and the pass's gate-to-drain
+     capacitance (~13 pF) pulls the inner drain down with PG.
+- Attempt 1: XW1 8 and 32 times wider (W=80 nf=8, W=320 nf=32; schematic, tt, cell 1.2 V):
+  43.3 and 50.5 uA against 49.6 uA as drawn. The nanosecond event (1) sets the figure.
+- Attempt 2: ENH's rising edge slowed to ~97 ns (guard's ENH pull-up and ENHB pull-down W=1
+  L=8; the disabling edges stay fast): 26.6 uA. Event (1) is gone; event (2) remains, VW at
+  2.23 V against VDD 2.51 V.
+- Attempt 3: both (XW1 W=80 nf=8 and the slow ENH edge): 16.8 uA. VW sags only 40 mV now, and the
+  current is still there while VW recovers: it is the pass's gate-to-drain coupling, C x dPG/dt
+  with PG slewing ~1.3 V/us through the turn-on. Below 5 uA needs PG to slew ~3.5 times slower
+  during turn-on, which the settling row (<= 20 us; 14.35 us now at code 0) cannot afford.
+- State: none of the three is in the product (the best, attempt 3, still misses and would need a
+  redrawn well switch). The row stays unmet in signoff/pending with its figure, 24.8 uA at tt on
+  the extracted core. A transient of this kind also follows every EN edge while the cell sits at
+  1.2 V; it is charge (~10 pC), not a path.
+
