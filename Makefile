@@ -11,6 +11,8 @@
 #                   (CONFIG=benches/blocks.toml for the block benches on their schematics)
 #   make layout     draw the core, extract it and regroup the pass fingers (build/extracted/)
 #   make plots      the datasheet plots (doc/img/) from the last `signoff run`
+#   make model      the model's parameters from block simulations at tt, then the 30 F charge
+#                   (about an hour of charge, a minute to run) drawn into doc/img/model_charge.png
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 PYTHON ?= python3
@@ -22,7 +24,7 @@ CROSSINGS := fs_cold_3v0 ff_hot_3v0 ss_hot_3v0 ff_cold_3v6 ff_res_high ss_res_lo
 CROSSING_BENCHES := blk_ls_up blk_guard blk_idac blk_ota blk_pass blk_rnet fullscale replica enable loop
 CORNER ?= tt
 
-.PHONY: all setup main test pytest signoff sim plots crossings clean
+.PHONY: all setup main test pytest signoff sim plots crossings clean model
 all: main
 
 include mk/seq.mk
@@ -72,6 +74,10 @@ crossings: build/seq/test_seq.spice
 	@for c in $(CROSSINGS); do echo "== crossing $$c"; \
 	  $(SIGNOFF) sim benches/blocks.toml $(CROSSING_BENCHES) --corner $$c --samples 0 \
 	    --out build/crossings/$$c 2>&1 | tee build/crossings/$$c.log | grep -v "^row "; done
+
+model: $(CORE_GROUPED)
+	$(SIGNOFF) sim signoff/charger.toml model --corner tt --out build/model
+	$(PYTHON) tools/plot_charge.py build/model/spec/model/tt/charge.dat doc/img/model_charge.png
 
 plots:
 	$(PYTHON) tools/plot_results.py

@@ -129,3 +129,21 @@ def test_model_charge_time(tmp_path):
     # 30 F to 1.2 V at 10 mA is 60 minutes; at 5 mA, 120
     assert model_run(tmp_path, "tb_charge")["charge_min"] == pytest.approx(60.0, abs=0.2)
     assert model_run(tmp_path, "tb_charge", IU=1.25e-6)["charge_min"] == pytest.approx(120.0, abs=0.3)
+
+
+# the charge curve's reader
+
+def test_charge_curve_reader(tmp_path):
+    sys.path.insert(0, os.path.join(os.path.dirname(HERE), "tools"))
+    import plot_charge as pc
+    good = tmp_path / "charge.dat"
+    good.write_text("# time_s vcell_v ichg_ma\n" + "".join(
+        f"{10 * k:.1f} {k * 0.0033:.6f} 10.0\n" for k in range(20)))
+    t, v, i = pc.read_curve(str(good))
+    assert t[3] == 30.0 and v[10] == pytest.approx(0.033) and i[0] == 10.0
+    bad = tmp_path / "bad.dat"
+    bad.write_text("0 0 10\n10 x 10\n")
+    with pytest.raises(ValueError):
+        pc.read_curve(str(bad))
+    with pytest.raises(ValueError):
+        pc.read_curve(str(tmp_path / "none.dat"))
