@@ -343,3 +343,23 @@ as a row of its own.
   the extracted core. A transient of this kind also follows every EN edge while the cell sits at
   1.2 V; it is charge (~10 pC), not a path.
 
+### Operating points of the charger land on more than one solution (open)
+- What: the op-based benches (inl, fullscale, linereg, replica, zeroscale) can read a current that
+  the circuit does not settle to. At tt, extracted core, cell at 0 V: code 0 reads 0.62077 mA by
+  `op` and 0.62553 mA at the end of an 80 us transient; code 1 reads 1.2401 mA by `op` and
+  1.24929 mA by transient (ngspice runs of the inl bench's deck, 2026-12-23). Code 15 agrees to
+  0.1 uA. The system bench (test mode, a transient) agrees with the transient figures.
+- Cause, as far as traced: every operating point of the charger fails ngspice's Newton, dynamic
+  and true gmin stepping and source stepping, and falls back to a 10 us transient ("transient
+  op"), which leaves the loop unsettled at low codes; where gmin stepping does converge it can
+  land on a second solution in which the amplifier's slew path (MSR1-MSR4) sinks a few tens of
+  nA from the gate (xota_sr1 0.447 V against 0.333 V settled), worth -0.76 % at code 0. Starting
+  Newton from the settled transient's 22 amplifier nodes converges at once (0.7 s instead of
+  ~3.5 s) to the transient's figures at codes 0 and 1, but not at codes 7 and 15, and a smaller
+  set (the clamp, boost comparator, isolation and slew nodes) does not converge.
+- Effect on the rows: the errors are up to ~10 uA (0.016 LSB) at low codes; inl (limit 0.5 LSB)
+  and zero_scale (limit 20 %) keep wide margins, and full scale is unaffected. The unexplained
+  line_reg of 0.55 % at sf_cold is likely the same effect (not yet shown).
+- Not fixed: a bench that reached every code's operating point by transient would cost ~8 s an
+  operating point on the extracted core, which the CI budget cannot hold for 128 inl runs.
+
