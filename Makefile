@@ -27,6 +27,7 @@ all: main
 
 include mk/seq.mk
 include mk/layout.mk
+include mk/flow.mk
 
 setup:
 	apt-get update -qq
