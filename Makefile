@@ -1,6 +1,7 @@
 # lewcell constant-current NiMH charger (SKY130, g5v0d10v5)
 #   make setup      install what the project uses (Debian packages, pytest); the kit, ngspice, Magic,
-#                   Netgen, KLayout, Yosys, Icarus and signoff come with the machine and are checked here
+#                   Netgen, KLayout, Yosys, Icarus, OpenROAD with its flow and signoff come with the
+#                   machine and are checked here
 #   make            the main job: the 16-code table at the typical corner, then the whole charger,
 #                   sequencer included, in test mode at the typical corner
 #   make crossings  each block's shortest bench once at the crossings of the ranges (not in CI)
@@ -11,6 +12,7 @@
 #                   (CONFIG=benches/blocks.toml for the block benches on their schematics)
 #   make layout     draw the core, extract it and regroup the pass fingers (build/extracted/)
 #   make plots      the datasheet plots (doc/img/) from the last `signoff run`
+#   make flow       the sequencer through the stock OpenROAD flow (build/flow, about a minute)
 #   make model      the model's parameters from block simulations at tt, then the 30 F charge
 #                   (about an hour of charge, a minute to run) drawn into doc/img/model_charge.png
 PDK_ROOT ?= /opt/pdk
@@ -35,9 +37,10 @@ setup:
 	apt-get update -qq
 	apt-get install -y -qq make python3 python3-pip >/dev/null
 	$(PYTHON) -m pip install -q pytest matplotlib
-	@missing=0; for t in ngspice yosys iverilog magic netgen klayout $(SIGNOFF); do \
+	@missing=0; for t in ngspice yosys iverilog vvp openroad magic netgen klayout $(SIGNOFF); do \
 	  if command -v $$t >/dev/null 2>&1; then echo "found $$t"; else echo "MISSING: $$t"; missing=1; fi; done; \
 	  test -d $(PDK_ROOT)/sky130A || { echo "MISSING: the sky130A kit under $(PDK_ROOT)"; missing=1; }; \
+	  test -f $${FLOW_HOME:-/opt/orfs/flow}/Makefile || { echo "MISSING: the OpenROAD flow (FLOW_HOME)"; missing=1; }; \
 	  test $$missing = 0 || { echo "a tool the project needs is missing"; exit 1; }
 
 main: build/seq/test_seq.spice $(CORE_GROUPED)

@@ -363,3 +363,16 @@ as a row of its own.
 - Not fixed: a bench that reached every code's operating point by transient would cost ~8 s an
   operating point on the extracted core, which the CI budget cannot hold for 128 inl runs.
 
+### The sequencer's flow
+- The stock OpenROAD flow (sky130hd; CORNERS slow and fast, 5 % derate, HOLD_SLACK_MARGIN 0.1 ns,
+  1 MHz, port delays of a quarter period) routes the sequencer in about a minute: 0 route
+  violations, setup slack 497.78 ns (slow), hold slack 0.106 ns (fast) (`signoff sim
+  signoff/charger.toml flow --corner tt`, 2026-12-23). The report hook reads each corner's slack
+  through OpenSTA's scene commands, as this OpenROAD's report_worst_slack has no -corner.
+- Simulating the flow's own netlist (write_cdl with the kit's cell SPICE) in the system bench was
+  tried: the same figures at tt (0.0050 LSB, replica +0.96 %), but the run took 12 min 2 s
+  against 7 min 0 s for the synthesised netlist (98 instances against 61: tap cells, port and
+  clock buffers). It was not taken; the system bench keeps the synthesised netlist.
+- Open, outside every row: Magic's full DRC on the flow's 6_final.gds reports 28 licon.8a errors,
+  not traced. The block is not signed off as a layout here; a chip that places it must clear them.
+
