@@ -115,21 +115,23 @@ yet.
 
 ## Views
 
-| view | where |
-|---|---|
-| schematics: top levels and leaf blocks | cells/charger.spice, charger_analog, core; cells/ls_up.spice, guard, idac, ota, rnet, pass |
-| drawn core (GDS built by `make layout`, never committed) | layout/core.py, build/gds/core.gds; picture doc/img/core_layout.png |
-| extracted core (Magic, pass fingers regrouped as in the schematic) | build/extracted/core_grouped.spice, by tools/regroup_fingers.py |
-| sequencer (RTL; synthesised to kit cells by make) | rtl/test_seq.sv, rtl/synth.tcl, tools/seq_spice.py |
-| benches of the locked rows | benches/*.sp (fullscale, inl, linereg, loop, enable, replica, iq, system) |
-| benches of the own rows (power, reverse current, steps) | benches/own/*.sp, signoff/charger_own.toml |
-| core alone | benches/core_dc.sp, signoff/core.toml |
-| block benches and crossings (design aids, not in CI) | benches/blocks/*.sp, benches/blocks.toml |
-| measurements ngspice can't make | tools/measure.py, tools/code_table.py, tested in tests/ |
-| planted faults | tests/faults/*.patch |
-| sign-off configurations, locked limits, open items | signoff/*.toml, signoff/charger.limits.toml, signoff/pending |
-| review table, design notes | doc/design_review.rst, doc/design-notes.md |
-| real-number model | not built yet |
+| view | where | how it is judged |
+|---|---|---|
+| schematic: top levels and leaf blocks | cells/charger.spice, charger_analog, core; cells/ls_up, guard, idac, ota, rnet, pass (.spice) | every row of signoff/charger.toml and charger_own.toml |
+| drawn core (GDS built by `make layout`, never committed) | layout/core.py -> build/gds/core.gds; picture doc/img/core_layout.png | signoff/core.toml: DRC (Magic, KLayout), LVS, its own row |
+| extracted core (Magic, pass fingers regrouped as in the schematic) | build/extracted/core_grouped.spice, by tools/regroup_fingers.py | every transistor row simulates it |
+| real-number model | model/charger.sv (module charger_model); its benches model/tb_fullscale.sv, model/tb_charge.sv | row model_agreement against the transistors at every corner (tools/model_bench.py) |
+| sequencer RTL | rtl/test_seq.sv; synthesis rtl/synth.tcl (the netlist the system bench simulates) | tb/tb_seq.sv and tb/tb_seq_reset.sv in Icarus (rows logic_bench, logic_reset) |
+| sequencer's routed block (stock OpenROAD flow, sky130hd) | flow/config.mk, flow/constraint.sdc, flow/run.sh -> build/flow | rows flow_violations, flow_setup, flow_hold |
+| benches of the locked rows | benches/*.sp (fullscale, inl, linereg, loop, enable, replica, iq, system) | signoff/charger.toml |
+| benches of the own rows (power, reverse current, steps, code 0, charge time) | benches/own/*.sp, signoff/charger_own.toml | signoff/charger_own.toml |
+| core alone | benches/core_dc.sp | signoff/core.toml |
+| block benches and crossings (design aids, not in CI) | benches/blocks/*.sp, benches/blocks.toml | `make crossings` |
+| curves for the datasheet (design aids, not in CI) | benches/plots/*.sp, benches/plots.toml, tools/plot_results.py | `make plots` |
+| measurements ngspice can't make | tools/measure.py, model_bench.py, flow_report.py, code_table.py | tests/ (pytest) |
+| planted faults | tests/faults/*.patch | each configuration's [[fault]] entries |
+| sign-off configurations, locked limits, open items | signoff/*.toml, signoff/charger.limits.toml, signoff/pending | `signoff run` |
+| datasheet, review table, design notes | doc/datasheet.md, doc/design_review.rst, doc/design-notes.md | |
 
 ## Running it
 
