@@ -1,11 +1,9 @@
-core_dc: charge current of the drawn core alone at codes 0 and 15 (row core_current)
-* The core with its 10 mA ports joined through the charger_analog wiring resistors and its
-* OTAOUT-PG strap; SET sunk by a bench current of (n+1) x 2.5 uA (the DAC's place), 10 uA sunk
-* from IBOTA, enabled, test switch off, TEST held at 1.0 V, the cell as 1 ohm + 0.6 V.
-* Prints ichg_err_pct (charge current against (n+1) x 0.625 mA, in %) once for each code.
+core_dc: charge current of the drawn core alone at codes 0 and 15
 .param code=15
+* supply
 VVDD vddp 0 {vdd}
 RVDD vddp vdd 0.1
+* the core, its 10 mA ports joined as in charger_analog
 XDUT vdd vddf snsf ps batc 0 set test otaout pg enh enhb rselh rselhb ibota core
 * 10 mA wiring and the strap, as in charger_analog
 RWVDD vdd vddf sky130_fd_pr__res_generic_m5 w=20 l=300

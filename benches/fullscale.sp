@@ -1,6 +1,4 @@
 fullscale: charge current at full scale
-* charger_analog at code 15, enabled, cell at {vbat}; the operating point, with mismatch when
-* the row asks for samples. Prints ichg_ma.
 .param code=15 en=1 rsel=0 vbat=0
 .include benches/common/fixture.spice
 .include benches/common/code_dc.spice

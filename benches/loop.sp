@@ -1,12 +1,4 @@
 loop: loop gain and phase margin of the charge-current loop
-* charger_analog's body at {code}, cell at {vbat}, with the loop opened at the OTAOUT-PG strap
-* by Middlebrook's general method (voltage and current injection, two AC runs):
-*   VPRB pg otaout   the series voltage probe (run 1: 1 V AC; run 2: 0, an ammeter)
-*   IPRB 0 pg        the shunt current probe  (run 1: 0; run 2: 1 A AC into pg)
-*   Tv = -V(otaout)/V(pg) (run 1), Ti = -iA/iL with iA the current from otaout into pg and
-*   iL = iA + 1 the current into pg's side (run 2); T = (Tv Ti - 1)/(Tv + Ti + 2).
-* The strap's 1.2 ohm is left out here (it is in series with megohms). The operating point is
-* the closed loop's: both probes are 0 at DC. Prints pm_deg, ugf_khz, t0_db.
 .param code=0 en=1 rsel=0 vbat=0
 .param vprb=1 iprb=0
 .include benches/common/fixture.spice
@@ -14,6 +6,10 @@ loop: loop gain and phase margin of the charge-current loop
 .include cells/core.spice
 .include cells/charger_analog.spice
 XDUT vdd 0 vdd18 bat test iref c0 c1 c2 c3 en rsel otaout pg charger_analog_body
+* loop opened at the OTAOUT-PG strap
+* Middlebrook's general method: run 1 drives the series voltage probe, Tv = -V(otaout)/V(pg);
+* run 2 the shunt current probe into pg, Ti. Both are 0 at DC, so the operating point is the
+* closed loop's. The strap's 1.2 ohm is left out: it is in series with megohms.
 VPRB pg otaout dc 0 ac {vprb}
 IPRB 0 pg dc 0 ac {iprb}
 .control

@@ -1,6 +1,4 @@
 replica: test-pin current x 1000 against the charge current
-* charger_analog at {code}, cell at {vbat}, RSEL on: the replica drives TEST, held at 1.0 V
-* through 100 ohm. rep_err_pct = (1000 I(TEST) - Ichg) / Ichg x 100, signed.
 .param code=15 en=1 rsel=1 vbat=0
 .include benches/common/fixture.spice
 .include benches/common/code_dc.spice

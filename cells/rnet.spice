@@ -1,29 +1,14 @@
-* rnet: the 75 identical poly units of the charger's set, sense and replica resistors
-* (architecture A1, A3 rnet, A5 wiring, DR9). Ports: VDDF SNSF K SNSK SET RS
-*   VDDF  10 mA supply bus (fed at unit 1)      SNSF  10 mA bus to the pass source (taken at unit 25)
-*   K     star of the 25 top Kelvin taps         SNSK  star of the 25 bottom Kelvin taps
-*   SET   bottom of Rset (10 units from K)       RS    bottom of Rrep (40 units from K)
-* Rsense = 25 units in parallel = 25 ohm; Rset = 10 in series = 6.25 kohm (ratio 250, A1);
-* Rrep = 40 in series = 25 kohm = 1000 x Rsense, so the replica (1/1000 of the pass) sees the
-* same source drop as the pass (A5 replica). Only the ratio of identical units counts, so the
-* poly's absolute value and temperature coefficient drop out (A1).
-* Kelvin (DR9): each Rsense unit has its own tap at both heads. With equal taps carrying almost
-* no current, K - SNSK is the mean unit drop and Ichg = 25 (K - SNSK) / Runit exactly, whatever
-* the bus resistance: the 10 mA buses lie outside the measured path. The top bus is fed at unit 1
-* and the bottom bus taken at unit 25, so every unit's path through the two buses is as long.
-* The resistor bodies sit over an n-well tied to VDDF (their third terminal).
-* Bus and tap wires are kit metal resistors sized from the planned array (A8): unit pitch ~7 um,
-* three units (one Rsense, with Rset/Rrep units spread between them) per 21 um of bus.
+* Sense, set and replica resistors
 
-* one poly unit: res_high_po w=5.73 l=9.75 = 625 ohm at tt (body 9.75 um for 625 ohm with the
-* kit's head resistance; the widest standard width for matching, 2.06 %/sqrt(w l) -> 0.27 % a unit,
-* and for the 0.4 mA that each Rsense unit carries at full scale)
+* one poly unit
+* 625 ohm at tt. The widest standard width matches best (0.27 % a unit) and carries the 0.4 mA
+* of a sense unit at full scale.
 .subckt rnet_unit R0 R1 NW
 XR R0 R1 NW sky130_fd_pr__res_high_po w=5.73 l=9.75
 .ends rnet_unit
 
 .subckt rnet VDDF SNSF K SNSK SET RS
-* ---- Rsense: 25 units in parallel, unit i between heads t<i> and b<i> ----
+* sense resistor, 25 units in parallel
 XS1 t1 b1 VDDF rnet_unit
 XS2 t2 b2 VDDF rnet_unit
 XS3 t3 b3 VDDF rnet_unit
@@ -49,7 +34,7 @@ XS22 t22 b22 VDDF rnet_unit
 XS23 t23 b23 VDDF rnet_unit
 XS24 t24 b24 VDDF rnet_unit
 XS25 t25 b25 VDDF rnet_unit
-* top bus (met4, 30 um wide, 21 um a segment: 0.03 ohm), fed from VDDF at unit 1
+* top bus, fed at unit 1
 RBT1 VDDF t1 sky130_fd_pr__res_generic_m4 w=30 l=3
 RBT2 t1 t2 sky130_fd_pr__res_generic_m4 w=30 l=21
 RBT3 t2 t3 sky130_fd_pr__res_generic_m4 w=30 l=21
@@ -75,7 +60,8 @@ RBT22 t21 t22 sky130_fd_pr__res_generic_m4 w=30 l=21
 RBT23 t22 t23 sky130_fd_pr__res_generic_m4 w=30 l=21
 RBT24 t23 t24 sky130_fd_pr__res_generic_m4 w=30 l=21
 RBT25 t24 t25 sky130_fd_pr__res_generic_m4 w=30 l=21
-* bottom bus (met4, same segments), taken to SNSF at unit 25
+* bottom bus, taken at unit 25
+* Fed and taken at opposite ends, so every unit's path through the two buses is as long.
 RBB1 b1 b2 sky130_fd_pr__res_generic_m4 w=30 l=21
 RBB2 b2 b3 sky130_fd_pr__res_generic_m4 w=30 l=21
 RBB3 b3 b4 sky130_fd_pr__res_generic_m4 w=30 l=21
@@ -101,8 +87,9 @@ RBB22 b22 b23 sky130_fd_pr__res_generic_m4 w=30 l=21
 RBB23 b23 b24 sky130_fd_pr__res_generic_m4 w=30 l=21
 RBB24 b24 b25 sky130_fd_pr__res_generic_m4 w=30 l=21
 RBB25 b25 SNSF sky130_fd_pr__res_generic_m4 w=30 l=3
-* Kelvin taps: met1 0.5 um x 30 um (7 ohm) from each head to its star; equal, so they average
-* (each top tap carries ~2 uA of the 50 uA set and replica current: 15 uV, the same for all)
+* Kelvin taps
+* A tap at both heads of every unit: the equal taps average the unit drops and carry almost no
+* current, so K - SNSK leaves out the 10 mA buses.
 RKT1 t1 K sky130_fd_pr__res_generic_m1 w=0.5 l=30
 RKT2 t2 K sky130_fd_pr__res_generic_m1 w=0.5 l=30
 RKT3 t3 K sky130_fd_pr__res_generic_m1 w=0.5 l=30
@@ -153,7 +140,7 @@ RKB22 b22 SNSK sky130_fd_pr__res_generic_m1 w=0.5 l=30
 RKB23 b23 SNSK sky130_fd_pr__res_generic_m1 w=0.5 l=30
 RKB24 b24 SNSK sky130_fd_pr__res_generic_m1 w=0.5 l=30
 RKB25 b25 SNSK sky130_fd_pr__res_generic_m1 w=0.5 l=30
-* ---- Rset: 10 units in series from K to SET (6.25 kohm: 250 mV at 40 uA, A1) ----
+* set resistor, 10 units in series
 XT1 K s1 VDDF rnet_unit
 XT2 s1 s2 VDDF rnet_unit
 XT3 s2 s3 VDDF rnet_unit
@@ -164,7 +151,8 @@ XT7 s6 s7 VDDF rnet_unit
 XT8 s7 s8 VDDF rnet_unit
 XT9 s8 s9 VDDF rnet_unit
 XT10 s9 SET VDDF rnet_unit
-* ---- Rrep: 40 units in series from K to RS (25 kohm = 1000 x Rsense, A5 replica) ----
+* replica resistor, 40 units in series
+* 1000 x the sense resistor, so the replica (a thousandth of the pass) sees the same source drop.
 XR1 K r1 VDDF rnet_unit
 XR2 r1 r2 VDDF rnet_unit
 XR3 r2 r3 VDDF rnet_unit

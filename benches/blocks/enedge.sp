@@ -1,14 +1,10 @@
 enedge: charge current and well node at the enable edges
-* charger_analog at {code}, cell at {vbat} through 1 ohm (fixture); EN rises at 5 us and falls
-* at 45 us (1.8 V logic through 1 kohm, 2 ns edges). Prints the charge current's extremes in
-* the 1 us after each edge (kick_on_min_ma, kick_on_max_ma; kick_off_min_ma, kick_off_max_ma),
-* the well node's largest drop below VDD (vw_drop_mv; vw_drop_on_mv and vw_drop_off_mv in the
-* windows after each edge) and PG's lowest value (pg_min_v).
 .param code=15 en=0 rsel=0 vbat=0.6
 .include benches/common/fixture.spice
 .include benches/common/code_dc.spice
 .include cells/core.spice
 .include cells/charger_analog.spice
+* EN rises at 5 us and falls at 45 us
 VENP enxp 0 dc 0 pulse(0 {vdd18} 5u 2n 2n 40u 100u)
 RENP enxp enx 1k
 XDUT vdd 0 vdd18 bat test iref c0 c1 c2 c3 enx rsel charger_analog
@@ -17,6 +13,7 @@ save i(vcell) v(vdd) v(xdut.xbody.xcore.vw) v(xdut.pg)
 tran 1n 60u 0 2n
 let ich = i(vcell)*1e3
 let vwd = (v(vdd) - v(xdut.xbody.xcore.vw))*1e3
+* extremes in the 1 us after each edge; VW's largest drop below VDD
 meas tran kon_min min ich from=4.9u to=6u
 meas tran kon_max max ich from=4.9u to=6u
 meas tran koff_min min ich from=44.9u to=46u

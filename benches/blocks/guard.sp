@@ -1,34 +1,21 @@
 guard block bench: supply, logic-supply and reference gating of ENH and RSELH
-* Eight static cases (4 us each), then slow ramps that find each detector's trip point:
-*   case  t (us)  VDD18  IREF  ENIN RSELIN   expected ENH RSELH
-*   1     0-4     on     on    0    0        0 0
-*   2     4-8     on     on    1    0        1 0
-*   3     8-12    on     on    1    1        1 1
-*   4     12-16   on     on    0    1        0 0
-*   5     16-20   off    on    1    1        0 0
-*   6     20-24   on     off   1    1        0 0
-*   7     24-28   off    off   1    1        0 0
-*   8     28-32   on     on    1    1        1 1
-*   33-133 us   VDD18 0 -> {vdd18}: VDD18 at which ENH rises (vdd18_trip_v)
-*   135-145 us  reference 0 -> 10 uA: current at which ENH rises (iref_trip_ua)
-*   147-347 us  VDD {vdd} -> 1.0 V -> {vdd}, 100 us each way: VDD at which ENH falls
-*               (uvlo_trip_v) and rises again (uvlo_release_v)
-* The reference is the DAC's: 10 uA into four W=8 L=20 diode units (VREF), and the IREF-good
-* sense is one unit mirrored from it. ENIN and RSELIN are VDD-level logic through 1 kohm with
-* 1 ns edges. Loads: 0.5 pF on each output.
 
+* supply: {vdd} -> 1.0 V -> {vdd} from 147 us, 100 us each way (uvlo_trip_v, uvlo_release_v)
 VDDS vdds 0 PWL(0 {vdd} 147u {vdd} 247u 1.0 347u {vdd} 350u {vdd})
 RVDD vdds vdd 0.1
 VSSS vss 0 0
+* VDD18: off in cases 5 and 7, then ramped from 0 over 33-133 us (vdd18_trip_v)
 VD18 vdd18 0 PWL(0 {vdd18} 16u {vdd18} 16.1u 0 20u 0 20.1u {vdd18} 24u {vdd18} 24.1u 0 28u 0 28.1u {vdd18}
 + 32u {vdd18} 32.1u 0 33u 0 133u {vdd18} 350u {vdd18})
+* reference, the DAC's: 10 uA into four diode units; off in cases 6 and 7, then ramped over
+* 135-145 us (iref_trip_ua). The IREF-good sense is one unit mirrored from it.
 IREFU 0 vref PWL(0 10u 20u 10u 20.1u 0 28u 0 28.1u 10u 134u 10u 134.1u 0 135u 0 145u 10u 350u 10u)
 XMD1 vref vref 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=8 l=20 ad=4.8 as=4.8 pd=17.2 ps=17.2
 XMD2 vref vref 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=8 l=20 ad=4.8 as=4.8 pd=17.2 ps=17.2
 XMD3 vref vref 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=8 l=20 ad=4.8 as=4.8 pd=17.2 ps=17.2
 XMD4 vref vref 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=8 l=20 ad=4.8 as=4.8 pd=17.2 ps=17.2
 XMS irsns vref 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=8 l=20 ad=4.8 as=4.8 pd=17.2 ps=17.2
-* logic patterns (0/1) scaled to the supply, as a level shifter's output would be
+* ENIN and RSELIN: eight static cases of 4 us, scaled to the supply as a level shifter's output
 VENL enl 0 PWL(0 0 4u 0 4.001u 1 12u 1 12.001u 0 16u 0 16.001u 1 350u 1)
 VRSL rsl 0 PWL(0 0 8u 0 8.001u 1 350u 1)
 BEN ensrc 0 V = v(enl)*v(vdd)
@@ -40,6 +27,7 @@ XDUT enin rselin vdd18 irsns vref bat vdd vss enh enhb rselh rselhb guard
 * a flat cell, so that the open-cell detector stays quiet while the supply ramps
 VBAT bat 0 0
 
+* loads
 CL1 enh 0 0.5p
 CL2 enhb 0 0.5p
 CL3 rselh 0 0.5p
@@ -53,6 +41,7 @@ let vddv = v(vdd)[1]
 let hv = vddv/2
 let lo = 0.1*vddv
 let hi = 0.9*vddv
+* expected ENH and RSELH at the end of cases 1-8
 let texp = vector(8)*4u + 3.9u
 compose enh_exp values 0 1 1 0 0 0 0 1
 compose rs_exp values 0 0 1 0 0 0 0 1

@@ -1,30 +1,10 @@
 idac block bench: current DAC codes 0-15, INL, output resistance, bias legs, enable, settling
-* One transient:
-*   0-2 us      ENH low, code 0 (start-up)
-*   2-66 us     ENH high, codes 0..15, 4 us each (code k from 2+4k us); step 7 -> 8 at 34 us
-*   66-74 us    code 15, supply 3.0 V (66-70 us) then 3.6 V (70-74 us): output resistance
-*   74-78 us    code 15, ENH low: ISET and IBOTA must carry nothing, IRSNS stays on
-*   78-82 us    code 15, ENH high, a strong pull-up added on IRSNS: the sense leg's own current
-* Sources: IREF is 10 uA from the supply in parallel with 20 Mohm to a 1.0 V node (a realistic
-* reference with finite output resistance). Bits, complements and ENH/ENHB are VDD-level pulses
-* (1 ns edges) through 1 kohm. Loads: ISET from the supply through the 6.25 kohm Rset, 10 kit
-* poly units (res_high_po w=5.73 l=9.75) in series, with 0.5 pF on the SET node (the OTA input and
-* wire); IBOTA from a PMOS diode (pfet_g5v0d10v5 W=10 L=2, the OTA's bias input); IRSNS from the
-* guard's weak pull-up (4 x pfet W=0.42 L=20 in series). The DAC's own supply pin has its own
-* source (VDDD) so its current can be read apart from the loads.
-* Figures: iset0_ua, iset15_ua (codes 0 and 15, mean of the last 1 us of each dwell); inl_lsb
-* (largest |INL| over 16 codes, endpoint fit); dnl_lsb (largest |DNL|); fs_ratio_err_pct (ISET at
-* code 15 against 4 x the current into IREF, minus 1, in %); rout_mohm (code 15: change of the SET
-* voltage over change of ISET between supply 3.0 and 3.6 V); ibota_ua; irsns_ua (through the weak
-* pull-up) and irsns_v; irsns_cap_ua (with the strong pull-up: what the sense leg sinks);
-* iset_off_ua and ibota_off_ua (ENH low); idd_dac_ua (the DAC's own supply current, code 15);
-* settle_us (code 7 -> 8: from the bit edge until ISET stays within 0.1 % of its final value);
-* settle_en_us (the same after ENH rises at code 15, all 16 units at once);
-* vcas_v, vref_v (IREF pin).
+
 * tight relative tolerance: the output resistance figure rests on a ~1 nA change in 40 uA
 .option reltol=1e-5
 
-* supplies: loads (VDDL) and the DAC's own pin (VDDD) follow the same waveform
+* supplies: loads (VDDL) and the DAC's own pin (VDDD) follow the same waveform, at 3.0 V over
+* 66-70 us and 3.6 V over 70-74 us for the output resistance
 VDDL vddl 0 PWL(0 {vdd} 66u {vdd} 66.1u 3.0 70u 3.0 70.1u 3.6 74u 3.6 74.1u {vdd} 82u {vdd})
 VDDD vddd 0 PWL(0 {vdd} 66u {vdd} 66.1u 3.0 70u 3.0 70.1u 3.6 74u 3.6 74.1u {vdd} 82u {vdd})
 VSSS vss 0 0
@@ -35,7 +15,8 @@ RREFS irefa vr1 20meg
 VR1 vr1 0 1.0
 VIREF irefa iref 0
 
-* code bits and complements, VDD level, 1 ns edges, through 1 kohm
+* code bits and complements, VDD level, 1 ns edges, through 1 kohm: codes 0-15 for 4 us each
+* from 2 us, then 15
 VB0 b0s 0 PWL(0 0 6u 0 6.001u {vdd} 10u {vdd} 10.001u 0 14u 0 14.001u {vdd} 18u {vdd} 18.001u 0 22u 0 22.001u {vdd} 26u {vdd} 26.001u 0 30u 0 30.001u {vdd} 34u {vdd} 34.001u 0 38u 0 38.001u {vdd} 42u {vdd} 42.001u 0 46u 0 46.001u {vdd} 50u {vdd} 50.001u 0 54u 0 54.001u {vdd} 58u {vdd} 58.001u 0 62u 0 62.001u {vdd} 82u {vdd})
 RB0 b0s b0 1k
 VBB0 bb0s 0 PWL(0 {vdd} 6u {vdd} 6.001u 0 10u 0 10.001u {vdd} 14u {vdd} 14.001u 0 18u 0 18.001u {vdd} 22u {vdd} 22.001u 0 26u 0 26.001u {vdd} 30u {vdd} 30.001u 0 34u 0 34.001u {vdd} 38u {vdd} 38.001u 0 42u 0 42.001u {vdd} 46u {vdd} 46.001u 0 50u 0 50.001u {vdd} 54u {vdd} 54.001u 0 58u 0 58.001u {vdd} 62u {vdd} 62.001u 0 82u 0)

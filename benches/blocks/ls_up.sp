@@ -1,12 +1,6 @@
 ls_up block bench: 1.8 V -> VDD level shifter, delays, edges, static current, flip check
-* IN from a VDD18-level pulse through 1 kohm with 1 ns edges;
-* OUT and OUTB each loaded with 50 fF (the next stage's gates and wire: the guard's or the DAC
-* switches' inputs). One transient: IN low, rises at 100 ns, falls at 500 ns.
-* Figures: tpd_up_ns (IN 50 % rise -> OUT 50 % rise), tpd_dn_ns (IN fall -> OUT fall),
-* edge_ns (slowest 10-90 % edge of OUT and OUTB), istatic_na (largest mean supply current,
-* VDD plus VDD18, in either settled state, from the transient), flipped (1 when OUT and OUTB reach
-* within 10 % of their rails after both edges, else 0).
 
+* supplies
 VDDS vdd 0 {vdd}
 VD18 vdd18 0 {vdd18}
 VSSS vss 0 0
@@ -52,6 +46,7 @@ let istatic_na = 1e9*max(ist_hi, ist_lo)
 let tpd_up_ns = tpd_up*1e9
 let tpd_dn_ns = tpd_dn*1e9
 let edge_ns = 1e9*max(max(tr_out, tf_out), max(tr_outb, tf_outb))
+* flipped: 1 when both outputs reach within 10 % of their rails after both edges
 let flipped = 0
 if out_hi > v90
   if outb_lo < v10

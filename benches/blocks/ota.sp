@@ -1,41 +1,10 @@
 ota block bench: error amplifier into the pass gate; gain, UGF, PM, CMRR, PSRR, swing, Iq, enable and boost
-* Block bench of cells/ota.spice (architecture A3 ota, A5 loop and enable budgets, DR1, DR2, DR8).
-* Plain deck: signoff supplies the kit models, the corner (.temp, {vdd}, {vdd18}) and the cell.
-* Five copies of the OTA, each in its own test circuit:
-*   XA  full-scale set (INP = VDD - 250 mV): DC loop closed through the pass stand-in and 25 ohm,
-*       opened for AC by a large L into INN and a large C from INN to the AC common-mode node.
-*       DM run: adc_db, ugf/PM at full scale; CM run: cmrr_db; supply run (AC on XA's VDD pin
-*       only, inputs held): psrr_db.
-*   XB  code-0 set (INP = VDD - 15.6 mV), same circuit: adc0_db, ugf_khz, pm_deg at code 0.
-*   XC  output swing: an ideal DC loop forces OUT to VSET (INN = INP + OUT - VSET through the
-*       large L); VSET stepped, DC gain read at each step: vout_min/vout_max = ends of the OUT
-*       range where the gain is >= 70 dB (the A5 budget for the OTA alone).
-*   XD  enable transient at code 0: the real loop (pass stand-in, 25 ohm sense, detector finger),
-*       ENH/ENHB and the DAC's IB and set voltage switched on at 1 us. Iq from the settled end.
-*   XE  OUT held at VDD - 1 V by a source: gm (AC short-circuit output current, DM input) and, in
-*       the transient, the boost current (DET current dropped to 0 at 30 us) and the detector's
-*       release threshold (DET current ramped from 33 us; figure det_thr_ua).
-* Figures: ibr_min_ua, the smallest output-branch current (MNB1, MNB2 of XA and XB at their
-* operating points): a starved amplifier (tail >= both fold sources) reads ~0 here while its
-* loop still reads a fine phase margin; itail_ua and ifold_ua (XA's tail and one fold source);
-* gm_us (XE), adc_db (XA), adc0_db, ugf_khz, pm_deg (XB), ugf0_khz = ugf_khz x 0.135
-* (code-0 loop estimate, k0 of A5), ugf_fs_khz, pm_fs_deg (XA), cmrr_db, psrr_db (XA, at 1 mHz),
-* vout_min, vout_max (XC), iq_ua (XD's VDD pin, settled, code 0), iq_fs_ua (XA's, full scale),
-* ioff_ua and out_off_mv (XD before the enable: supply current, VDD - OUT), vos_mv (XA's
-* INP - INN, systematic; mismatch runs give its spread), boost_ua and det_thr_ua (XE), t_rel_us
-* (boost release after the enable edge), ich_rel_ma (charge current then), ich_fin_ma,
-* overshoot_pct, settle_us (1 % band, from the enable edge) and out_drop_v (VDD - OUT settled), XD.
-* The pass stand-in: the kit pfet_g5v0d10v5 of the pass block's size, 10 instances W=1000 nf=100
-* L=10 (1000 unit fingers of W=10 L=10), source on PS below the 25 ohm sense resistor, body on
-* VDD, drain held at 1.0 V (the cell side); the detector finger is one more unit, drain on DET.
-* Sources: the set voltage through Rset (6.25 kohm); IB a 10 uA sink with 30 Mohm across it;
-* ENH/ENHB through 2 kohm with 5 ns edges (level-shifter outputs). Ideal L, C, B-sources and
-* sources appear in this bench only, never in the cell.
 
+* Ideal L, C and B-sources appear in this bench only, never in the cell.
 .param rset=6.25k rsns=25 vbatd=1.0 vset0=0.015625 vsetfs=0.25
 .param tw=5n ten=1u
 
-* ---- common supplies and static enables ----
+* ---- common supplies and static enables (level-shifter outputs through 2 kohm) ----
 VDDM  vddm 0 {vdd}
 VENH  enh_s 0 {vdd}
 VENHB enhb_s 0 0
@@ -50,10 +19,12 @@ RSA   vddm psa {rsns}
 LFA   psa inna 1e12
 CFA   inna cma 1e6
 VCMA  cma 0 dc 0 ac 0
+* bias: a 10 uA sink with 30 Mohm across it
 IBA   iba 0 10u
 RIBA  iba 0 30meg
 VBATA bata 0 {vbatd}
 XA    inpa inna pga deta iba enh enhb vdda vdda 0 ota
+* pass stand-in: 1000 unit fingers W=10 L=10, drain at the cell's 1.0 V; detector one more unit
 XPA1  bata pga psa vddm sky130_fd_pr__pfet_g5v0d10v5 W=1000 L=10 nf=100 ad=303 as=303 pd=1070.6 ps=1070.6
 XPA2  bata pga psa vddm sky130_fd_pr__pfet_g5v0d10v5 W=1000 L=10 nf=100 ad=303 as=303 pd=1070.6 ps=1070.6
 XPA3  bata pga psa vddm sky130_fd_pr__pfet_g5v0d10v5 W=1000 L=10 nf=100 ad=303 as=303 pd=1070.6 ps=1070.6
@@ -138,7 +109,7 @@ VOE   oute vddm -1.0
 IBE   ibe 0 10u
 RIBE  ibe 0 30meg
 * DET fed by a current (the detector finger's): 1 uA (boost off), 0 at 30 us (boost on), then a
-* ramp of 0.1 uA/us from 33 us to read the release threshold (A5: Iu/8 = 0.31 uA)
+* ramp of 0.1 uA/us from 33 us to read the release threshold (Iu/8 = 0.31 uA)
 IDETE vddm dete pwl(0 1u 30u 1u {30u+tw} 0 33u 0 41u 0.8u)
 XE    inpe inne oute dete ibe enh enhb vddm vddm 0 ota
 
@@ -161,6 +132,8 @@ let ibr[0] = ib_a1
 let ibr[1] = ib_a2
 let ibr[2] = ib_b1
 let ibr[3] = ib_b2
+* A starved amplifier (tail >= both fold sources) reads ~0 here while its loop still shows a
+* fine phase margin.
 let ibr_min_ua = vecmin(ibr)*1e6
 let itail_ua = it_a*1e6
 let ifold_ua = if_a1*1e6
@@ -189,6 +162,7 @@ let pm_fs = 180 + ph_fs
 let pm_0 = 180 + ph_0
 let ugf_khz = ugf_0/1000
 let ugf_fs_khz = ugf_fs/1000
+* the code-0 loop's UGF, estimated from the amplifier's at code 0
 let ugf0_khz = ugf_khz*0.135
 let gm_us = gm_s*1e6
 echo "gm_us = $&gm_us"
@@ -233,6 +207,7 @@ while $vs_v le $vstop_v
   alter VSETC dc = $vs_v
   ac lin 1 1m 1m
   let gc = db(v(outc))
+  * the OUT range where the gain is at least 70 dB
   if gc ge 70
     if $vmin_v lt 0
       set vmin_v = $vs_v

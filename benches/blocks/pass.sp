@@ -1,27 +1,20 @@
 pass block bench: replica accuracy, headroom and gate capacitance
-* rnet + pass, with a bench-only VCVS (gain 1e5, 0-VDD clamp) in the OTA's place forcing
-* V(K) - V(SNSK) = Iset x Rset; the set current is an ideal sink. The SNSF-PS wiring (0.041 ohm)
-* is added as in charger_analog, and the cell's 0.41 ohm route. Codes 0 and 15, cell at 0 and 1.2 V:
-*   rep_c<code>_v<cell>   replica error (1000 I(TEST) - Ichg) / Ichg, %
-*   ich_c15_v12_ma        full-scale charge current, cell at 1.2 V
-*   pg_c15_v12            PG at full scale, cell at 1.2 V (the OTA's output must reach it)
-*   vsd_margin_c15_v12    pass VSD less its vdsat at full scale, cell at 1.2 V (> 0: saturated)
-*   cas_margin_c15_v12    pass cascode VSD less its vdsat, same point
-*   dinner_c<code>_v<cell>_mv  pass inner drain less the replica's inner drain, mV
-*   cpg_c<code>_pf        gate capacitance on PG (pass, replica, detector, pull-up), cell 1.2 V
 .param iset=40u vbat=0
+* rnet and pass, the set current an ideal sink
 VDDF vddf 0 {vdd}
 ISET set 0 {iset}
+* wiring as in charger_analog
 RWSNS snsf ps sky130_fd_pr__res_generic_m5 w=40 l=60
 XR vddf snsf k snsk set rs rnet
 XP ps rs pg batc test det rselh rselhb enh vw vddf 0 pass
 RWBAT batc bat sky130_fd_pr__res_generic_m5 w=20 l=300
-* bench-only ideal amplifier: pg = clamp(1e5 (V(set) - V(snsk)) + vdd/2, 0, vdd)
+* bench-only ideal amplifier in the OTA's place
 BAMP pg 0 v = max(0, min({vdd}, 1e5*(v(set) - v(snsk)) + {vdd}/2))
 VRH rselh 0 {vdd}
 VRHB rselhb 0 0
 VENH enh 0 {vdd}
 RDET det 0 10meg
+* cell and tester
 RCELL bat cell 1
 VCELL cell 0 {vbat}
 RTEST test testp 100
@@ -39,6 +32,7 @@ foreach vb 0 1.2
     op
     let ich = i(vcell)
     let err = 100*(1000*i(vtest) - ich)/ich
+    * pass inner drain less the replica's inner drain
     let dinner = 1000*(v(xp.inner) - v(xp.replica_inner))
     if $vb = 0
       set tag = v0
@@ -48,6 +42,7 @@ foreach vb 0 1.2
     echo "rep_c{$code}_{$tag} = $&err"
     echo "dinner_c{$code}_{$tag}_mv = $&dinner"
     if $vb = 1.2
+      * gate capacitance on PG: pass, replica, detector, pull-up
       let cpg = 10*@m.xp.xp1.msky130_fd_pr__pfet_g5v0d10v5[cgg] + @m.xp.xr1.msky130_fd_pr__pfet_g5v0d10v5[cgg] + @m.xp.xd1.msky130_fd_pr__pfet_g5v0d10v5[cgg] + @m.xp.xpu.msky130_fd_pr__pfet_g5v0d10v5[cdd]
       let cpgp = cpg*1e12
       echo "cpg_c{$code}_pf = $&cpgp"
@@ -55,6 +50,7 @@ foreach vb 0 1.2
     if $vb = 1.2
       if $code = 15
         let ichm = ich*1e3
+        * VSD less vdsat of the pass and of its cascode (> 0: saturated)
         let vsdm = v(ps) - v(xp.inner) - @m.xp.xp1.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
         let casm = v(xp.inner) - v(batc) - @m.xp.xc1.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
         echo "ich_c15_v12_ma = $&ichm"

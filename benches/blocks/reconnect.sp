@@ -1,17 +1,7 @@
 reconnect: charge current and PG when the cell is opened while charging, then reconnected
-* charger_analog at code 15, EN raised at 5 us (as in enable); the cell (0.6 V through 1 ohm) is
-* opened at 40 us for 100 us by a switch of 1 Mohm off-resistance (1 mohm on; its control has
-* 10 ns edges, but the switch changes state at once), and reconnected at 140 us. Prints ipk_ma
-* (peak supply current after reconnection less the quiescent current: the pass's surge plus
-* the discharge of the sense-side capacitance), icell_pk_ma (peak cell current, which
-* adds the discharge of the pass drain's own capacitance through 1 ohm), pg_min_v (lowest
-* PG over the whole run), pg_open_v (PG just before reconnection), ich_ma (settled current) and
-* t_back_us (from reconnection until the current stays within 1 % of its settled value); the
-* cell current 10 ns, 100 ns and 1 us after reconnection (ich_10ns_ma, ich_100ns_ma, ich_1us_ma),
-* the time it stays above 10.5 mA (t_over_us) and the time PG spends below -0.3 V (t_pg_neg_ns).
-* The switch is a bench stand-in outside the product circuit.
 .param code=15 en=0 rsel=0 vbat=0.6
 .param topen=40u tclose=140u
+* the fixture's sources, the cell's lead through a switch
 VVDD vddp 0 {vdd}
 RVDD vddp vdd 0.1
 VV18 v18p 0 {vdd18}
@@ -20,6 +10,8 @@ IREF 0 iref 10u
 VREFN refn 0 1.0
 RREFN refn iref 20meg
 RCELL bat cellsw 1
+* cell opened at 40 us for 100 us; a bench stand-in outside the product circuit
+* The switch changes state at once, whatever its control's 10 ns edges.
 SCELL cellsw cell swc 0 cellswitch
 VCELL cell 0 {vbat}
 VSWC swc 0 pwl(0 1 {topen} 1 {topen+10n} 0 {tclose} 0 {tclose+10n} 1)
@@ -29,6 +21,7 @@ VTEST testp 0 1.0
 .include benches/common/code_dc.spice
 .include cells/core.spice
 .include cells/charger_analog.spice
+* EN raised at 5 us, as in the enable bench
 VENP enxp 0 dc 0 pulse(0 {vdd18} 5u 2n 2n 1 2)
 RENP enxp enx 1k
 XDUT vdd 0 vdd18 bat test iref c0 c1 c2 c3 enx rsel charger_analog
@@ -52,6 +45,8 @@ meas tran t_neg integ m from=140u to=220u
 meas tran pg_open find v(xdut.pg) at=139.9u
 let err = abs(ich/ich_end - 1)
 meas tran t_last when err=0.01 cross=last from=140u
+* ipk_ma: the supply's peak less its quiescent current (the pass's surge and the sense side's
+* discharge); icell_pk_ma adds the pass drain's own capacitance discharging through 1 ohm
 let icell_pk_ma = ipk*1e3
 let ipk_ma = (isup_pk - isup_set + ich_set)*1e3
 let ich_ma = ich_end*1e3

@@ -1,13 +1,6 @@
 reverse: current from the cell and the tester with the supply gone
-* charger_analog charging at code 15 in test mode (EN and RSEL high), cell at 1.2 V through 1 ohm,
-* TEST held at 1.0 V through 100 ohm, IREF present. At 20 us the supply is lost in one of two ways:
-* driven to 0 V through 0.1 ohm (1 us fall), or opened (a bench switch), leaving VDD on 1 Mohm
-* to ground. VDD18 stays on or falls to 0 with VDD. Each case prints the mean currents over the
-* last 100 us of 1 ms:
-*   rev_cell_<case>_ua   current out of the cell (positive = discharge)
-*   rev_test_<case>_ua   current out of the tester into TEST (positive = into the chip)
-*   vdd_<case>, vw_<case>, pg_<case>   final levels, for diagnosis
-* case: vdd0 (driven) or vddfl (floating), then v18on or v18off.
+* charging at code 15 in test mode; the supply lost at 20 us, driven to 0 V or opened (flt = 1),
+* VDD18 kept or lost with it (v18on)
 .param code=15 en=1 rsel=1 vbat=1.2 flt=0 v18on=1
 .param vddend = {flt > 0.5 ? vdd : 0}
 .param v18end = {v18on > 0.5 ? vdd18 : 0}
@@ -49,6 +42,7 @@ foreach fl 0 1
     else
       set tag = {$tag}_v18off
     end
+    * means over the last 100 us; currents out of the cell and into TEST are positive
     meas tran icell avg i(vcell) from=0.9m to=1m
     meas tran itest avg i(vtest) from=0.9m to=1m
     meas tran vddf find v(vdd) at=1m

@@ -1,8 +1,5 @@
 rnet block bench: Kelvin sense against the set and replica resistors
-* 10 mA from VDDF to SNSF, 40 uA out of SET and 10 uA out of RS (full scale), as the DAC,
-* the pass and the replica draw them. Prints the sense resistance seen between the Kelvin
-* stars, the set/sense ratio against 250 and the replica/sense ratio against 1000 (in %),
-* and the same with the two buses' resistance doubled (its effect on full scale must stay under 0.2 %).
+* full-scale currents, as the pass, the DAC and the replica draw them
 VDDF vddf 0 {vdd}
 ISNS snsf 0 10m
 ISET set 0 40u

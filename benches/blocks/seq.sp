@@ -1,12 +1,6 @@
 seq block bench: test sequencer as synthesised kit cells, first three dwells and pass-through
-* Build the netlist first: make -f mk/seq.mk build/seq/test_seq.spice
-* Pins are fed from sources with 2 ns edges through series resistors; outputs carry ~20 fF each,
-* the input of a level shifter plus its wire.
-* Time line: CLK rises at 0.5 us + k x 1 us. RST_N rises at 1.2 us (synchroniser releases at the
-* 2.5 us edge), TM rises at 3.2 us, so the test path is selected at the 4.5 us edge (E0) and dwell k
-* runs from 4.5 + 32k to 36.5 + 32k us; each dwell is read 0.5 us before its end. TM falls at
-* 104 us (inside dwell 3): CODE must then follow CODE_IN (5, then 12 from 107 us), EN follow EN_IN.
 
+* the synthesised netlist, from make seq
 .include build/seq/test_seq.spice
 
 * supplies
@@ -21,6 +15,8 @@ VSS vss 0 0
 .include benches/common/clock_1mhz.spice
 RCLK clks clk 100
 * reset, test mode, code and enable pins: 2 ns edges, 1 kohm source
+* RST_N rises at 1.2 us and TM at 3.2 us, so test mode starts at the 4.5 us clock edge and dwell
+* k runs from 4.5 + 32k to 36.5 + 32k us; TM falls at 104 us, inside dwell 3.
 VRST rsts 0 PWL(0 0 1.2u 0 1.202u {vdd18})
 RRST rsts rst_n 1k
 VTM tms 0 PWL(0 0 3.2u 0 3.202u {vdd18} 104u {vdd18} 104.002u 0)

@@ -1,8 +1,8 @@
-* The tester's 1 MHz clock at {vdd18} (shared by the benches that run the synthesised sequencer):
-* each 2 ns edge is written as 20 ramps of 100 ps. The points force ngspice's time step through
-* every edge; with a plain PULSE source the step grew to 0.2-0.8 ns inside the edges and the kit
-* flip-flops' master latches came out wrong (miscounts at ss_cold, no test-mode entry at sf_cold).
-* Node clks; first rising edge at 0.5 us, then one a microsecond (the PWL repeats from 0.5 us).
+* Tester clock, 1 MHz
+
+* clks: first rising edge at 0.5 us, 2 ns edges
+* Each edge is 20 ramps of 100 ps, which force ngspice's step through it: with a plain PULSE the
+* step grew to 0.2-0.8 ns inside the edges and the kit flip-flops' master latches resolved wrong.
 VCLK clks 0 PWL(0 0 0.5u 0 500.1n {vdd18*0.05} 500.2n {vdd18*0.1} 500.3n {vdd18*0.15} 500.4n
 + {vdd18*0.2} 500.5n {vdd18*0.25} 500.6n {vdd18*0.3} 500.7n {vdd18*0.35} 500.8n {vdd18*0.4}
 + 500.9n {vdd18*0.45} 501.0n {vdd18*0.5} 501.1n {vdd18*0.55} 501.2n {vdd18*0.6} 501.3n

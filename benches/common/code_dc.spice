@@ -1,9 +1,11 @@
-* Static 1.8 V logic inputs of charger_analog from parameters code (0-15), en and rsel (0/1),
-* each through 1 kohm (the driving cell's output resistance, rounded up).
+* Static logic inputs
+
+* bits of code (0-15)
 .param bit0 = {code - 2*floor(code/2)}
 .param bit1 = {floor(code/2) - 2*floor(code/4)}
 .param bit2 = {floor(code/4) - 2*floor(code/8)}
 .param bit3 = {floor(code/8) - 2*floor(code/16)}
+* code, en and rsel at 1.8 V through a driving cell's 1 kohm
 VC0 c0p 0 {vdd18*bit0}
 RC0 c0p c0 1k
 VC1 c1p 0 {vdd18*bit1}

@@ -1,7 +1,6 @@
 power_brownout: supply held at 1.0 V with everything else present
-* VDD rises to 1.0 V in 10 us and stays there; VDD18, the reference and EN are present, code 15,
-* the cell at {vbat}. Prints icell_max_ua, the largest |cell current| from 20 to 50 us.
 .param vbat=1.2 code=15 en=1 rsel=0
+* supply up to 1.0 V in 10 us, then held there
 VVDD vddp 0 PWL(0 0 10u 1.0 50u 1.0)
 RVDD vddp vdd 0.1
 VV18 v18p 0 {vdd18}
@@ -20,6 +19,7 @@ XDUT vdd 0 vdd18 bat test iref c0 c1 c2 c3 en rsel charger_analog
 .control
 save i(vcell) v(xdut.xbody.enh)
 tran 20n 50u
+* largest |cell current| from 20 to 50 us
 meas tran imax max i(vcell) from=20u to=50u
 meas tran imin min i(vcell) from=20u to=50u
 let icell_max_ua = max(abs(imax), abs(imin))*1e6

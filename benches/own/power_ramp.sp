@@ -1,8 +1,6 @@
 power_ramp: supply ramping from 0 to 3.3 V in 1 ms while enabled
-* VDD18, the reference and EN are present throughout, code 15, the cell at {vbat}. Prints
-* discharge_ua (the largest current out of the cell) and peak_ma (the largest charge current),
-* both instantaneous, over the ramp and 150 us after it.
 .param vbat=1.2 code=15 en=1 rsel=0
+* supply 0 -> 3.3 V in 1 ms, enabled throughout
 VVDD vddp 0 PWL(0 0 1m 3.3 1.15m 3.3)
 RVDD vddp vdd 0.1
 VV18 v18p 0 {vdd18}
@@ -21,6 +19,7 @@ XDUT vdd 0 vdd18 bat test iref c0 c1 c2 c3 en rsel charger_analog
 .control
 save i(vcell) v(vdd)
 tran 50n 1.15m
+* instantaneous extremes over the ramp and 150 us after it
 meas tran imax max i(vcell)
 meas tran imin min i(vcell)
 meas tran ifin avg i(vcell) from=1.14m to=1.15m

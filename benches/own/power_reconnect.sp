@@ -1,10 +1,4 @@
 power_reconnect: cell opened for 100 us while charging, then reconnected
-* Charging at code 15 from the operating point; the cell's lead opens at 40 us (a 1 Mohm bench switch) and
-* closes at 140 us. Prints pg_min_v (the pass gate's lowest level), peak_ma (the largest cell
-* current after reconnection, which includes the discharge of the pin's own capacitance from
-* the supply level), supply_peak_ma (the largest current from VDD after reconnection, the pass's
-* surge) and, from tools/measure.py step, settle_us (from reconnection into 1 % of the final
-* current).
 .param vbat=0.6 code=15 en=1 rsel=0
 VVDD vddp 0 {vdd}
 RVDD vddp vdd 0.1
@@ -13,6 +7,7 @@ RV18 v18p vdd18 2
 IREF 0 iref 10u
 VREFN refn 0 1.0
 RREFN refn iref 20meg
+* the cell's lead opens at 40 us and closes at 140 us, a 1 Mohm bench switch
 VLEAD lead 0 PWL(0 1 40u 1 40.01u 0 140u 0 140.01u 1)
 VEVT evt 0 PWL(0 0 140u 0 140.01u 1)
 SLEAD bat batl lead 0 leadsw
@@ -29,6 +24,8 @@ XDUT vdd 0 vdd18 bat test iref c0 c1 c2 c3 en rsel charger_analog
 save i(vcell) i(vvdd) v(evt) v(xdut.pg)
 tran 20n 200u
 meas tran pg_min_v min v(xdut.pg) from=1u to=200u
+* The cell's peak includes the pin's own capacitance discharging from the supply level; the
+* supply's peak is the pass's surge. settle_us: tools/measure.py step.
 meas tran imax max i(vcell) from=140u to=200u
 let peak_ma = imax*1e3
 meas tran isup min i(vvdd) from=140u to=200u

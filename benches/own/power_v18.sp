@@ -1,7 +1,4 @@
 power_v18: logic supply held low with the shifter latches started high
-* VDD18 sits at {v18} from the start, EN is low, the code pins are high at the VDD18 level, and
-* every level-shifter latch starts with its output high (the state a latch can power up in).
-* Prints ichg_max_ua, the largest charge current over the 50 us plateau.
 .param v18=1.05 vbat=0.6
 VVDD vddp 0 {vdd}
 RVDD vddp vdd 0.1
@@ -14,6 +11,7 @@ RCELL bat cell 1
 VCELL cell 0 {vbat}
 RTEST test testp 100
 VTEST testp 0 1.0
+* code pins high at the VDD18 level, EN low
 VCODE codep 0 {v18}
 RC0 codep c0 1k
 RC1 codep c1 1k
@@ -24,6 +22,7 @@ RRS rsel 0 1k
 .include cells/core.spice
 .include cells/charger_analog.spice
 XDUT vdd 0 vdd18 bat test iref c0 c1 c2 c3 en rsel charger_analog
+* every level-shifter latch starts with its output high, as one can power up
 .ic v(xdut.xbody.xl0.xb)=0 v(xdut.xbody.xl0.x)={vdd} v(xdut.xbody.xl1.xb)=0 v(xdut.xbody.xl1.x)={vdd}
 .ic v(xdut.xbody.xl2.xb)=0 v(xdut.xbody.xl2.x)={vdd} v(xdut.xbody.xl3.xb)=0 v(xdut.xbody.xl3.x)={vdd}
 .ic v(xdut.xbody.xle.xb)=0 v(xdut.xbody.xle.x)={vdd} v(xdut.xbody.xlr.xb)=0 v(xdut.xbody.xlr.x)={vdd}

@@ -1,11 +1,8 @@
 reverse: current drawn from the cell and the test pin with the supply gone
-* The cell at 1.2 V through 1 ohm and the tester's 1.0 V on TEST; VDD driven to 0 V through
-* 0.1 ohm ({float} = 0) or left floating with 1 Mohm to ground ({float} = 1); VDD18 on or off
-* ({v18on}); the reference present, EN and the code pins high when VDD18 is on. Prints
-* icell_ua and itest_ua, the largest current out of the cell and into TEST from 20 to 50 us.
 .param float=0 v18on=1
 .param rvdd = {float > 0.5 ? 1meg : 0.1}
 .param v18 = {v18on > 0.5 ? vdd18 : 0}
+* supply driven to 0 V through 0.1 ohm, or floating on 1 Mohm (float = 1)
 VVDD vddp 0 0
 RVDD vddp vdd {rvdd}
 VV18 v18p 0 {v18}
@@ -17,6 +14,7 @@ RCELL bat cell 1
 VCELL cell 0 1.2
 RTEST test testp 100
 VTEST testp 0 1.0
+* EN and the code pins high while VDD18 is on
 VLOG logp 0 {v18}
 RC0 logp c0 1k
 RC1 logp c1 1k
@@ -30,6 +28,7 @@ XDUT vdd 0 vdd18 bat test iref c0 c1 c2 c3 en rsel charger_analog
 .control
 save i(vcell) i(vtest) v(vdd)
 tran 20n 50u
+* largest current out of the cell and into TEST from 20 to 50 us
 meas tran icmin min i(vcell) from=20u to=50u
 meas tran itmin min i(vtest) from=20u to=50u
 meas tran vdd_v find v(vdd) at=50u

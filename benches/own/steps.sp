@@ -1,11 +1,6 @@
 steps: code, supply and cell steps while charging
-* Charging from the operating point; at 40 us one input steps ({step}):
-*   1 code 15 -> 0        2 code 0 -> 15
-*   3 supply 3.0 -> 3.6 V in 1 us   4 supply 3.6 -> 3.0 V in 1 us
-*   5 cell 0 -> 1.2 V in 1 us       6 cell 1.2 -> 0 V in 1 us
-* The bench sets the supply itself in cases 3 and 4 ({vdd} elsewhere). Code bits change through
-* 1 kohm with 2 ns edges. tools/measure.py step prints settle_us (from the step into 1 % of the
-* final current) and overshoot_pct (the largest excursion past the final current, in %).
+* step at 40 us: 1 code 15 -> 0, 2 code 0 -> 15, 3 supply 3.0 -> 3.6 V, 4 supply 3.6 -> 3.0 V,
+* 5 cell 0 -> 1.2 V, 6 cell 1.2 -> 0 V; supply and cell steps take 1 us
 .param step=1
 .param code_a = {step == 1 ? 15 : step == 2 ? 0 : 15}
 .param code_b = {step == 1 ? 0 : step == 2 ? 15 : 15}
@@ -35,6 +30,7 @@ VEVT evt 0 PWL(0 0 40u 0 40.001u 1)
 .param b1b = {floor(code_b/2) - 2*floor(code_b/4)}
 .param b2b = {floor(code_b/4) - 2*floor(code_b/8)}
 .param b3b = {floor(code_b/8)}
+* code bits, 2 ns edges through 1 kohm
 VC0 c0p 0 PWL(0 {vdd18*b0a} 40u {vdd18*b0a} 40.002u {vdd18*b0b})
 VC1 c1p 0 PWL(0 {vdd18*b1a} 40u {vdd18*b1a} 40.002u {vdd18*b1b})
 VC2 c2p 0 PWL(0 {vdd18*b2a} 40u {vdd18*b2a} 40.002u {vdd18*b2b})
@@ -52,6 +48,7 @@ XDUT vdd 0 vdd18 bat test iref c0 c1 c2 c3 en rsel charger_analog
 .control
 save i(vcell) v(evt)
 tran 20n 90u
+* settle_us and overshoot_pct: tools/measure.py step
 wrdata step.dat i(vcell) v(evt)
 .endc
 .end
