@@ -10,7 +10,8 @@
 #   make sim BENCH=loop CORNER=tt   one bench at one corner, while designing
 #                   (CONFIG=benches/blocks.toml for the block benches on their schematics)
 #   make layout     draw the core, extract it and regroup the pass fingers (build/extracted/)
-#   make plots      the datasheet plots (doc/img/) from the last `signoff run`
+#   make plots      the datasheet curves (doc/img/): the plot benches at tt on the extracted core,
+#                   then tools/plot_results.py (with the test-mode run of `make`, where it exists)
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 PYTHON ?= python3
@@ -21,6 +22,8 @@ BENCH ?= fullscale
 CROSSINGS := fs_cold_3v0 ff_hot_3v0 ss_hot_3v0 ff_cold_3v6 ff_res_high ss_res_low
 CROSSING_BENCHES := blk_ls_up blk_guard blk_idac blk_ota blk_pass blk_rnet fullscale replica enable loop
 CORNER ?= tt
+PLOT_BENCHES := plot_codes plot_vcell plot_linereg plot_enable plot_loop plot_replica
+SYSTEM_DAT := build/main/system/spec/system/tt/system.dat
 
 .PHONY: all setup main test pytest signoff sim plots crossings clean
 all: main
@@ -73,8 +76,9 @@ crossings: build/seq/test_seq.spice
 	  $(SIGNOFF) sim benches/blocks.toml $(CROSSING_BENCHES) --corner $$c --samples 0 \
 	    --out build/crossings/$$c 2>&1 | tee build/crossings/$$c.log | grep -v "^row "; done
 
-plots:
-	$(PYTHON) tools/plot_results.py
+plots: $(CORE_GROUPED)
+	$(SIGNOFF) sim benches/plots.toml $(PLOT_BENCHES) --corner tt -j 2 --out build/plots
+	$(PYTHON) tools/plot_results.py build/plots/spec $(if $(wildcard $(SYSTEM_DAT)),--system $(SYSTEM_DAT))
 
 clean:
 	rm -rf build

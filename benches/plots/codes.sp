@@ -1,0 +1,43 @@
+plot_codes: charge current at the 16 codes, cell at 0 and 1.2 V
+.param code=0 en=0 rsel=0 vbat=0
+.include benches/common/fixture.spice
+.include benches/common/code_dc.spice
+.include cells/core.spice
+.include cells/charger_analog.spice
+* the DUT's EN comes from this pulse (code_dc's static EN source is left driving nothing)
+VENP enxp 0 dc 0 pulse(0 {vdd18} 2u 2n 2n 1 2)
+RENP enxp enx 1k
+XDUT vdd 0 vdd18 bat test iref c0 c1 c2 c3 enx rsel charger_analog
+.control
+save i(vcell)
+* Each point enabled from off and averaged once settled: an operating point here ends in
+* ngspice's transient fallback and read code 0 0.75-1.0 % low, a DC sweep up to 1.9 % low.
+* results kept in the const plot, which each run leaves in place
+let ich_v0 = vector(16)
+let ich_v12 = vector(16)
+let k = 0
+while k < 16
+  alterparam code = $&k
+  alterparam vbat = 0
+  reset
+  tran 20n 50u
+  meas tran iavg avg i(vcell) from=45u to=50u
+  let const.ich_v0[k] = iavg
+  alterparam vbat = 1.2
+  reset
+  tran 20n 50u
+  meas tran iavg avg i(vcell) from=45u to=50u
+  let const.ich_v12[k] = iavg
+  let k = k + 1
+end
+setplot const
+let codes = vector(16)
+setscale codes
+* codes.dat: code, I(cell 0 V), I(cell 1.2 V)
+wrdata codes.dat ich_v0 ich_v12
+let fs0 = ich_v0[15] * 1e3
+let fs12 = ich_v12[15] * 1e3
+echo "ichg_fs_v0_ma = $&fs0"
+echo "ichg_fs_v12_ma = $&fs12"
+.endc
+.end
