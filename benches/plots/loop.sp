@@ -12,6 +12,10 @@ IPRB 0 pg dc 0 ac {iprb}
 .control
 * The two codes are written out, not looped, so their AC runs are the plots ac1-ac2 and ac3-ac4.
 * code 0
+* the operating point's charge current, against plot_codes' settled one
+op
+let ichop = i(vcell) * 1e3
+echo "ichg_op_c0_ma = $&ichop"
 ac dec 20 0.01 100meg
 let tv = -v(otaout)/v(pg)
 alterparam vprb=0
@@ -37,6 +41,9 @@ alterparam code=15
 alterparam vprb=1
 alterparam iprb=0
 reset
+op
+let ichop = i(vcell) * 1e3
+echo "ichg_op_c15_ma = $&ichop"
 ac dec 20 0.01 100meg
 let tv = -v(otaout)/v(pg)
 alterparam vprb=0
