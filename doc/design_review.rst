@@ -61,7 +61,9 @@ Plan, first reading
      - medium
      - TM low clears the test state asynchronously; the test path is TM and its synchronised copy.
      - Sequencer bench cases (TM falling with the clock stopped, re-entry at code 0).
-     - Open: the sequencer bench is not built yet (signoff/pending: seqbench).
+     - Met: row logic_bench (tb/tb_seq.sv, TM falling mid-sequence and after DONE with the clock
+       running and stopped, re-entry at code 0; 0 failures in 5,827 checks) and the logic fault
+       (a 31-cycle dwell) caught.
    * - D7
      - The level shifters' worst case (slow N from 1.62 V against fast P at 3.6 V, cold) was never
        simulated.
@@ -139,7 +141,9 @@ First cut, runs outside CI
      - high
      - The lockout of R2.
      - Own rows brownout, ramp_discharge, ramp_peak.
-     - brownout and ramp_peak met; ramp_discharge open: a displacement current of 26-51 uA for under 1 ns at the lockout release (signoff/pending).
+     - brownout and ramp_peak met; ramp_discharge out of reach after three recorded attempts
+       (doc/design-notes.md): 13-26 uA for under a microsecond at the enable after the lockout's
+       release, the pass gate's displacement current (signoff/pending).
    * - R4
      - Cell reconnected after 100 us open: 65-82 mA peak, PG driven to -1.16 V.
      - high
@@ -189,7 +193,8 @@ First cut, runs outside CI
      - Kick traced and removed in the OTA's enable path; perimeters by the rule; the OTA-bias
        units without cascodes keep over 1.2 V; own row zero_scale.
      - Own rows ramp_discharge (instantaneous current), zero_scale; blk_idac.
-     - Perimeters and DAC bias fixed; zero_scale met; the enable kick reduced (-0.17 mA for ~2 ns at tt) and its remainder open under ramp_discharge.
+     - Perimeters and DAC bias fixed; zero_scale met (now from its own one-point bench); the
+       enable kick reduced (-0.17 mA for ~2 ns at tt) and its remainder under ramp_discharge.
    * - R11
      - Decks run outside signoff without the kit's init read multi-finger widths differently.
      - process
@@ -248,3 +253,63 @@ Plan, third reading
      - The project's own extracted netlist with the fingers regrouped as in the schematic.
      - tools/regroup_fingers.py and its tests; signoff's pex check of that netlist.
      - Done: signoff accepts the regrouped netlist (core.toml pex); per-finger comparison run on an earlier drawing only (doc/design-notes.md).
+
+Third stage: model, sequencer bench, flow
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 7 25 25 15
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - state
+   * - M1
+     - The model's first cut settled with the pass's gain taken at the DAC's current (2.5 uA a
+       step): 4.67 mA left 32 us after EN fell; and its default UGF (100 kHz) made code 0 settle
+       in 52 us.
+     - medium
+     - The pass's gain at the set point, both directions; defaults from the typical corner's
+       block figures.
+     - Row logic_bench (the model's current checked at the end of every dwell); tests of the
+       model in tests/test_model_bench.py.
+     - Fixed: 0 failures.
+   * - M2
+     - A model fitted to the figure it is judged on would agree whatever the circuit does.
+     - high
+     - Parameters only from block simulations (idac, rnet, pass, ota) at the run's corner; full
+       scale judged against the whole charger simulated in the same run.
+     - Row model_agreement at every corner; the DAC fault moves the model's charge time.
+     - See the README (CI run).
+   * - M3
+     - A DAC unit lost from the netlist moves the transistors and the model alike, so the
+       agreement row cannot see it.
+     - medium
+     - Own row model_charge: the model's 30 F charge time within the time that the full-scale
+       limits give.
+     - Fault tests/faults/dac_unit_missing.patch (64.3 min at tt against 57.1-63.2).
+     - Caught (signoff/charger_own.toml).
+   * - M4
+     - The charger's DC operating points fail every homotopy and fall back to a 10 us transient,
+       or land on a second solution: up to -0.76 % at code 0 and -0.7 % at code 1 (tt).
+     - medium
+     - Not fixed in the locked benches (a settled transient a code costs ~8 s); the datasheet's
+       curves come from settled transients.
+     - doc/design-notes.md; benches/plots/.
+     - Open: the rows keep wide margins (inl 0.5 LSB, zero_scale 20 %).
+   * - M5
+     - Simulating the flow's own netlist made each system run 72 % slower.
+     - low
+     - The system bench keeps the synthesised netlist.
+     - doc/design-notes.md.
+     - Decided.
+   * - M6
+     - Magic's full DRC on the flow's GDS reports 28 licon.8a errors.
+     - medium
+     - Not traced.
+     - No row; the block's layout is not signed off here.
+     - Open.
+

@@ -1,0 +1,145 @@
+# NiMH constant-current charger, SKY130
+
+You get a programmable constant-current charger for one 1.2 V NiMH cell, built from SKY130's
+g5v0d10v5 (5 V) devices and a small sky130_fd_sc_hd sequencer. A 4-bit code sets the charge
+current to (n + 1) x 0.625 mA, 0.625 mA to 10 mA, from a 3.0-3.6 V supply over -20 to 85 C. The
+current is ratiometric: an error amplifier holds the Kelvin-sensed drop across a 25 ohm sense
+resistor equal to a code-weighted copy of your 10 uA reference in a set resistor of the same
+poly units, so neither the supply nor the poly's value or temperature coefficient sets it. A
+1:1000 replica of the pass device reports the current on the TEST pin, and the sequencer steps
+through all sixteen codes in test mode so that a tester can read them.
+
+## Design
+
+```
+ CODE[3:0], EN --->+--------+  1.8 V  +--------+  VDD   +-----------+  ENH, RSELH
+ TM, CLK, RST_N -->|  seq   |-------->| ls_up  |------->|   guard   |--------------------+
+ DONE <------------| (sc_hd)| code,EN,|   x6   | EN,    | VDD18 and |   to idac, OTA,     |
+                   +--------+  RSEL   +--------+ RSEL   | IREF, cell|   TEST switch       |
+                                          | code        | lockout   |                     |
+                                          |             +-----------+                     |
+ IREF 10 uA -------------------------> +------+  ISET = (n+1) x 2.5 uA --> SET            |
+                                       | idac |  IBOTA = 10 uA --> OTA bias               |
+                                       +------+                                           v
+ VDD --------- VDDF ==[ Rsense: 25 x 625 ohm poly units in parallel ]== SNSF ----------- PS
+                       top Kelvin taps -> K             bottom Kelvin taps -> SNSK          |
+   K --[ Rset: 10 units ]-- SET --> OTA (+)            SNSK --> OTA (-)        pass PMOS, 1000 units
+   K --[ Rrep: 40 units ]-- RS -- replica PMOS + cascode --[RSELH]-- TEST    gate PG <-- OTA out
+                                                            drain cascode ----------- BAT
+```
+
+| block | what it does |
+|---|---|
+| seq | test sequencer (RTL, synthesised to sky130_fd_sc_hd): passes CODE and EN through, or steps the codes in test mode |
+| ls_up | six ratioed level shifters, 1.8 V to VDD, no static current |
+| guard | VDD lockout with hysteresis, VDD18-good and IREF-good detectors, open-cell detector; holds the charger off (ENH low, PG at VW) when any is bad |
+| idac | current DAC: (n + 1) x 2.5 uA into the set resistor, 10 uA bias for the amplifier |
+| ota (core) | folded-cascode error amplifier with a turn-on boost, a slew path, a gate-drive clamp (about 2.4 x full scale) and an output isolated on VW = max(VDD, BAT) |
+| rnet (core) | 75 poly units: Rsense (25 in parallel, 25 ohm), Rset (10 in series, 6.25 kohm), Rrep (40 in series, 25 kohm) |
+| pass (core) | 1000 PMOS fingers W = L = 10 um with drain cascodes, the replica and detector fingers, the TEST switch, the well switch |
+
+The amplifier forces V(K) - V(SNSK) = Iset x Rset, so Ichg = (n + 1) x 2.5 uA x Rset / Rsense
+with Rset / Rsense = 250. The drain cascodes (gate on VSS) give the pass and the replica one drain
+voltage whatever the cell and the tester do. The core (amplifier, resistor array, pass) is drawn:
+875,790 um2 (1121 x 781 um).
+
+![Core layout](img/core_layout.png)
+
+## Pins
+
+| pin | direction | level | use |
+|---|---|---|---|
+| VDD, VSS | supply | 3.0-3.6 V | supply and ground; VDD carries the charge current |
+| VDD18 | supply | 1.62-1.98 V | logic supply |
+| IREF | input | ~1.1 V | sinks your 10 uA reference (a diode-connected unit sets the pin's level) |
+| BAT | output | 0-1.6 V at VDD 3.0 V | to the cell's positive terminal |
+| TEST | output | held at 1.0 V by the tester | replica current, Ichg / 1000, in test mode; off otherwise |
+| CODE[3:0] | input | 1.8 V logic | charge code n |
+| EN | input | 1.8 V logic | charge enable |
+| TM | input | 1.8 V logic | test mode; low for normal use |
+| CLK | input | 1.8 V logic | tester clock, 1 MHz, in test mode only |
+| RST_N | input | 1.8 V logic | active-low reset of the sequencer |
+| DONE | output | 1.8 V logic | test sequence finished |
+
+## Electrical characteristics
+
+@@ELECTRICAL@@
+
+## Typical curves
+
+All curves are at tt (3.3 V, 27 C, VDD18 1.8 V), nominal (no mismatch), with the core from its
+extracted netlist and the blocks around it as schematics, from `make plots` on 2026-12-23
+(`signoff sim benches/plots.toml ... --corner tt`), except the charge curve, which is the
+real-number model (`make model`, 2026-12-23). Each operating point of these curves is reached
+by enabling the charger and waiting for it to settle, not by a DC operating point (see the notes
+below the table above).
+
+| curve | figure read off it |
+|---|---|
+| ![current against code](img/codes_tt.png) | full scale 9.9834 mA at 0 and 1.2 V; code 0 0.6255 mA (+0.08 %) |
+| ![INL](img/inl_tt.png) | largest INL 0.0004 LSB (endpoint fit) |
+| ![current against cell voltage](img/vcell_tt.png) | the code-15 current holds within 0.02 % up to a 1.6 V cell at VDD 3.0 V; the open-cell detector stops charging at VDD - 1.22 V |
+| ![line regulation](img/linereg_tt.png) | full scale 9.9832 -> 9.9836 mA from 3.0 to 3.6 V (0.004 % of 10 mA) |
+| ![enable](img/enable_tt.png) | into 1 % in 9.4 us (code 0) and 5.6 us (code 15), overshoot below 0.01 % |
+| ![loop gain and phase](img/loop_tt.png) | UGF 75.0 kHz, PM 90.2 deg (code 0); UGF 195 kHz, PM 89.7 deg (code 15) |
+| ![replica error](img/replica_tt.png) | +0.21 % (code 0) to +1.82 % (code 15), TEST at 1.0 V |
+| ![30 F charge, model](img/model_charge.png) | a 30 F cell from 0 to 1.2 V at code 15 in 60.0 min |
+
+## Test mode
+
+Raise TM with CLK running at 1 MHz and RST_N high. TM passes two flip-flops; the sequence
+starts at the second edge with code 0, EN and the replica switch on. Each code dwells exactly 32
+clock cycles (32 us), codes 0 to 15 in turn; after the sixteenth dwell the charger is disabled,
+the replica switch opens and DONE rises, held until TM falls. Read I(TEST) x 1000 near the end of
+each dwell, with TEST held at 1.0 V: the charge settles into 1 % within 20 us at every code.
+
+| event | clock edge after TM rises (E0 = the edge at which the second flip-flop sees TM) |
+|---|---|
+| code k shown, EN and replica on | E(32k) to E(32k + 32), k = 0..15 |
+| DONE high, EN and replica off | E512, until TM falls |
+
+TM low clears the test state at once, with or without the clock, and the outputs return to CODE
+and EN straight away; raising TM again restarts at code 0. RST_N low resets the sequencer at
+once; its release takes effect two clock edges later. Outside test mode CODE and EN pass straight
+through, with the replica switch open.
+
+## Power-up and protection
+
+| condition | what the charger does | figure |
+|---|---|---|
+| VDD rising | held off until the lockout releases, then enabled through its turn-on path | release @@UVLO_REL@@ |
+| VDD falling | off below the lockout's trip | trip @@UVLO_TRIP@@ |
+| VDD18 low | off while VDD18 is below its good level, whatever the latches hold | @@V18GOOD@@ |
+| IREF absent | off | off within @@LOSTOFF@@ of losing VDD18 or IREF |
+| cell open | the pass is parked and the charger re-enters through its enable path when the cell returns | back within 1 % in @@RECON@@ |
+| VDD at 0 V or floating with the cell in place | the wells and PG follow max(VDD, BAT); nothing conducts into VDD | @@REVERSE@@ |
+
+On a supply ramp the enable that follows the lockout's release draws a short current out of the
+cell (13-26 uA for under a microsecond; charge of the order of 10 pC), the displacement current
+of the pass's gate as it slews at turn-on; no steady path conducts from the cell. This misses
+the project's own 5 uA bound on instantaneous current and is listed as open.
+
+## Integration
+
+- Reference: feed IREF with 10 uA from a source that stays within 1 % over temperature; the full
+  scale follows it one for one. The IREF pin sits at the reference diode's 1.10-1.18 V.
+- Supplies: VDD carries the charge current. The core's own 10 mA wiring adds about 0.4 ohm from
+  VDD and 0.4 ohm to BAT; keep your routing from the pads within the same budget, so that a cell
+  at 1.2 V keeps the pass's headroom at VDD 3.0 V.
+- VDD18 may come up before or after VDD; the charger stays off until both are good.
+- TEST: hold it at 1.0 V during test mode. Outside test mode the switch is open and the pin may
+  float or stay on the tester.
+- Keep TM low in normal use; CLK may then stop.
+- Full scale holds within 0.02 % up to a 1.6 V cell at VDD 3.0 V (tt); above VDD - 1.22 V
+  the open-cell detector stops the charge.
+
+## Model
+
+model/charger.sv holds `charger_model`, a real-number SystemVerilog model: the code's set
+current (n + 1) x Iu, the set voltage Iset x Rset, a loop that holds the sense drop at it with
+finite gain and offset and settles first-order at the loop's unity-gain frequency, dropout when
+the cell nears VDD less the pass's headroom, the replica and test switch, EN, the guard's
+lockouts, and a cell of C in series with 1 ohm. Its defaults are the typical corner's block
+figures. The model bench (tools/model_bench.py) simulates idac, rnet, pass and ota at the run's
+corner, writes the parameters, runs the model in Icarus and compares its full scale with the
+whole charger's, simulated in the same run: @@MODEL@@.
