@@ -2,6 +2,8 @@
 leaves out its figure line."""
 import os
 import re
+
+import pytest
 import shutil
 import subprocess
 
@@ -36,20 +38,16 @@ def test_prints_both_figures(tmp_path):
     assert (tree / "out/seqbench/tb_seq.log").exists()
 
 
-def test_missing_failures_line(tmp_path):
+@pytest.mark.parametrize("bench, line, figure", [
+    ("tb/tb_seq.sv", '$display("failures = %0d", failures);', "failures"),
+    ("tb/tb_seq_reset.sv", '$display("reset_unknown = %0d", unknown);', "reset_unknown"),
+])
+def test_missing_figure_line(tmp_path, bench, line, figure):
     tree = copy_project(tmp_path)
-    edit(tree / "tb/tb_seq.sv", '$display("failures = %0d", failures);', "")
+    edit(tree / bench, line, "")
     r = run(tree)
     assert r.returncode != 0
-    assert "did not print one line 'failures = N'" in r.stdout
-
-
-def test_missing_reset_line(tmp_path):
-    tree = copy_project(tmp_path)
-    edit(tree / "tb/tb_seq_reset.sv", '$display("reset_unknown = %0d", unknown);', "")
-    r = run(tree)
-    assert r.returncode != 0
-    assert "did not print one line 'reset_unknown = N'" in r.stdout
+    assert f"did not print one line '{figure} = N'" in r.stdout
 
 
 def test_run_that_stops_early(tmp_path):
