@@ -2,10 +2,10 @@
 leaves out its figure line."""
 import os
 import re
-
-import pytest
 import shutil
 import subprocess
+
+import pytest
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
