@@ -57,12 +57,13 @@ main: build/seq/test_seq.spice $(CORE_GROUPED)
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# The configurations run side by side, each on its share of the cores; each log is printed
-# whole when its run ends, and any run that fails fails the target.
+# The configurations run side by side; each log is printed whole when its run ends, and any run
+# that fails fails the target. charger.toml asks for all eight cores: the other two end after
+# about 25 minutes, and its whole-circuit runs come last.
 signoff: build/seq/test_seq.spice $(CORE_GROUPED)
 	@mkdir -p build/ci
 	@for c in $(CONFIGS); do n=$$(basename $$c .toml); \
-	  case $$n in charger) j=6 ;; charger_own) j=3 ;; *) j=1 ;; esac; \
+	  case $$n in charger) j=8 ;; charger_own) j=3 ;; *) j=1 ;; esac; \
 	  echo "== signoff run $$c on $$j cores (log build/ci/$$n.log)"; \
 	  ( $(SIGNOFF) run $$c -j $$j > build/ci/$$n.log 2>&1; echo $$? > build/ci/$$n.rc ) & \
 	  done; wait; status=0; for c in $(CONFIGS); do n=$$(basename $$c .toml); \
