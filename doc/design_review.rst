@@ -245,7 +245,7 @@ Plan, third reading
      - medium
      - Configurations run side by side; samples only where matching moves a row.
      - The CI run's duration.
-     - CI duration in the README.
+     - Over the aim: 2947 s on 8 cores (CI run of 2026-12-23); the README says why.
    * - P6
      - The extracted pass (one device a finger) stalls CI, and Magic's merge gives it one
        mismatch draw.
@@ -283,7 +283,7 @@ Third stage: model, sequencer bench, flow
      - Parameters only from block simulations (idac, rnet, pass, ota) at the run's corner; full
        scale judged against the whole charger simulated in the same run.
      - Row model_agreement at every corner; the DAC fault moves the model's charge time.
-     - See the README (CI run).
+     - Met: +0.10..+0.15 % at the four corners (CI run of 2026-12-23, extracted core).
    * - M3
      - A DAC unit lost from the netlist moves the transistors and the model alike, so the
        agreement row cannot see it.

@@ -10,9 +10,12 @@ current. A 1:1000 replica of the pass device reports the current on a test pin, 
 synthesised sequencer steps the codes in test mode.
 
 State: every block is transistors; the core (amplifier, resistor array, pass device) is drawn,
-DRC and LVS clean, and every row is simulated on its extracted netlist. The real-number model,
-the sequencer's bench and flow, and their two planted faults are still to come
-(signoff/pending).
+DRC and LVS clean, and every row is simulated on its extracted netlist. The real-number model
+agrees with the transistors at every corner, and the sequencer has its self-checking bench, its
+reset test and a routed block from the stock OpenROAD flow. `signoff run signoff/charger.toml`
+(every locked row) ends SIGNOFF PASS; the project's own configuration ends SIGNOFF OPEN with one
+row out of reach after three recorded attempts (signoff/pending). The datasheet is
+[doc/datasheet.md](doc/datasheet.md).
 
 ## Block diagram
 
@@ -43,62 +46,67 @@ on a resistor of 1000 x Rsense; the detector is one more unit finger.
 
 ## Results (extracted core)
 
-Figures from the runs named in the last column, all on 2026-12-23 with the core simulated from
-its own extracted netlist (Magic's, pass fingers regrouped, every capacitor kept) and the blocks
-around it as schematics. "CI" is `make test` on a clean clone (`.ci/run`). The CI runs of 2026-12-23 were
-stopped before their end, the first to take two late changes (the amplifier's clamp threshold
-and the wiring re-estimated from the drawn core), so several rows are quoted from `signoff sim`
-runs of the same benches on the final netlists.
+Figures from the CI run of 2026-12-23 (`.ci/run` on a clean clone with an empty HOME: `make
+setup`, then `make test`, 2947 s on 8 cores), with the core simulated from its own extracted
+netlist (Magic's, pass fingers regrouped, every capacitor kept) and the blocks around it as
+schematics; signoff's table calls such rows "met on the schematic" because those blocks are not
+drawn.
 
-| row | limit | worst figure | corners, samples | run |
-|---|---|---|---|---|
-| fs_current: full scale, cell 0-1.2 V | 9.5-10.5 mA | 9.904-10.048 mA | four, 16 | CI (fullscale bench complete) |
-| inl: endpoint fit, 16 codes | <= 0.5 LSB | 0.091 LSB (stretch 0.25 met) | four, 16 (100 of 128 runs) | CI, stopped |
-| line_reg: 3.0 -> 3.6 V | < 1 % | 0.55 % (sf_cold; 0.016 % in the first cut, cause open) | four, 16 | `signoff sim ... linereg` |
-| phase_margin: every code and cell voltage | >= 60 deg | 89.5 deg (ss_cold, code 15) | four, nominal | `signoff sim ... loop` |
-| settle: codes 0 and 15, into 1 % | <= 20 us | 14.35 us (ff_hot, code 0) | four, 16 | `signoff sim ... enable` |
-| overshoot after enable | <= 10 % | 6.56 % (sf_cold, code 0, one sample; 0.023 % at ss_cold and ff_hot) | four, 16 | `signoff sim ... enable` |
-| replica: 1000 x I(TEST) against Ichg | +-3 % | -0.79..+2.11 % (+2.11 % at ss_cold, code 15) | four, 16 | `signoff sim ... replica` |
-| supply_current at full scale | < 150 uA | 142.3 uA | tt | `signoff sim ... iq --corner tt` |
-| function_tt: codes 0-3 in test mode | <= 0.5 LSB | 0.0029 LSB | tt | `signoff sim ... system --corner tt` (9 min 17 s) |
-| function: the same at every corner | <= 0.5 LSB | 0.0070 LSB (ss_cold) | ss_cold, ff_hot, sf_cold | `signoff sim ... system` |
-| model_agreement, logic_bench, logic_reset, flow_* | locked file | - | - | not built yet (signoff/pending) |
+| row | limit | worst figure | corners, samples |
+|---|---|---|---|
+| fs_current: full scale, cell 0-1.2 V | 9.5-10.5 mA | 9.904-10.048 mA | four, 16 |
+| inl: endpoint fit, 16 codes | <= 0.5 LSB | 0.091 LSB (ff_hot; stretch 0.25: 0.050) | four, 16 |
+| line_reg: 3.0 -> 3.6 V | <= 1 % | 0.55 % (sf_cold; 0.021 % at tt) | four, 16 |
+| phase_margin: every code and cell voltage | >= 60 deg | 89.5 deg (ss_cold, code 15) | four, nominal |
+| settle: codes 0 and 15, into 1 % | <= 20 us | 14.35 us (ff_hot, code 0) | four, 16 |
+| overshoot after enable | <= 10 % | 6.56 % (sf_cold, code 0, one sample; <= 0.023 % elsewhere) | four, 16 |
+| replica: 1000 x I(TEST) against Ichg | +-3 % | -0.79..+2.11 % | four, 16 |
+| supply_current at full scale | <= 150 uA | 142.3 uA | tt |
+| function_tt: codes 0-3 in test mode | <= 0.5 LSB | 0.0050 LSB | tt |
+| function: the same at every corner | <= 0.5 LSB | 0.0070 LSB (ss_cold) | four |
+| model_agreement: model against transistors, full scale | +-2 % | +0.10..+0.15 % | four |
+| logic_bench / logic_reset (Icarus) | 0 / 0 | 0 failures / 0 unknown outputs | - |
+| flow_violations / flow_setup / flow_hold (OpenROAD, slow and fast, 5 % derate) | 0 / >= 0 / >= 0 | 0 / 497.78 ns / 0.106 ns | - |
 
-The project's own rows (signoff/charger_own.toml, CI, four corners, extracted core):
+The operating-point benches (inl, fullscale, linereg, replica) take ngspice's DC solution,
+which for this circuit often comes from its transient fallback and reads up to 0.8 % low at the
+lowest codes (doc/design-notes.md); the settled curves of the datasheet read INL 0.0004 LSB and
+line regulation 0.004 % at tt. The line_reg figure at sf_cold is likely the same effect (not
+shown).
+
+The project's own rows (signoff/charger_own.toml, same CI run, four corners):
 
 | row | limit | worst figure |
 |---|---|---|
-| uvlo_release / uvlo_trip (VDD lockout) | <= 2.8 V / >= 1.6 V | 2.60 V / 2.15 V |
+| uvlo_release / uvlo_trip (VDD lockout) | <= 2.8 V / >= 1.6 V | 2.45-2.60 V / 2.15-2.28 V |
 | vdd18_good | 1.2-1.5 V | 1.35-1.43 V |
 | v18_plateau: VDD18 at 0.9-1.2 V, latches started high (tt, sf_cold) | <= 10 uA | 0.18 uA |
 | brownout: VDD held at 1.0 V | <= 1 uA | 0.085 uA |
-| ramp_peak / ramp_discharge: VDD 0 -> 3.3 V in 1 ms | <= 10.5 mA / <= 5 uA | 9.99 mA / **26 uA for under 1 ns** (open, signoff/pending) |
+| ramp_peak / ramp_discharge: VDD 0 -> 3.3 V in 1 ms | <= 10.5 mA / <= 5 uA | 9.99 mA / **26.5 uA for under a microsecond** (out of reach after three attempts; signoff/pending) |
 | lost_off: VDD18 or IREF lost while charging | <= 5 us | 1.9 us |
-| reconnect_pg / reconnect_settle: cell open 100 us, reconnected | >= -0.3 V / <= 20 us | 0.74 V / 6.8 us (supply surge 13.6 mA; the cell current's 355 mA peak is the pin capacitance discharging) |
+| reconnect_pg / reconnect_settle: cell open 100 us, reconnected | >= -0.3 V / <= 20 us | 0.74 V / 6.8 us |
 | reverse_cell / reverse_test: VDD at 0 V or floating | <= 1 uA | 0.00035 uA / 0.0000023 uA |
 | step_settle / step_overshoot: code, supply and cell steps | <= 20 us / <= 10 % | 16.7 us / 3.4 % |
 | ugf: codes 0 and 15, 16 samples | >= 25 kHz | 48.9 kHz |
-| zero_scale: code-0 error, 16 samples | <= 20 % | 7.1 % |
-
-These own-row figures are from the second CI run, stopped after 19 minutes, whose
-charger_own.toml benches had all run on the final netlists (zero_scale on 20 of its 64 runs).
+| zero_scale: code-0 error, 16 samples | <= 20 % | 8.8 % |
+| model_charge: 30 F to 1.2 V at code 15, model | 57.1-63.2 min | 60.02-60.05 min |
 
 The drawn core (signoff/core.toml: Magic full DRC and the kit's KLayout deck clean, LVS
-matched, its own row met, the layout fault caught; CI, 2026-12-23) covers 875,790 um2
-(1121 x 781 um): the 79-unit resistor array with dummies and per-unit Kelvin taps, the 1000-finger
-pass with its drain cascodes and the replica and detector fingers in its middle row, the
-amplifier strip, and the boost detector and clamp in an island beside the detector finger.
+matched, its own row met, the layout fault caught; same CI run) covers 875,790 um2 (1121 x 781
+um): the 79-unit resistor array with dummies and per-unit Kelvin taps, the 1000-finger pass with
+its drain cascodes and the replica and detector fingers in its middle row, the amplifier strip,
+and the boost detector and clamp in an island beside the detector finger. Four planted faults
+are caught: the guard's hysteresis net (uvlo_trip), a DAC unit lost (model_charge), a 31-cycle
+dwell in the sequencer (logic_bench) and a cascode drain moved in the layout (LVS).
 
 ![Core layout](doc/img/core_layout.png)
-![Test mode at tt](doc/img/system_tt.png)
+![Current against code, tt](doc/img/codes_tt.png)
 ![Enable at tt](doc/img/enable_tt.png)
-![INL at tt](doc/img/inl_tt.png)
+![30 F charge, model](doc/img/model_charge.png)
 
-The layout picture is drawn by KLayout from build/gds/core.gds (`make layout-png`) and shows the
-final core. The three plots are still the first cut's (schematic, from its CI run of
-2026-12-22; each says so in its title): `make plots` (tools/plot_results.py) redraws them from a
-finished `signoff run signoff/charger.toml`, which has not been completed on the drawn core
-yet.
+The layout picture is drawn by KLayout from build/gds/core.gds (`make layout-png`). The curves
+are at tt on the extracted core, nominal, from `make plots` (2026-12-23); the charge is the
+real-number model's (`make model`, 2026-12-23). The datasheet has the rest.
 
 ## Signal interface
 
@@ -135,8 +143,8 @@ yet.
 
 ## Running it
 
-On a fresh machine of this kind (the kit, ngspice, Magic, Netgen, KLayout, Yosys, Icarus and
-signoff come with it):
+On a fresh machine of this kind (the kit, ngspice, Magic, Netgen, KLayout, Yosys, Icarus,
+OpenROAD with its flow and signoff come with it):
 
     make setup && make          # the main job: the 16-code table, then the whole charger in test mode at tt
     make setup && make test     # the tests: pytest, then signoff run on every configuration
@@ -146,15 +154,17 @@ every code at tt (seconds), then runs the whole charger in test mode at tt (abou
 and prints the current at the end of each dwell. `make test` builds everything from source,
 runs the project's tests, runs `signoff run` on each configuration in signoff/ side by side,
 and prints signoff/pending. `make sim BENCH=loop CORNER=ss_cold` runs one bench at one corner,
-`make crossings` the block benches at the crossings of the ranges.
+`make crossings` the block benches at the crossings of the ranges, `make model` the model's
+30 F charge at tt, `make plots` the datasheet's curves and `make flow` the sequencer's routed
+block.
 
 The project needs `signoff`, the sign-off command installed on these machines (`signoff help`).
 Its last line is the verdict, and only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means every
 failing item is on the pending list, as now.
 
 CI (`.ci/run`: `make setup`, then `make test`) runs the three configurations side by side on 8
-cores. On the extracted core it takes longer than the 30 minutes aimed at: the first run of
-2026-12-23 had finished signoff/core.toml (about 3 minutes), most of charger_own.toml and the
-fullscale, inl, linereg and loop benches of charger.toml after 40 minutes, and was stopped; its
-length in full is not measured yet. The whole-circuit runs take about 10 minutes each and each
-sampled inl run about 40 s.
+cores. On the extracted core it takes about 50 minutes, over the 30 minutes aimed at: the run
+of 2026-12-23 took 2947 s (core.toml ~4 minutes, charger_own.toml ~23 minutes, charger.toml 48
+minutes). The locked rows' samples set most of it: 128 inl runs of 16 operating points (about
+40-55 s each) and 384 enable runs, then the four whole-circuit runs (about 10 minutes each),
+which signoff starts last.

@@ -63,7 +63,40 @@ voltage whatever the cell and the tester do. The core (amplifier, resistor array
 
 ## Electrical characteristics
 
-@@ELECTRICAL@@
+Over the four locked corners (tt: 3.3 V, 27 C; ss_cold: 3.0 V, -20 C, resistors high; ff_hot:
+3.6 V, 85 C, resistors low; sf_cold: 3.6 V, -20 C, resistors low; VDD18 1.62-1.98 V) with 16
+mismatch samples where the column says so. "CI" is the `make test` run of 2026-12-23 (`signoff
+run` of signoff/charger.toml and signoff/charger_own.toml), with the core from its extracted
+netlist and the blocks around it as schematics; "curves" is `make plots` at tt on the extracted
+core, nominal, the same day; "model" is the real-number model.
+
+| parameter | condition | min | typ | max | unit | run |
+|---|---|---|---|---|---|---|
+| charge current | code n | | (n + 1) x 0.625 | | mA | design |
+| full-scale current | code 15, cell 0-1.2 V, untrimmed, 16 samples | 9.904 | 9.983 | 10.048 | mA | CI (typ: curves) |
+| code-0 error | against 0.625 mA, cell 0.6 V, 16 samples | | +0.08 | 8.8 | % | CI (typ: curves) |
+| INL | endpoint fit, 16 codes, 16 samples | | 0.0004 | 0.091 | LSB | CI (typ: curves) |
+| line regulation | full scale, VDD 3.0 -> 3.6 V, 16 samples | | 0.004 | 0.55 | % | CI (typ: curves) |
+| settling after EN | into 1 %, codes 0 and 15, 16 samples | 3.4 | 7.6 | 14.35 | us | CI (typ: mean at tt) |
+| overshoot after EN | codes 0 and 15, 16 samples | | 0.002 | 6.56 | % | CI (typ: mean at tt) |
+| settling after a step | code 15 <-> 0, VDD 3.0 <-> 3.6 V, cell 0 <-> 1.2 V in 1 us | | | 16.7 | us | CI |
+| excursion after a step | the same steps | | | 3.4 | % | CI |
+| loop phase margin | every code and cell voltage, nominal | 89.5 | 90.1 | 91.1 | deg | CI |
+| loop unity-gain frequency | code 0, 16 samples | 48.9 | 75.0 | | kHz | CI (typ: curves) |
+| replica error | 1000 x I(TEST) against Ichg, TEST 1.0 V, codes 0 and 15, 16 samples | -0.79 | +1.13 | +2.11 | % | CI (typ: mean at tt) |
+| supply current | code 15, enabled, less the charge current | | 142.3 | | uA | CI, tt |
+| current from the cell | VDD at 0 V or floating, VDD18 on or off | | | 0.00035 | uA | CI |
+| VDD lockout release / trip | rising / falling supply | 2.45 / 2.15 | | 2.60 / 2.28 | V | CI (guard schematic) |
+| VDD18 good | rising logic supply | 1.35 | | 1.43 | V | CI (guard schematic) |
+| off after VDD18 or IREF is lost | charge below 10 uA | | | 1.9 | us | CI |
+| model against transistors | full scale, same corner | +0.10 | +0.10 | +0.15 | % | CI |
+| 30 F charge, 0 -> 1.2 V | code 15 | 60.02 | 60.04 | 60.05 | min | CI (model) |
+| core area | drawn | | 875,790 | | um2 | signoff/core.toml, CI |
+
+The INL, line-regulation and code-0 rows of CI come from DC operating points, which for this
+circuit often come from ngspice's transient fallback and read up to 0.8 % low at the lowest
+codes; the settled curves give the typical figures. The 6.56 % overshoot is one sample at
+sf_cold, code 0; every other sample stays under 0.03 %.
 
 ## Typical curves
 
@@ -107,15 +140,15 @@ through, with the replica switch open.
 
 | condition | what the charger does | figure |
 |---|---|---|
-| VDD rising | held off until the lockout releases, then enabled through its turn-on path | release @@UVLO_REL@@ |
-| VDD falling | off below the lockout's trip | trip @@UVLO_TRIP@@ |
-| VDD18 low | off while VDD18 is below its good level, whatever the latches hold | @@V18GOOD@@ |
-| IREF absent | off | off within @@LOSTOFF@@ of losing VDD18 or IREF |
-| cell open | the pass is parked and the charger re-enters through its enable path when the cell returns | back within 1 % in @@RECON@@ |
-| VDD at 0 V or floating with the cell in place | the wells and PG follow max(VDD, BAT); nothing conducts into VDD | @@REVERSE@@ |
+| VDD rising | held off until the lockout releases, then enabled through its turn-on path | release 2.45-2.60 V |
+| VDD falling | off below the lockout's trip | trip 2.15-2.28 V |
+| VDD18 low | off while VDD18 is below its good level, whatever the latches hold | good at 1.35-1.43 V |
+| IREF absent | off | off within 1.9 us of losing VDD18 or IREF |
+| cell open | the pass is parked and the charger re-enters through its enable path when the cell returns | back within 1 % in 5.5-6.8 us; PG never below 0.74 V |
+| VDD at 0 V or floating with the cell in place | the wells and PG follow max(VDD, BAT); nothing conducts into VDD | at most 0.00035 uA from the cell, 0.0000023 uA into TEST |
 
 On a supply ramp the enable that follows the lockout's release draws a short current out of the
-cell (13-26 uA for under a microsecond; charge of the order of 10 pC), the displacement current
+cell (13-26.5 uA for under a microsecond; a charge of about 10 pC), the displacement current
 of the pass's gate as it slews at turn-on; no steady path conducts from the cell. This misses
 the project's own 5 uA bound on instantaneous current and is listed as open.
 
@@ -142,4 +175,4 @@ the cell nears VDD less the pass's headroom, the replica and test switch, EN, th
 lockouts, and a cell of C in series with 1 ohm. Its defaults are the typical corner's block
 figures. The model bench (tools/model_bench.py) simulates idac, rnet, pass and ota at the run's
 corner, writes the parameters, runs the model in Icarus and compares its full scale with the
-whole charger's, simulated in the same run: @@MODEL@@.
+whole charger's, simulated in the same run: +0.10 to +0.15 % at the four corners (CI, 2026-12-23).

@@ -376,3 +376,12 @@ as a row of its own.
 - Open, outside every row: Magic's full DRC on the flow's 6_final.gds reports 28 licon.8a errors,
   not traced. The block is not signed off as a layout here; a chip that places it must clear them.
 
+### The whole of CI on the drawn core
+- `.ci/run` on a clean clone with an empty HOME, 2026-12-23: green in 2947 s on 8 cores.
+  signoff/core.toml SIGNOFF PASS; signoff/charger.toml SIGNOFF PASS (every locked row, the
+  model, the sequencer's bench and flow, the logic fault caught); signoff/charger_own.toml
+  SIGNOFF OPEN with ramp_discharge alone failing (listed; both of its faults caught).
+- Time: charger.toml ran 48 minutes on six cores while the other two configurations ended after
+  ~4 and ~23 minutes; signoff starts the four whole-circuit runs last. The locked
+  configuration now asks for all eight cores.
+
