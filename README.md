@@ -103,10 +103,12 @@ dwell in the sequencer (logic_bench) and a cascode drain moved in the layout (LV
 ![Current against code, tt](doc/img/codes_tt.png)
 ![Enable at tt](doc/img/enable_tt.png)
 ![30 F charge, model](doc/img/model_charge.png)
+![Test mode at tt](doc/img/system_tt.png)
 
 The layout picture is drawn by KLayout from build/gds/core.gds (`make layout-png`). The curves
-are at tt on the extracted core, nominal, from `make plots` (2026-12-23); the charge is the
-real-number model's (`make model`, 2026-12-23). The datasheet has the rest.
+are at tt on the extracted core, nominal, from `make plots` (2026-12-23); the test-mode run is
+the main job's (`make`, 2026-12-23); the charge is the real-number model's (`make model`,
+2026-12-23). The datasheet has the rest.
 
 ## Signal interface
 

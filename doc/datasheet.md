@@ -116,6 +116,7 @@ below the table above).
 | ![enable](img/enable_tt.png) | into 1 % in 9.4 us (code 0) and 5.6 us (code 15), overshoot below 0.01 % |
 | ![loop gain and phase](img/loop_tt.png) | UGF 75.0 kHz, PM 90.2 deg (code 0); UGF 195 kHz, PM 89.7 deg (code 15) |
 | ![replica error](img/replica_tt.png) | +0.21 % (code 0) to +1.82 % (code 15), TEST at 1.0 V |
+| ![test mode](img/system_tt.png) | the whole charger with its sequencer in test mode, codes 0-3: 0.6255, 1.2492, 1.8731, 2.4969 mA at the dwells' ends, worst 0.005 LSB (`make`, 412 s) |
 | ![30 F charge, model](img/model_charge.png) | a 30 F cell from 0 to 1.2 V at code 15 in 60.0 min |
 
 ## Test mode
@@ -144,6 +145,7 @@ through, with the replica switch open.
 | VDD falling | off below the lockout's trip | trip 2.15-2.28 V |
 | VDD18 low | off while VDD18 is below its good level, whatever the latches hold | good at 1.35-1.43 V |
 | IREF absent | off | off within 1.9 us of losing VDD18 or IREF |
+| cell rising past VDD - 1.22 V | charging stops; a transient of -62 to -85 uA flows for a moment as it does, then nothing (0.9 nA with a 3.6 V cell at VDD 3.3 V, 5 uA at VDD 3.0 V) | curves, tt |
 | cell open | the pass is parked and the charger re-enters through its enable path when the cell returns | back within 1 % in 5.5-6.8 us; PG never below 0.74 V |
 | VDD at 0 V or floating with the cell in place | the wells and PG follow max(VDD, BAT); nothing conducts into VDD | at most 0.00035 uA from the cell, 0.0000023 uA into TEST |
 
