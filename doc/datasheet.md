@@ -145,7 +145,7 @@ through, with the replica switch open.
 | VDD falling | off below the lockout's trip | trip 2.15-2.28 V |
 | VDD18 low | off while VDD18 is below its good level, whatever the latches hold | good at 1.35-1.43 V |
 | IREF absent | off | off within 1.9 us of losing VDD18 or IREF |
-| cell rising past VDD - 1.22 V | charging stops; a transient of -62 to -85 uA flows for a moment as it does, then nothing (0.9 nA with a 3.6 V cell at VDD 3.3 V, 5 uA at VDD 3.0 V) | curves, tt |
+| cell rising past VDD - 1.22 V | charging stops; a transient of -62 to -85 uA flows for a moment as it does; then 0.9 nA flows out of a 3.6 V cell at VDD 3.3 V, 5 uA at VDD 3.0 V | curves, tt |
 | cell open | the pass is parked and the charger re-enters through its enable path when the cell returns | back within 1 % in 5.5-6.8 us; PG never below 0.74 V |
 | VDD at 0 V or floating with the cell in place | the wells and PG follow max(VDD, BAT); nothing conducts into VDD | at most 0.00035 uA from the cell, 0.0000023 uA into TEST |
 
