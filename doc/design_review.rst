@@ -296,10 +296,10 @@ Third stage: model, sequencer bench, flow
      - The charger's DC operating points fail every homotopy and fall back to a 10 us transient,
        or land on a second solution: up to -0.76 % at code 0 and -0.7 % at code 1 (tt).
      - medium
-     - Not fixed in the locked benches (a settled transient a code costs ~8 s); the datasheet's
-       curves come from settled transients.
-     - doc/design-notes.md; benches/plots/.
-     - Open: the rows keep wide margins (inl 0.5 LSB, zero_scale 20 %).
+     - Every operating point by a 50 us transient (ngspice's optran, set in the configurations),
+       with no homotopy tried first; the datasheet's curves settle each point by transient.
+     - The locked op-based rows and zero_scale; doc/design-notes.md.
+     - Fixed: inl 0.00045 LSB and code 0 +0.086 % at tt, as the settled transients read.
    * - M5
      - Simulating the flow's own netlist made each system run 72 % slower.
      - low

@@ -343,25 +343,27 @@ as a row of its own.
   the extracted core. A transient of this kind also follows every EN edge while the cell sits at
   1.2 V; it is charge (~10 pC), not a path.
 
-### Operating points of the charger land on more than one solution (open)
-- What: the op-based benches (inl, fullscale, linereg, replica, zeroscale) can read a current that
-  the circuit does not settle to. At tt, extracted core, cell at 0 V: code 0 reads 0.62077 mA by
-  `op` and 0.62553 mA at the end of an 80 us transient; code 1 reads 1.2401 mA by `op` and
-  1.24929 mA by transient (ngspice runs of the inl bench's deck, 2026-12-23). Code 15 agrees to
+### Operating points of the charger land on more than one solution (fixed)
+- What: the op-based benches (inl, fullscale, linereg, replica, zeroscale) read currents that
+  the circuit does not settle to. At tt, extracted core, cell at 0 V: code 0 read 0.62077 mA by
+  `op` and 0.62553 mA at the end of an 80 us transient; code 1 read 1.2401 mA by `op` and
+  1.24929 mA by transient (ngspice runs of the inl bench's deck, 2026-12-23). Code 15 agreed to
   0.1 uA. The system bench (test mode, a transient) agrees with the transient figures.
-- Cause, as far as traced: every operating point of the charger fails ngspice's Newton, dynamic
-  and true gmin stepping and source stepping, and falls back to a 10 us transient ("transient
-  op"), which leaves the loop unsettled at low codes; where gmin stepping does converge it can
-  land on a second solution in which the amplifier's slew path (MSR1-MSR4) sinks a few tens of
-  nA from the gate (xota_sr1 0.447 V against 0.333 V settled), worth -0.76 % at code 0. Starting
-  Newton from the settled transient's 22 amplifier nodes converges at once (0.7 s instead of
-  ~3.5 s) to the transient's figures at codes 0 and 1, but not at codes 7 and 15, and a smaller
-  set (the clamp, boost comparator, isolation and slew nodes) does not converge.
-- Effect on the rows: the errors are up to ~10 uA (0.016 LSB) at low codes; inl (limit 0.5 LSB)
-  and zero_scale (limit 20 %) keep wide margins, and full scale is unaffected. The unexplained
-  line_reg of 0.55 % at sf_cold is likely the same effect (not yet shown).
-- Not fixed: a bench that reached every code's operating point by transient would cost ~8 s an
-  operating point on the extracted core, which the CI budget cannot hold for 128 inl runs.
+- Cause: every operating point of the charger fails ngspice's Newton, dynamic and true gmin
+  stepping and source stepping, and falls back to a 10 us transient ("transient op"), which
+  leaves the loop unsettled at low codes; where gmin stepping does converge it can land on a
+  second solution in which the amplifier's slew path (MSR1-MSR4) sinks a few tens of nA from the
+  gate (xota_sr1 0.447 V against 0.333 V settled), worth -0.76 % at code 0. Starting Newton from
+  the settled transient's 22 amplifier nodes converged at once at codes 0 and 1, but not at
+  codes 7 and 15; smaller sets of nodes did not converge; skipping dynamic gmin stepping
+  (gminsteps=0) landed on yet another solution at code 1 (1.2402 mA).
+- Fix: signoff/charger.toml and charger_own.toml give ngspice `optran 0 0 0 100n 50u 0`: every
+  operating point is a 50 us transient from the start, with no homotopy tried first. At tt the
+  inl bench then reads 0.62554 mA at code 0 and 1.2493 mA at code 1 (INL 0.00045 LSB against
+  0.0094 before), line regulation 0.0038 % against 0.021 %, and the run takes the same time
+  (54 s for 17 operating points). A bench whose supply floats on 1 Mohm starts from this 50 us
+  state rather than from DC: reverse_cell reads 0.0036 uA at tt against 0.00035 uA before,
+  both far inside 1 uA.
 
 ### The sequencer's flow
 - The stock OpenROAD flow (sky130hd; CORNERS slow and fast, 5 % derate, HOLD_SLACK_MARGIN 0.1 ns,
