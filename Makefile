@@ -47,7 +47,7 @@ setup:
 	  test $$missing = 0 || { echo "a tool the project needs is missing"; exit 1; }
 
 main: build/seq/test_seq.spice $(CORE_GROUPED)
-	@echo "== charge current at every code, tt, cell at 0 and 1.2 V (a few seconds)"
+	@echo "== charge current at every code, tt, cell at 0 and 1.2 V (about a minute)"
 	@$(SIGNOFF) sim signoff/charger.toml inl --corner tt --samples 0 --out build/main/codes > build/main-codes.log
 	@$(PYTHON) tools/code_table.py build/main/codes/spec/inl/tt_vbat_0/run.log build/main/codes/spec/inl/tt_vbat_1.2/run.log
 	@echo "== the whole charger in test mode at tt, codes 0-3 (about 10 minutes)"

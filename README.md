@@ -152,8 +152,7 @@ OpenROAD with its flow and signoff come with it):
     make setup && make test     # the tests: pytest, then signoff run on every configuration
 
 `make` draws and extracts the core, synthesises the sequencer, prints the charge current at
-every code at tt (seconds; from DC operating points, so the lowest codes can read up to 0.8 %
-low, as noted under the results), then runs the whole charger in test mode at tt (about 10 minutes)
+every code at tt (about a minute), then runs the whole charger in test mode at tt (about 10 minutes)
 and prints the current at the end of each dwell. `make test` builds everything from source,
 runs the project's tests, runs `signoff run` on each configuration in signoff/ side by side,
 and prints signoff/pending. `make sim BENCH=loop CORNER=ss_cold` runs one bench at one corner,
