@@ -245,7 +245,8 @@ Plan, third reading
      - medium
      - Configurations run side by side; samples only where matching moves a row.
      - The CI run's duration.
-     - Over the aim: 2947 s on 8 cores (CI run of 2026-12-23); the README says why.
+     - 1992 s on 8 cores (CI run of 2026-12-23), against the 30 minutes aimed at; the README
+       says where the time goes.
    * - P6
      - The extracted pass (one device a finger) stalls CI, and Magic's merge gives it one
        mismatch draw.
@@ -299,7 +300,8 @@ Third stage: model, sequencer bench, flow
      - Every operating point by a 50 us transient (ngspice's optran, set in the configurations),
        with no homotopy tried first; the datasheet's curves settle each point by transient.
      - The locked op-based rows and zero_scale; doc/design-notes.md.
-     - Fixed: inl 0.00045 LSB and code 0 +0.086 % at tt, as the settled transients read.
+     - Fixed: inl 0.00045 LSB and code 0 +0.086 % at tt, as the settled transients read; in CI
+       inl 0.017 LSB and line_reg 0.015 % worst (0.091 LSB and 0.55 % before).
    * - M5
      - Simulating the flow's own netlist made each system run 72 % slower.
      - low

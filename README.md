@@ -47,20 +47,20 @@ on a resistor of 1000 x Rsense; the detector is one more unit finger.
 ## Results (extracted core)
 
 Figures from the CI run of 2026-12-23 (`.ci/run` on a clean clone with an empty HOME: `make
-setup`, then `make test`, 2947 s on 8 cores), with the core simulated from its own extracted
+setup`, then `make test`, 1992 s on 8 cores), with the core simulated from its own extracted
 netlist (Magic's, pass fingers regrouped, every capacitor kept) and the blocks around it as
 schematics; signoff's table calls such rows "met on the schematic" because those blocks are not
 drawn.
 
 | row | limit | worst figure | corners, samples |
 |---|---|---|---|
-| fs_current: full scale, cell 0-1.2 V | 9.5-10.5 mA | 9.904-10.048 mA | four, 16 |
-| inl: endpoint fit, 16 codes | <= 0.5 LSB | 0.091 LSB (ff_hot; stretch 0.25: 0.050) | four, 16 |
-| line_reg: 3.0 -> 3.6 V | <= 1 % | 0.55 % (sf_cold; 0.021 % at tt) | four, 16 |
+| fs_current: full scale, cell 0-1.2 V | 9.5-10.5 mA | 9.905-10.048 mA | four, 16 |
+| inl: endpoint fit, 16 codes | <= 0.5 LSB | 0.017 LSB (sf_cold; stretch 0.25: 0.0008) | four, 16 |
+| line_reg: 3.0 -> 3.6 V | <= 1 % | 0.015 % (ff_hot) | four, 16 |
 | phase_margin: every code and cell voltage | >= 60 deg | 89.5 deg (ss_cold, code 15) | four, nominal |
 | settle: codes 0 and 15, into 1 % | <= 20 us | 14.35 us (ff_hot, code 0) | four, 16 |
-| overshoot after enable | <= 10 % | 6.56 % (sf_cold, code 0, one sample; <= 0.023 % elsewhere) | four, 16 |
-| replica: 1000 x I(TEST) against Ichg | +-3 % | -0.79..+2.11 % | four, 16 |
+| overshoot after enable | <= 10 % | 6.82 % (sf_cold, code 0, one sample; <= 0.023 % elsewhere) | four, 16 |
+| replica: 1000 x I(TEST) against Ichg | +-3 % | -0.73..+2.11 % | four, 16 |
 | supply_current at full scale | <= 150 uA | 142.3 uA | tt |
 | function_tt: codes 0-3 in test mode | <= 0.5 LSB | 0.0050 LSB | tt |
 | function: the same at every corner | <= 0.5 LSB | 0.0070 LSB (ss_cold) | four |
@@ -68,11 +68,9 @@ drawn.
 | logic_bench / logic_reset (Icarus) | 0 / 0 | 0 failures / 0 unknown outputs | - |
 | flow_violations / flow_setup / flow_hold (OpenROAD, slow and fast, 5 % derate) | 0 / >= 0 / >= 0 | 0 / 497.78 ns / 0.106 ns | - |
 
-The operating-point benches (inl, fullscale, linereg, replica) take ngspice's DC solution,
-which for this circuit often comes from its transient fallback and reads up to 0.8 % low at the
-lowest codes (doc/design-notes.md); the settled curves of the datasheet read INL 0.0004 LSB and
-line regulation 0.004 % at tt. The line_reg figure at sf_cold is likely the same effect (not
-shown).
+Every operating point is found by a 50 us transient (ngspice's optran): the charger's DC
+solutions by the usual homotopies were unsettled or spurious at the lowest codes, which had
+read INL 0.091 LSB and line regulation 0.55 % (doc/design-notes.md).
 
 The project's own rows (signoff/charger_own.toml, same CI run, four corners):
 
@@ -80,15 +78,15 @@ The project's own rows (signoff/charger_own.toml, same CI run, four corners):
 |---|---|---|
 | uvlo_release / uvlo_trip (VDD lockout) | <= 2.8 V / >= 1.6 V | 2.45-2.60 V / 2.15-2.28 V |
 | vdd18_good | 1.2-1.5 V | 1.35-1.43 V |
-| v18_plateau: VDD18 at 0.9-1.2 V, latches started high (tt, sf_cold) | <= 10 uA | 0.18 uA |
-| brownout: VDD held at 1.0 V | <= 1 uA | 0.085 uA |
+| v18_plateau: VDD18 at 0.9-1.2 V, latches started high (tt, sf_cold) | <= 10 uA | 0.0074 uA |
+| brownout: VDD held at 1.0 V | <= 1 uA | 0.24 uA |
 | ramp_peak / ramp_discharge: VDD 0 -> 3.3 V in 1 ms | <= 10.5 mA / <= 5 uA | 9.99 mA / **26.5 uA for under a microsecond** (out of reach after three attempts; signoff/pending) |
 | lost_off: VDD18 or IREF lost while charging | <= 5 us | 1.9 us |
-| reconnect_pg / reconnect_settle: cell open 100 us, reconnected | >= -0.3 V / <= 20 us | 0.74 V / 6.8 us |
-| reverse_cell / reverse_test: VDD at 0 V or floating | <= 1 uA | 0.00035 uA / 0.0000023 uA |
-| step_settle / step_overshoot: code, supply and cell steps | <= 20 us / <= 10 % | 16.7 us / 3.4 % |
+| reconnect_pg / reconnect_settle: cell open 100 us, reconnected | >= -0.3 V / <= 20 us | 0.74 V / 6.3 us |
+| reverse_cell / reverse_test: VDD at 0 V or floating | <= 1 uA | 0.0036 uA / 0.0000034 uA |
+| step_settle / step_overshoot: code, supply and cell steps | <= 20 us / <= 10 % | 16.6 us / 3.4 % |
 | ugf: codes 0 and 15, 16 samples | >= 25 kHz | 48.9 kHz |
-| zero_scale: code-0 error, 16 samples | <= 20 % | 8.8 % |
+| zero_scale: code-0 error, 16 samples | <= 20 % | 8.8 % (one ff_hot sample; 0.02 % nominal) |
 | model_charge: 30 F to 1.2 V at code 15, model | 57.1-63.2 min | 60.02-60.05 min |
 
 The drawn core (signoff/core.toml: Magic full DRC and the kit's KLayout deck clean, LVS
@@ -165,8 +163,7 @@ Its last line is the verdict, and only **SIGNOFF PASS** is signed off; SIGNOFF O
 failing item is on the pending list, as now.
 
 CI (`.ci/run`: `make setup`, then `make test`) runs the three configurations side by side on 8
-cores. On the extracted core it takes about 50 minutes, over the 30 minutes aimed at: the run
-of 2026-12-23 took 2947 s (core.toml ~4 minutes, charger_own.toml ~23 minutes, charger.toml 48
-minutes). The locked rows' samples set most of it: 128 inl runs of 16 operating points (about
-40-55 s each) and 384 enable runs, then the four whole-circuit runs (about 10 minutes each),
-which signoff starts last.
+cores and takes about 33 minutes on the extracted core: the run of 2026-12-23 took 1992 s
+(core.toml ~4 minutes, charger_own.toml ~20 minutes, charger.toml 33 minutes). The locked rows'
+samples set most of it: 128 inl runs of 16 operating points and 384 enable runs, then the four
+whole-circuit runs (about 8 minutes each), which signoff starts last.

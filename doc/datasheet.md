@@ -65,7 +65,7 @@ voltage whatever the cell and the tester do. The core (amplifier, resistor array
 
 Over the four locked corners (tt: 3.3 V, 27 C; ss_cold: 3.0 V, -20 C, resistors high; ff_hot:
 3.6 V, 85 C, resistors low; sf_cold: 3.6 V, -20 C, resistors low; VDD18 1.62-1.98 V) with 16
-mismatch samples where the column says so. "CI" is the `make test` run of 2026-12-23 (`signoff
+mismatch samples where the column says so. "CI" is the `make test` run of 2026-12-23 (1992 s) (`signoff
 run` of signoff/charger.toml and signoff/charger_own.toml), with the core from its extracted
 netlist and the blocks around it as schematics; "curves" is `make plots` at tt on the extracted
 core, nominal, the same day; "model" is the real-number model.
@@ -73,19 +73,19 @@ core, nominal, the same day; "model" is the real-number model.
 | parameter | condition | min | typ | max | unit | run |
 |---|---|---|---|---|---|---|
 | charge current | code n | | (n + 1) x 0.625 | | mA | design |
-| full-scale current | code 15, cell 0-1.2 V, untrimmed, 16 samples | 9.904 | 9.983 | 10.048 | mA | CI (typ: curves) |
-| code-0 error | against 0.625 mA, cell 0.6 V, 16 samples | | +0.08 | 8.8 | % | CI (typ: curves) |
-| INL | endpoint fit, 16 codes, 16 samples | | 0.0004 | 0.091 | LSB | CI (typ: curves) |
-| line regulation | full scale, VDD 3.0 -> 3.6 V, 16 samples | | 0.004 | 0.55 | % | CI (typ: curves) |
+| full-scale current | code 15, cell 0-1.2 V, untrimmed, 16 samples | 9.905 | 9.983 | 10.048 | mA | CI (typ: curves) |
+| code-0 error | against 0.625 mA, cell 0.6 V, 16 samples | | +0.09 | 8.8 | % | CI (typ: curves) |
+| INL | endpoint fit, 16 codes, 16 samples | | 0.0004 | 0.017 | LSB | CI (typ: curves) |
+| line regulation | full scale, VDD 3.0 -> 3.6 V, 16 samples | | 0.004 | 0.015 | % | CI (typ: curves) |
 | settling after EN | into 1 %, codes 0 and 15, 16 samples | 3.4 | 7.6 | 14.35 | us | CI (typ: mean at tt) |
-| overshoot after EN | codes 0 and 15, 16 samples | | 0.002 | 6.56 | % | CI (typ: mean at tt) |
-| settling after a step | code 15 <-> 0, VDD 3.0 <-> 3.6 V, cell 0 <-> 1.2 V in 1 us | | | 16.7 | us | CI |
+| overshoot after EN | codes 0 and 15, 16 samples | | 0.005 | 6.82 | % | CI (typ: mean at tt) |
+| settling after a step | code 15 <-> 0, VDD 3.0 <-> 3.6 V, cell 0 <-> 1.2 V in 1 us | | | 16.6 | us | CI |
 | excursion after a step | the same steps | | | 3.4 | % | CI |
-| loop phase margin | every code and cell voltage, nominal | 89.5 | 90.1 | 91.1 | deg | CI |
+| loop phase margin | every code and cell voltage, nominal | 89.5 | 90.0 | 91.1 | deg | CI |
 | loop unity-gain frequency | code 0, 16 samples | 48.9 | 75.0 | | kHz | CI (typ: curves) |
-| replica error | 1000 x I(TEST) against Ichg, TEST 1.0 V, codes 0 and 15, 16 samples | -0.79 | +1.13 | +2.11 | % | CI (typ: mean at tt) |
+| replica error | 1000 x I(TEST) against Ichg, TEST 1.0 V, codes 0 and 15, 16 samples | -0.73 | +1.13 | +2.11 | % | CI (typ: mean at tt) |
 | supply current | code 15, enabled, less the charge current | | 142.3 | | uA | CI, tt |
-| current from the cell | VDD at 0 V or floating, VDD18 on or off | | | 0.00035 | uA | CI |
+| current from the cell | VDD at 0 V or floating, VDD18 on or off | | | 0.0036 | uA | CI |
 | VDD lockout release / trip | rising / falling supply | 2.45 / 2.15 | | 2.60 / 2.28 | V | CI (guard schematic) |
 | VDD18 good | rising logic supply | 1.35 | | 1.43 | V | CI (guard schematic) |
 | off after VDD18 or IREF is lost | charge below 10 uA | | | 1.9 | us | CI |
@@ -93,17 +93,19 @@ core, nominal, the same day; "model" is the real-number model.
 | 30 F charge, 0 -> 1.2 V | code 15 | 60.02 | 60.04 | 60.05 | min | CI (model) |
 | core area | drawn | | 875,790 | | um2 | signoff/core.toml, CI |
 
-The INL, line-regulation and code-0 rows of CI come from DC operating points, which for this
-circuit often come from ngspice's transient fallback and read up to 0.8 % low at the lowest
-codes; the settled curves give the typical figures. The 6.56 % overshoot is one sample at
-sf_cold, code 0; every other sample stays under 0.03 %.
+Every operating point is found by a 50 us transient, as the circuit settles after enable; the
+charger's DC solutions by ngspice's usual homotopies read up to 0.8 % low at the lowest codes.
+The 6.82 % overshoot is one sample at sf_cold, code 0; every other sample stays under 0.03 %.
+The 8.8 % code-0 error is one mismatch sample at ff_hot (the amplifier's offset against a
+15.6 mV set drop).
 
 ## Typical curves
 
 All curves are at tt (3.3 V, 27 C, VDD18 1.8 V), nominal (no mismatch), with the core from its
 extracted netlist and the blocks around it as schematics, from `make plots` on 2026-12-23
-(`signoff sim benches/plots.toml ... --corner tt`), except the charge curve, which is the
-real-number model (`make model`, 2026-12-23). Each operating point of these curves is reached
+(`signoff sim benches/plots.toml ... --corner tt`), except the test-mode run, which is the main
+job's (`make`), and the charge curve, which is the real-number model (`make model`, both
+2026-12-23). Each operating point of these curves is reached
 by enabling the charger and waiting for it to settle, not by a DC operating point (see the notes
 below the table above).
 
@@ -146,8 +148,8 @@ through, with the replica switch open.
 | VDD18 low | off while VDD18 is below its good level, whatever the latches hold | good at 1.35-1.43 V |
 | IREF absent | off | off within 1.9 us of losing VDD18 or IREF |
 | cell rising past VDD - 1.22 V | charging stops; a transient of -62 to -85 uA flows for a moment as it does; then 0.9 nA flows out of a 3.6 V cell at VDD 3.3 V, 5 uA at VDD 3.0 V | curves, tt |
-| cell open | the pass is parked and the charger re-enters through its enable path when the cell returns | back within 1 % in 5.5-6.8 us; PG never below 0.74 V |
-| VDD at 0 V or floating with the cell in place | the wells and PG follow max(VDD, BAT); nothing conducts into VDD | at most 0.00035 uA from the cell, 0.0000023 uA into TEST |
+| cell open | the pass is parked and the charger re-enters through its enable path when the cell returns | back within 1 % in 5.4-6.3 us; PG never below 0.74 V |
+| VDD at 0 V or floating with the cell in place | the wells and PG follow max(VDD, BAT); nothing conducts into VDD | at most 0.0036 uA from the cell, 0.0000034 uA into TEST |
 
 On a supply ramp the enable that follows the lockout's release draws a short current out of the
 cell (13-26.5 uA for under a microsecond; a charge of about 10 pC), the displacement current

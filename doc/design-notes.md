@@ -379,11 +379,11 @@ as a row of its own.
   not traced. The block is not signed off as a layout here; a chip that places it must clear them.
 
 ### The whole of CI on the drawn core
-- `.ci/run` on a clean clone with an empty HOME, 2026-12-23: green in 2947 s on 8 cores.
-  signoff/core.toml SIGNOFF PASS; signoff/charger.toml SIGNOFF PASS (every locked row, the
-  model, the sequencer's bench and flow, the logic fault caught); signoff/charger_own.toml
-  SIGNOFF OPEN with ramp_discharge alone failing (listed; both of its faults caught).
-- Time: charger.toml ran 48 minutes on six cores while the other two configurations ended after
-  ~4 and ~23 minutes; signoff starts the four whole-circuit runs last. The locked
-  configuration now asks for all eight cores.
-
+- `.ci/run` on a clean clone with an empty HOME, 2026-12-23, before the operating-point fix:
+  green in 2947 s on 8 cores (charger.toml on six cores, 48 minutes; its whole-circuit runs
+  start last). signoff/core.toml SIGNOFF PASS; signoff/charger.toml SIGNOFF PASS;
+  signoff/charger_own.toml SIGNOFF OPEN with ramp_discharge alone failing (listed).
+- After the operating-point fix, with charger.toml on all eight cores: green in 1992 s, the
+  same three verdicts. The locked rows' worst figures moved where the fallback had read them:
+  inl 0.091 -> 0.017 LSB, line_reg 0.55 -> 0.015 %; full scale, replica, settling and the
+  whole-circuit runs stayed within a few hundredths of their units.
