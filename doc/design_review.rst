@@ -76,7 +76,8 @@ Plan, first reading
      - medium
      - Cascoded DAC (>= 30 Mohm at full scale); OTA CMRR and PSRR >= 72 dB.
      - Row line_reg (16 samples, four corners); blk_idac; blk_ota.
-     - Met: line_reg over four corners and 16 samples (README); the worst is at sf_cold, where its cause is not traced (doc/design-notes.md).
+     - Met: line_reg over four corners and 16 samples, worst 0.015 % (CI run, README); the
+       0.55 % read earlier at sf_cold was the operating-point fallback (case M4).
    * - D9
      - Wiring inside the Kelvin loop was in no budget and no simulation.
      - medium

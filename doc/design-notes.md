@@ -287,8 +287,10 @@ Runs are by `signoff sim CONFIG BENCH --corner C` (`-j 2`, each in its own `--ou
   open cell, the case the clamp was made for, is handled by the guard's open-cell detector.
 - Result: line_reg at sf_cold, 16 samples, still reads up to 0.55 % (sample 10: 9.904 mA at
   3.0 V against 9.960 mA at 3.6 V; `linereg fullscale --corner sf_cold`, extracted), under the
-  1 % limit. Those runs reach their operating point only through gmin stepping. Cause not traced
-  yet: open.
+  1 % limit. Those runs reach their operating point only through gmin stepping. Traced later:
+  the operating points themselves (see "Operating points of the charger land on more than one
+  solution"); with every operating point found by a 50 us transient, line_reg reads at most
+  0.015 % over the four corners and 16 samples (CI run, 2026-12-23).
 
 ### Crossings of the ranges
 Each block's shortest bench once, nominal, at corners that pair the extremes differently from
