@@ -6,6 +6,9 @@ import re
 import subprocess
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import measure  # noqa: E402
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECKS = os.path.join(ROOT, "model", "decks")
 NCODES = 16
@@ -51,23 +54,10 @@ def need(figs, name):
 
 def table(path):
     """x and y of an ngspice wrdata file of one vector."""
-    if not os.path.exists(path):
-        raise BenchError(f"{path} is missing")
-    xs, ys = [], []
-    with open(path) as f:
-        for line in f:
-            if not line.strip():
-                continue
-            try:
-                x, y = (float(v) for v in line.split()[:2])
-            except ValueError:
-                raise BenchError(f"{path}: unreadable line {line.strip()!r}")
-            if not (math.isfinite(x) and math.isfinite(y)):
-                raise BenchError(f"{path}: not finite: {line.strip()!r}")
-            xs.append(x)
-            ys.append(y)
-    if len(xs) < 3:
-        raise BenchError(f"{path} holds fewer than three points")
+    try:
+        xs, ys = measure.read_columns(path, 1)
+    except measure.MeasureError as e:
+        raise BenchError(str(e))
     return xs, ys
 
 
