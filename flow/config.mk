@@ -17,6 +17,10 @@ export FAST_LIB_FILES = $(SEQ_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 export HOLD_SLACK_MARGIN = 0.1
 
+# The flow platform's copy of this delay buffer has two poly-contact overlap errors (licon.8a in
+# Magic's full DRC) that the kit's own copy of the cell does not; hold fixing uses other buffers.
+export DONT_USE_CELLS += sky130_fd_sc_hd__clkdlybuf4s15_1
+
 # floorplan
 export CORE_UTILIZATION  = 30
 export CORE_ASPECT_RATIO = 1
