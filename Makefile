@@ -29,7 +29,7 @@ CORNER ?= tt
 PLOT_BENCHES := plot_codes plot_vcell plot_linereg plot_enable plot_loop plot_replica
 SYSTEM_DAT := build/main/system/spec/system/tt/system.dat
 
-.PHONY: all setup main test pytest signoff sim plots crossings clean model
+.PHONY: all setup main test pytest signoff sim plots crossings clean model attempts
 all: main
 
 include mk/seq.mk
@@ -93,3 +93,11 @@ plots: $(CORE_GROUPED)
 
 clean:
 	rm -rf build
+
+# Design attempts at an unmet own row, each a patch applied to a copy; the records are what the
+# row's out_of_reach names.
+RAMP_ATTEMPTS := well_switch_8x slow_enable_edge both
+attempts:
+	@for a in $(RAMP_ATTEMPTS); do sh tools/attempt.sh signoff/attempts/ramp_discharge/$$a.patch \
+	  signoff/attempts/ramp_discharge/$$a.txt signoff/charger_own.toml power_ramp --corner tt \
+	  --schematic --samples 0 --at vbat=1.2 || exit 1; done
