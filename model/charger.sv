@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 
 module charger_model #(
-    // Defaults: the typical corner's block figures (model bench, tt, schematic blocks, 2026-12-23)
+    // Defaults: the typical corner's block figures (model bench, tt, 2026-12-23)
     // set current and resistors
     parameter real IU      = 2.5e-6,    // DAC unit current (A)
     parameter real RSET    = 6250.0,    // set resistor (ohm)
@@ -11,11 +11,18 @@ module charger_model #(
     parameter real A0      = 2.0e5,     // dc gain (V/V)
     parameter real VOS     = 0.0,       // input error at the full-scale gate level (V)
     parameter real UGF     = 630.0e3,   // unity-gain frequency into the pass gate (Hz)
+    parameter real ISLEW   = 40.0e-6,   // output current at a large error, pulling the gate down (A)
+    // turn-on boost
+    parameter real IBST    = 100.0e-6,  // boost current on the pass gate (A)
+    parameter real IREL    = 0.11e-6,   // detector current at which the boost is released (A)
+    parameter real VREL    = 1.2,       // gate swing from the supply at which the detector passes IREL (V)
     // pass device
     parameter real IQ      = 10.0e-3,   // current at which the pass is linearised (A)
     parameter real GMP     = 19.5e-3,   // pass transconductance at IQ (A/V)
+    parameter real CPG     = 145.0e-12, // pass gate capacitance (F)
     parameter real VHEAD   = 0.44,      // VDD - BAT at which the fully driven pass carries IQ (V)
     parameter real NREP    = 1000.0,    // pass to replica ratio
+    parameter real NDET    = 1000.0,    // pass to detector finger ratio
     // guard
     parameter real VDD_ON  = 2.46,      // lockout release (V)
     parameter real VDD_OFF = 2.19,      // lockout trip (V)
@@ -38,20 +45,24 @@ module charger_model #(
     output real        vcell,    // the cell's own voltage (V)
     output real        vbat,     // BAT pin: vcell + ichg x RCELL (V)
     output real        itest,    // replica current into the TEST pin (A)
+    output real        idet,     // detector finger's current (A)
     output logic       enh       // charging allowed
 );
     localparam real PI = 3.141592653589793;
     localparam real DT = STEP_NS * 1.0e-9;
 
     real iset, vset;
-    real loop_t, ireg, imax, target, gm, k, tau;
-    logic vdd_good, guard_ok;
+    real loop_t, ireg, imax, target, gm, k, tau, swing, step, slew;
+    logic vdd_good, guard_ok, released;
 
     initial begin
         ichg = 0.0;
         vcell = VCELL0;
         vbat = VCELL0;
         itest = 0.0;
+        idet = 0.0;
+        swing = 0.0;
+        released = 1'b0;
         vdd_good = 1'b0;
         guard_ok = 1'b0;
     end
@@ -75,16 +86,35 @@ module charger_model #(
         // dropout: the fully driven pass as a resistor VHEAD / IQ
         imax = IQ * (vdd - vbat) / VHEAD;
         if (imax < 0.0) imax = 0.0;
-        target = enh ? ((ireg < imax) ? ireg : imax) : 0.0;
+        target = (ireg < imax) ? ireg : imax;
         if (target < 0.0) target = 0.0;
 
-        // first-order settling at the loop's unity-gain frequency: the amplifier's UGF into the
-        // pass gate times the degenerated pass's gain gm Rs / (1 + gm Rs), gm as sqrt(I) at the
-        // set point, in both directions
-        gm = GMP * $sqrt(ireg / IQ);
-        k = gm * RSENSE / (1.0 + gm * RSENSE);
-        tau = 1.0 / (2.0 * PI * UGF * k);
-        ichg = ichg + (target - ichg) * (1.0 - $exp(-DT / tau));
+        if (!enh) begin
+            // disabled: the gate is pulled to the supply and the boost re-armed
+            ichg = 0.0;
+            swing = 0.0;
+            released = 1'b0;
+        end else if (!released) begin
+            // turn-on boost: the gate falls at IBST / CPG and the pass conducts little until
+            // the detector finger passes IREL, which releases the boost
+            swing = swing + IBST * DT / CPG;
+            if (swing >= VREL) begin
+                ichg = NDET * IREL;
+                released = 1'b1;
+            end
+        end else begin
+            // regulation: first-order at the loop's unity-gain frequency, the amplifier's UGF
+            // into the gate times the degenerated pass's gain gm Rs / (1 + gm Rs), gm as sqrt(I);
+            // large errors slew the gate at ISLEW / CPG
+            gm = GMP * $sqrt(((ichg > NDET * IREL) ? ichg : NDET * IREL) / IQ);
+            k = gm * RSENSE / (1.0 + gm * RSENSE);
+            tau = 1.0 / (2.0 * PI * UGF * k);
+            step = (target - ichg) * (1.0 - $exp(-DT / tau));
+            slew = gm / (1.0 + gm * RSENSE) * ISLEW / CPG * DT;
+            if (step > slew) step = slew;
+            ichg = ichg + step;
+        end
+        idet = ichg / NDET;
 
         // cell
         vcell = vcell + ichg * DT / CCELL;

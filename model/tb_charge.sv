@@ -3,21 +3,21 @@
 
 module tb_charge;
 `include "params.svh"
+`include "block_params.svh"
     real vdd = P_VDD, vdd18 = P_VDD18, vtest = 1.0;
     logic [3:0] code = 4'd15;
     logic en = 1'b1, rsel = 1'b0, iref_ok = 1'b1;
-    real ichg, vcell, vbat, itest;
+    real ichg, vcell, vbat, itest, idet;
     logic enh;
     integer f, n;
     string curve;
 
     // 10 ms steps: far longer than the loop's settling, which the model then takes as immediate
     charger_model #(
-        .IU(P_IU), .RSET(P_RSET), .RSENSE(P_RSENSE), .A0(P_A0), .VOS(P_VOS), .UGF(P_UGF),
-        .IQ(P_IQ), .GMP(P_GMP), .VHEAD(P_VHEAD), .CCELL(30.0), .VCELL0(0.0), .STEP_NS(1.0e7)
+        `BLOCK_PARAMS, .CCELL(30.0), .VCELL0(0.0), .STEP_NS(1.0e7)
     ) dut (
         .vdd(vdd), .vdd18(vdd18), .iref_ok(iref_ok), .code(code), .en(en), .rsel(rsel),
-        .vtest(vtest), .ichg(ichg), .vcell(vcell), .vbat(vbat), .itest(itest), .enh(enh)
+        .vtest(vtest), .ichg(ichg), .vcell(vcell), .vbat(vbat), .itest(itest), .idet(idet), .enh(enh)
     );
 
     // curve: one line every 10 s, bounded at three hours

@@ -13,7 +13,7 @@ module tb_seq;
 
     real  vdd = 3.3, vdd18 = 1.8, vtest = 1.0;
     logic iref_ok = 1'b1;
-    real  ichg, vcell, vbat, itest;
+    real  ichg, vcell, vbat, itest, idet;
     logic enh;
 
     test_seq dut (
@@ -23,7 +23,8 @@ module tb_seq;
 
     charger_model model (
         .vdd(vdd), .vdd18(vdd18), .iref_ok(iref_ok), .code(code), .en(en), .rsel(rsel),
-        .vtest(vtest), .ichg(ichg), .vcell(vcell), .vbat(vbat), .itest(itest), .enh(enh)
+        .vtest(vtest), .ichg(ichg), .vcell(vcell), .vbat(vbat), .itest(itest), .idet(idet),
+        .enh(enh)
     );
 
     int    failures = 0;

@@ -1,4 +1,5 @@
 """Tests of tools/model_bench.py's readers and measurements."""
+import math
 import os
 import sys
 
@@ -87,8 +88,55 @@ def test_worst_error_bad_input_fails():
         mb.worst_error_pct([1e-3], [0.0])
 
 
+def test_boost_current_and_release_level():
+    idet = [k * 1e-8 for k in range(50)]
+    # 100 uA pulled from the gate below 0.2 uA, none above 0.3 uA, linear between
+    pull = [100e-6 if x <= 0.2e-6 else 0.0 if x >= 0.3e-6 else 100e-6 * (0.3e-6 - x) / 0.1e-6
+            for x in idet]
+    ibst, irel = mb.boost(idet, [-p for p in pull])
+    assert ibst == pytest.approx(100e-6)
+    assert irel == pytest.approx(0.25e-6)
+    # the amplifier's own output current drops out
+    ibst, irel = mb.boost(idet, [-p + 2e-6 for p in pull])
+    assert ibst == pytest.approx(100e-6) and irel == pytest.approx(0.25e-6)
+    # a boost that pushes the wrong way, or never releases, fails
+    with pytest.raises(mb.BenchError):
+        mb.boost(idet, pull)
+    with pytest.raises(mb.BenchError):
+        mb.boost(idet, [-50e-6] * len(idet))
+    with pytest.raises(mb.BenchError):
+        mb.boost([0.0], [0.0])
+
+
+def test_settle_error_sign_and_bad_input():
+    assert mb.settle_error_pct(13e-6, 10e-6) == pytest.approx(30.0)
+    assert mb.settle_error_pct(10e-6, 13e-6) == pytest.approx(-23.0769, rel=1e-4)
+    with pytest.raises(mb.BenchError):
+        mb.settle_error_pct(10e-6, 0.0)
+
+
+def test_settle_of_a_known_record_and_a_short_one(tmp_path):
+    # enable at 10 us; the current rises linearly to 1 mA at 20 us and holds to 80 us
+    rows = []
+    for k in range(801):
+        t = k * 0.1e-6
+        i = 0.0 if t < 10e-6 else min(1.0, (t - 10e-6) / 10e-6) * 1e-3
+        rows.append(f"{t:.6e} {i:.6e} {t:.6e} {1.8 if t >= 10e-6 else 0.0}")
+    full = tmp_path / "full.dat"
+    full.write_text("\n".join(rows) + "\n")
+    # within 1 % from 99 % of the ramp: 9.9 us after the edge, to the record's step
+    assert mb.settle_of(str(full), 80e-6) == pytest.approx(9.9e-6, abs=0.15e-6)
+    short = tmp_path / "short.dat"
+    short.write_text("\n".join(rows[:300]) + "\n")
+    with pytest.raises(mb.BenchError):
+        mb.settle_of(str(short), 80e-6)
+    with pytest.raises(mb.BenchError):
+        mb.settle_of(str(tmp_path / "none.dat"), 80e-6)
+
+
 def test_main_without_corner_environment_fails(monkeypatch):
-    for k in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_VDD18"):
+    for k in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_VDD18",
+              "SPICE_USERINIT_DIR"):
         monkeypatch.delenv(k, raising=False)
     with pytest.raises(SystemExit) as e:
         mb.main()
@@ -98,14 +146,16 @@ def test_main_without_corner_environment_fails(monkeypatch):
 # the model
 
 DESIGN = dict(VDD=3.3, VDD18=1.8, IU=2.5e-6, RSET=6250.0, RSENSE=25.0, A0=1e4, VOS=0.0,
-              UGF=100e3, IQ=10e-3, GMP=25e-3, VHEAD=0.5)
+              UGF=100e3, ISLEW=40e-6, IBST=100e-6, IREL=0.1e-6, VREL=1.0, IQ=10e-3, GMP=25e-3,
+              CPG=100e-12, VHEAD=0.5, NREP=1000.0, NDET=1000.0, VDD_ON=2.46, VDD_OFF=2.19,
+              VDD18_OK=1.35)
 
 
-def model_run(tmp_path, top, **over):
+def model_run(tmp_path, top, plusargs=("+curve=charge.dat",), **over):
     p = dict(DESIGN, **over)
     (tmp_path / "params.svh").write_text(
         "".join(f"localparam real P_{k} = {v!r};\n" for k, v in p.items()))
-    return mb.icarus(top, str(tmp_path), ["+curve=charge.dat"])
+    return mb.icarus(top, str(tmp_path), list(plusargs))
 
 
 def test_model_full_scale_and_offset_sign(tmp_path):
@@ -114,6 +164,52 @@ def test_model_full_scale_and_offset_sign(tmp_path):
     # a positive input error of 2.5 mV takes 1 % off the 250 mV set drop
     f = model_run(tmp_path, "tb_fullscale", VOS=2.5e-3)
     assert f["model_ichg_ma_1v2"] == pytest.approx(9.9, rel=1e-3)
+
+
+def loop_current_ma(vset, vos=0.0, a0=1e4, gmp=25e-3, iq=10e-3, rsense=25.0):
+    """The model's regulated current: the set drop, short by the finite loop gain about IQ."""
+    t = a0 * gmp * rsense / (1 + gmp * rsense)
+    return 1e3 * (iq + t * (vset - vos) / rsense) / (1 + t)
+
+
+def test_model_code0_and_offset_on_its_small_drop(tmp_path):
+    f = model_run(tmp_path, "tb_fullscale")
+    assert f["model_ichg_ma_code0"] == pytest.approx(loop_current_ma(15.625e-3), rel=1e-4)
+    assert 0.625 < f["model_ichg_ma_code0"] < 0.63
+    # 1.5625 mV of input error is a tenth of code 0's 15.6 mV set drop
+    f = model_run(tmp_path, "tb_fullscale", VOS=1.5625e-3)
+    assert f["model_ichg_ma_code0"] == pytest.approx(loop_current_ma(15.625e-3, 1.5625e-3), rel=1e-4)
+    assert 0.56 < f["model_ichg_ma_code0"] < 0.57
+
+
+def model_settle(tmp_path, code, **over):
+    model_run(tmp_path, "tb_enable", (f"+code={code}", "+curve=en.dat"), **over)
+    return mb.settle_of(str(tmp_path / "en.dat"), mb.ENABLE_STOP)
+
+
+def test_model_enable_dead_time_and_loop(tmp_path):
+    # 100 pF slewed 1 V by 100 uA: 1 us before the boost releases at 0.1 mA. With a pass of
+    # very high gm the loop's gain k is 1 and code 0 settles from 0.1 mA at 1 / (2 pi UGF).
+    final = loop_current_ma(15.625e-3, gmp=1000.0)
+    tau = 1 / (2 * math.pi * 100e3)
+    want = 1e-6 + tau * math.log((final - 0.1) / (0.01 * final))
+    assert model_settle(tmp_path, 0, GMP=1000.0) == pytest.approx(want, rel=0.02)
+    # half the boost current doubles the dead time
+    assert model_settle(tmp_path, 0, GMP=1000.0, IBST=50e-6) == pytest.approx(want + 1e-6, rel=0.02)
+    # the real pass's lower gm at low current slows code 0
+    assert model_settle(tmp_path, 0) > 3 * want
+
+
+def test_model_enable_slews_at_full_scale(tmp_path):
+    fast = model_settle(tmp_path, 15, UGF=1e6)
+    slow = model_settle(tmp_path, 15, UGF=1e6, ISLEW=10e-6)
+    # a quarter of the slew current takes several times longer to reach full scale
+    assert slow > 2.5 * fast
+
+
+def test_model_detector_and_replica_ratios(tmp_path):
+    f = model_run(tmp_path, "tb_fullscale", NREP=500.0)
+    assert f["model_ichg_ma_0v0"] == pytest.approx(10.0, rel=1e-3)
 
 
 def test_model_dropout_near_the_supply(tmp_path):

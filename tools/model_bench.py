@@ -13,6 +13,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECKS = os.path.join(ROOT, "model", "decks")
 NCODES = 16
 VBATS = ("0v0", "0v6", "1v2")
+ENABLE_CODES = (0, 15)
+ENABLE_STOP = 80e-6
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue
@@ -95,6 +97,40 @@ def unit_current(currents):
     return iu
 
 
+def boost(idet, iout):
+    """Boost current (A, pulling the gate down) and the detector current that releases it (A,
+    where the boost has fallen to half), from the output current against the detector current.
+    """
+    if len(idet) < 3 or len(idet) != len(iout):
+        raise BenchError("the boost sweep is empty or uneven")
+    pull = [-i for i in iout]
+    on, off = pull[0], pull[-1]
+    if not on - off > 0:
+        raise BenchError(f"the detector current never releases the boost: {on:g} A to {off:g} A")
+    return on - off, crossing(idet, pull, (on + off) / 2.0)
+
+
+def settle_error_pct(model, transistors):
+    """Signed error of the model's settle time against the transistors', in %."""
+    if not transistors > 0 or not model > 0:
+        raise BenchError(f"settle times must be positive: model {model:g}, transistors {transistors:g}")
+    return 100.0 * (model - transistors) / transistors
+
+
+def settle_of(path, stop):
+    """Settle time (s) of an enable record that must reach the stop time (s)."""
+    try:
+        t, i, en = measure.read_columns(path, 2)
+    except measure.MeasureError as e:
+        raise BenchError(str(e))
+    if t[-1] < stop * (1.0 - 1e-6):
+        raise BenchError(f"{path} ends at {t[-1]:g} s, before its stop time {stop:g} s")
+    try:
+        return measure.settle_and_overshoot(t, i, measure.enable_edge(t, en))[0]
+    except measure.MeasureError as e:
+        raise BenchError(f"{path}: {e}")
+
+
 def worst_error_pct(model, transistors):
     """Signed error of the model in %, the largest in size over the paired points."""
     if not model or len(model) != len(transistors):
@@ -109,16 +145,17 @@ def worst_error_pct(model, transistors):
 
 # runs
 
-def spice(name, params, workdir, header, netlist):
-    """Run one deck of model/decks with the corner's header, the netlist and parameters."""
-    with open(os.path.join(DECKS, name + ".sp")) as f:
+def spice(name, params, workdir, header, netlist, source=None, init=None):
+    """Run a deck (model/decks/NAME.sp unless source names one) with the corner's header, the
+    netlist and parameters, under the start-up file in init (default: the bench's own)."""
+    with open(source or os.path.join(DECKS, name + ".sp")) as f:
         title, body = f.read().split("\n", 1)
     deck = [title, f".include {header}", f".include {netlist}"]
     deck += [f".param {k}={v:.10g}" for k, v in params.items()]
     path = os.path.join(workdir, name + ".sp")
     with open(path, "w") as f:
         f.write("\n".join(deck) + "\n" + body)
-    env = dict(os.environ, SPICE_USERINIT_DIR=workdir)
+    env = dict(os.environ, SPICE_USERINIT_DIR=init or workdir)
     log = os.path.join(workdir, name + ".log")
     with open(log, "w") as f:
         rc = subprocess.run(["ngspice", "-b", path], cwd=workdir, env=env, stdout=f,
@@ -129,12 +166,13 @@ def spice(name, params, workdir, header, netlist):
     return figures(text)
 
 
-def icarus(top, workdir, plusargs=()):
+def icarus(top, workdir, plusargs=(), log_name=None):
     src = [os.path.join(ROOT, "model", "charger.sv"), os.path.join(ROOT, "model", top + ".sv")]
     exe = os.path.join(workdir, top + ".vvp")
-    log = os.path.join(workdir, top + ".log")
+    log = os.path.join(workdir, (log_name or top) + ".log")
     with open(log, "w") as f:
-        rc = subprocess.run(["iverilog", "-g2012", "-I", workdir, "-o", exe] + src,
+        rc = subprocess.run(["iverilog", "-g2012", "-I", workdir, "-I", os.path.join(ROOT, "model"),
+                             "-o", exe] + src,
                             stdout=f, stderr=subprocess.STDOUT).returncode
         if rc == 0:
             rc = subprocess.run(["vvp", "-n", exe] + list(plusargs), cwd=workdir, stdout=f,
@@ -151,11 +189,17 @@ def main():
         netlist = os.environ["SIGNOFF_NETLIST"]
         vdd = float(os.environ["SIGNOFF_VDD"])
         vdd18 = float(os.environ["SIGNOFF_VDD18"])
+        startup = os.environ["SPICE_USERINIT_DIR"]
     except (KeyError, ValueError) as e:
         sys.exit(f"model_bench.py: the corner's environment is incomplete: {e}")
+    if not os.path.isfile(os.path.join(startup, ".spiceinit")):
+        sys.exit(f"model_bench.py: no start-up file in {startup}")
     with open(os.path.join(workdir, ".spiceinit"), "w") as f:
         f.write(SPICEINIT.format(root=ROOT))
+    # Block decks run under the bench's own start-up file: their DC forcing loops need a plain
+    # operating point. The whole charger runs under the configuration's, as every bench does.
     sim = lambda name, **p: spice(name, p, workdir, header, netlist)  # noqa: E731
+    whole = lambda name, **p: spice(name, p, workdir, header, netlist, init=startup)  # noqa: E731
     try:
         # DAC
         dac = sim("idac")
@@ -166,7 +210,8 @@ def main():
         rsense, rset, rrep = need(res, "rsense"), need(res, "rset"), need(res, "rrep")
         vset = NCODES * iu * rset
         ifs = vset / rsense
-        # pass: gate voltage and transconductance at full scale, headroom, gate capacitance
+        # pass: gate voltage and transconductance at full scale, headroom, gate capacitance,
+        # replica and detector ratios
         sim("pass_dc", rsense=rsense, rrep=rrep)
         pg, ipg = table(os.path.join(workdir, "pass_pg.dat"))
         pgq = crossing(pg, ipg, ifs)
@@ -176,12 +221,25 @@ def main():
         gmp = gm_eff / (1.0 - gm_eff * rsense)
         vb, ivb = table(os.path.join(workdir, "pass_head.dat"))
         vhead = vdd - crossing(vb, ivb, ifs)
-        cpg = need(sim("pass_ac", rsense=rsense, rrep=rrep, pgq=pgq), "cpg")
-        # amplifier
+        pas = sim("pass_ac", rsense=rsense, rrep=rrep, pgq=pgq)
+        cpg, nrep, ndet = need(pas, "cpg"), need(pas, "nrep"), need(pas, "ndet")
+        # amplifier: small signal at full scale, then its drive of the gate at turn-on
         ota = sim("ota", vset=vset, ibota=ibota, idet=ifs / 1000.0, vq=pgq, cpg=cpg)
         vos, a0, ugf = need(ota, "vos"), 10 ** (need(ota, "a0_db") / 20.0), need(ota, "ugf")
+        drive = sim("ota_drive", vset=vset / NCODES, ibota=ibota)
+        islew = -need(drive, "islew")
+        ibst, irel = boost(*table(os.path.join(workdir, "ota_boost.dat")))
+        pgd, idt = table(os.path.join(workdir, "pass_det.dat"))
+        vrel = vdd - crossing(pgd, idt, irel)
+        # guard levels, from the guard's own bench
+        guard = spice("guard", {}, workdir, header, netlist, init=startup,
+                      source=os.path.join(ROOT, "benches", "blocks", "guard.sp"))
+        vdd_on, vdd_off = need(guard, "uvlo_release_v"), need(guard, "uvlo_trip_v")
+        vdd18_ok = need(guard, "vdd18_trip_v")
         params = dict(VDD=vdd, VDD18=vdd18, IU=iu, RSET=rset, RSENSE=rsense, A0=a0, VOS=vos,
-                      UGF=ugf, IQ=ifs, GMP=gmp, VHEAD=vhead)
+                      UGF=ugf, ISLEW=islew, IBST=ibst, IREL=irel, VREL=vrel, IQ=ifs, GMP=gmp,
+                      CPG=cpg, VHEAD=vhead, NREP=nrep, NDET=ndet, VDD_ON=vdd_on,
+                      VDD_OFF=vdd_off, VDD18_OK=vdd18_ok)
         with open(os.path.join(workdir, "params.svh"), "w") as f:
             f.write("// Model parameters, written by tools/model_bench.py from block simulations\n")
             for k, v in params.items():
@@ -189,10 +247,22 @@ def main():
         # the model, then the transistors at the same corner
         mod = icarus("tb_fullscale", workdir)
         model = [need(mod, f"model_ichg_ma_{v}") * 1e-3 for v in VBATS]
+        model0 = need(mod, "model_ichg_ma_code0") * 1e-3
         charge = need(icarus("tb_charge", workdir, ["+curve=charge.dat"]), "charge_min")
-        fs = sim("fullscale")
+        fs = whole("fullscale")
         tran = [need(fs, f"ichg_{v}") for v in VBATS]
         err = worst_error_pct(model, tran)
+        err0 = worst_error_pct([model0], [need(fs, "ichg_code0")])
+        # enable settling, model and transistors, at codes 0 and 15
+        settle = {}
+        for code in ENABLE_CODES:
+            icarus("tb_enable", workdir, [f"+code={code}", f"+curve=model_enable_c{code}.dat"],
+                   log_name=f"tb_enable_c{code}")
+            whole("enable", code=code)
+            os.replace(os.path.join(workdir, "enable.dat"),
+                       os.path.join(workdir, f"enable_c{code}.dat"))
+            settle[code] = (settle_of(os.path.join(workdir, f"model_enable_c{code}.dat"), ENABLE_STOP),
+                            settle_of(os.path.join(workdir, f"enable_c{code}.dat"), ENABLE_STOP))
     except BenchError as e:
         sys.exit(f"model_bench.py: {e}")
     print(f"iu_ua = {iu * 1e6:.6f}")
@@ -200,13 +270,27 @@ def main():
     print(f"a0_db = {20 * math.log10(a0):.3f}")
     print(f"vos_mv = {vos * 1e3:.6f}")
     print(f"ugf_khz = {ugf * 1e-3:.3f}")
+    print(f"islew_ua = {islew * 1e6:.3f}")
+    print(f"ibst_ua = {ibst * 1e6:.3f}")
+    print(f"irel_ua = {irel * 1e6:.4f}")
+    print(f"vrel_v = {vrel:.4f}")
     print(f"gmp_ms = {gmp * 1e3:.4f}")
     print(f"cpg_pf = {cpg * 1e12:.2f}")
     print(f"vhead_v = {vhead:.4f}")
+    print(f"nrep = {nrep:.3f}")
+    print(f"ndet = {ndet:.3f}")
+    print(f"vdd_on_v = {vdd_on:.4f}")
+    print(f"vdd_off_v = {vdd_off:.4f}")
+    print(f"vdd18_ok_v = {vdd18_ok:.4f}")
     print(f"model_fs_ma = {model[0] * 1e3:.5f}")
     for v, t in zip(VBATS, tran):
         print(f"fs_ma_{v} = {t * 1e3:.5f}")
     print(f"fs_err_pct = {err:.4f}")
+    print(f"code0_err_pct = {err0:.4f}")
+    for code, (m, t) in settle.items():
+        print(f"settle_model_us_c{code} = {m * 1e6:.4f}")
+        print(f"settle_tran_us_c{code} = {t * 1e6:.4f}")
+        print(f"settle_err_pct = {settle_error_pct(m, t):.4f}")
     print(f"charge_min = {charge:.3f}")
 
 

@@ -1,5 +1,6 @@
 model: the charger's full-scale current on transistors
-* The charger at code 15, enabled, the cell at 0, 0.6 and 1.2 V; one operating point each.
+* The charger enabled at code 15 with the cell at 0, 0.6 and 1.2 V, then at code 0 with the cell
+* at 0.6 V; one operating point each.
 .param code=15 en=1 rsel=0 vbat=0
 .options method=gear klu
 .include benches/common/fixture.spice
@@ -22,5 +23,11 @@ reset
 op
 let ich = i(vcell)
 echo "ichg_1v2 = $&ich"
+alterparam code = 0
+alterparam vbat = 0.6
+reset
+op
+let ich = i(vcell)
+echo "ichg_code0 = $&ich"
 .endc
 .end

@@ -15,6 +15,7 @@ XP ps rs pg bat test det rselh rselhb enh vw vdd 0 pass
 .control
 dc vpg 3.6 0 -1m
 wrdata pass_pg.dat i(vbat)
+wrdata pass_det.dat i(vdet)
 alter vpg dc = 0
 dc vbat 0 3.6 1m
 wrdata pass_head.dat i(vbat)

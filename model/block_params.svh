@@ -1,0 +1,6 @@
+// Model parameters from the block simulations (params.svh, written by tools/model_bench.py)
+`define BLOCK_PARAMS \
+    .IU(P_IU), .RSET(P_RSET), .RSENSE(P_RSENSE), .A0(P_A0), .VOS(P_VOS), .UGF(P_UGF), \
+    .ISLEW(P_ISLEW), .IBST(P_IBST), .IREL(P_IREL), .VREL(P_VREL), .IQ(P_IQ), .GMP(P_GMP), \
+    .CPG(P_CPG), .VHEAD(P_VHEAD), .NREP(P_NREP), .NDET(P_NDET), .VDD_ON(P_VDD_ON), \
+    .VDD_OFF(P_VDD_OFF), .VDD18_OK(P_VDD18_OK)
