@@ -41,7 +41,9 @@ XMIVP iso ENH VW VW sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=1.2 as=1.2 pd=5.2 
 XMIVN iso ENH VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
 * pull-up while disabled: from VDD, not VW, so PG's charge is not drawn through the well
 * switch; MSU2 (well on VW) opens it when VDD falls below the cell, its gate on vdl
-XMSU su ENH VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=20 L=0.5 ad=12 as=12 pd=41.2 ps=41.2
+* Weak on purpose: as PG rises the pass's channel charge leaves through its drain into the cell,
+* and a strong pull-up (W=20 L=0.5) gave +54 % of code 0's current for ~10 ns at every disable.
+XMSU su ENH VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=4 L=4 ad=2.4 as=2.4 pd=9.2 ps=9.2
 XMSU2 OUT vdl su VW sky130_fd_pr__pfet_g5v0d10v5 W=20 L=0.5 ad=12 as=12 pd=41.2 ps=41.2
 * vdl: VW when VDD is absent, 0 otherwise
 XMVDP vdl VDD VW VW sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2

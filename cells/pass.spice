@@ -48,5 +48,6 @@ XW2  VW VDD BAT VW sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 ad=6 as=6 pd=21.2 ps=
 * gate pull-up
 * Gate on ENH, which is low whenever the supply is absent or the charger disabled, so PG sits at
 * VW even with VDD floating near the cell's level, where a gate on VDD left it loose.
-XPU  PG ENH VW VW sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=2.4 as=2.4 pd=9.2 ps=9.2
+* Weak, as the amplifier's pull-up, so that the gate's rise at a disable stays slow.
+XPU  PG ENH VW VW sky130_fd_pr__pfet_g5v0d10v5 W=2 L=4 ad=1.2 as=1.2 pd=5.2 ps=5.2
 .ends pass

@@ -39,7 +39,7 @@ DEVICES = {
     "MI": ("p", "OTAOUT", "iso", "up", "VW", 20, 0.5, 1),
     "MIVP": ("p", "iso", "ENH", "VW", "VW", 2, 0.5, 1),
     "MIVN": ("n", "iso", "ENH", "VSS", "VSS", 1, 0.5, 1),
-    "MSU": ("p", "su", "ENH", "VDD", "VDD", 20, 0.5, 1),
+    "MSU": ("p", "su", "ENH", "VDD", "VDD", 4, 4, 1),
     "MSU2": ("p", "OTAOUT", "vdl", "su", "VW", 20, 0.5, 1),
     "MVDP": ("p", "vdl", "VDD", "VW", "VW", 2, 0.5, 1),
     "MVDN": ("n", "vdl", "VDD", "VSS", "VSS", 1, 0.5, 1),
@@ -81,7 +81,7 @@ DEVICES = {
     "XST": ("n", "replica_out", "RSELH", "TEST", "VSS", 10, 0.5, 1),
     "XW1": ("p", "VW", "BAT", "VDD", "VW", 10, 0.5, 1),
     "XW2": ("p", "VW", "VDD", "BAT", "VW", 10, 0.5, 1),
-    "XPU": ("p", "PG", "ENH", "VW", "VW", 4, 0.5, 1),
+    "XPU": ("p", "PG", "ENH", "VW", "VW", 2, 4, 1),
 }
 # ota R2: res_high_po w=1 l=75 between pb and IB (body VSS)
 R2 = ("pb", "IB", 1.0, 75.0)
