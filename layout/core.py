@@ -79,7 +79,7 @@ DEVICES = {
     "MSR5": ("p", "up", "f1", "VDD", "VDD", 8, 1, 2),
     # pass: small devices (drawn in the amplifier row)
     "XST": ("n", "replica_out", "RSELH", "TEST", "VSS", 10, 0.5, 1),
-    "XW1": ("p", "VW", "BAT", "VDD", "VW", 10, 0.5, 1),
+    "XW1": ("p", "VW", "BAT", "VDD", "VW", 80, 0.5, 8),
     "XW2": ("p", "VW", "VDD", "BAT", "VW", 10, 0.5, 1),
     "XPU": ("p", "PG", "ENH", "VW", "VW", 2, 4, 1),
 }
@@ -136,7 +136,7 @@ ROWS = [
     ("n", ["MB2", "MB1", "XST"]),
     "replica",
     # devices on the well switch's VW
-    ("w", ["XW1", "XW2"]),
+    ("w", _times("XW1", 8) + ["XW2"]),
     ("w", ["XPU"]),
     ("w", ["MI", "MSU2"]),
     ("w", ["MIVP", "MVDP"]),
