@@ -47,12 +47,23 @@ setup:
 	  test $$missing = 0 || { echo "a tool the project needs is missing"; exit 1; }
 
 main: build/seq/test_seq.spice $(CORE_GROUPED)
-	@echo "== charge current at every code, tt, cell at 0 and 1.2 V (about a minute)"
-	@$(SIGNOFF) sim signoff/charger.toml inl --corner tt --samples 0 --out build/main/codes > build/main-codes.log
+	@mkdir -p build/main
+	@echo "== 1/2 charge current at every code, tt, nominal: 2 runs (cell at 0 and 1.2 V), about a minute"
+	@$(SIGNOFF) sim signoff/charger.toml inl --corner tt --samples 0 --at vbat=0,1.2 --out build/main/codes \
+	  > build/main/codes.log 2>&1; grep -q '^row ' build/main/codes.log || $(call main_failed,build/main/codes.log)
 	@$(PYTHON) tools/code_table.py build/main/codes/spec/inl/tt_vbat_0/run.log build/main/codes/spec/inl/tt_vbat_1.2/run.log
-	@echo "== the whole charger in test mode at tt, codes 0-3 (about 10 minutes)"
-	@start=$$(date +%s); $(SIGNOFF) sim signoff/charger.toml system --corner tt --out build/main/system; \
-	  echo "== the test-mode run took $$(( $$(date +%s) - start )) s"
+	@echo "== 2/2 the whole charger in test mode at tt, codes 0-3: 1 run, about 10 minutes"
+	@start=$$(date +%s); $(SIGNOFF) sim signoff/charger.toml system --corner tt --out build/main/system \
+	  > build/main/system.log 2>&1; grep -q '^row ' build/main/system.log || $(call main_failed,build/main/system.log); \
+	  grep -v '^row ' build/main/system.log; echo "== the test-mode run took $$(( $$(date +%s) - start )) s"
+	@grep -h '^row ' build/main/codes.log build/main/system.log
+	@if grep -h '^row ' build/main/codes.log build/main/system.log | grep -qv ', met '; then \
+	  echo "== make: a row above is outside its limits (tt, nominal)"; exit 1; fi
+	@echo "== make: every row above is within its limits at tt, nominal (the sign-off is make test)"
+
+# A step that printed no row failed: the tail of its log, then stop. A missed row is judged at the
+# end, so that the table and the test-mode figures still print.
+main_failed = { tail -n 30 $(1); echo "== make: this step failed; its log is $(1)"; exit 1; }
 
 pytest:
 	$(PYTHON) -m pytest -q tests
