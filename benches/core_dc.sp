@@ -6,9 +6,8 @@ RVDD vddp vdd 0.1
 * the core, its 10 mA ports joined as in charger_analog
 XDUT vdd vddf snsf ps batc 0 set test otaout pg enh enhb rselh rselhb ibota core
 * 10 mA wiring and the strap, as in charger_analog
-RWVDD vdd vddf sky130_fd_pr__res_generic_m5 w=20 l=300
-RWSNS snsf ps sky130_fd_pr__res_generic_m5 w=40 l=60
-RWBAT batc bat sky130_fd_pr__res_generic_m5 w=20 l=300
+.include build/extracted/wiring.spice
+Xwiring vdd vddf snsf ps batc bat core_wiring
 RSTRAP otaout pg sky130_fd_pr__res_generic_m2 w=1 l=10
 * cell
 RCELL bat cell 1

@@ -1,4 +1,5 @@
 * Analog half of the charger
+.include build/extracted/wiring.spice
 
 .subckt charger_analog_body VDD VSS VDD18 BAT TEST IREF C0 C1 C2 C3 EN RSEL OTAOUT PG
 * level shifters, 1.8 V to VDD
@@ -18,20 +19,10 @@ Xidac IREF B0 B1 B2 B3 BB0 BB1 BB2 BB3 ENH ENHB SET IBOTA IRSNS VDD VSS idac
 * core: OTA, resistor array, pass
 Xcore VDD VDDF SNSF PS BATC VSS SET TEST OTAOUT PG ENH ENHB RSELH RSELHB IBOTA core
 
-* 10 mA wiring, estimated from the drawn core
-* The extraction keeps capacitance only, so the resistance of the 10 mA path is added here.
-* VDD pad to VDDF: met5 20 um x 300 um, 15 sq x 27.5 mohm = 0.41 ohm (headroom only).
-* SNSF to PS: a met5 strap 60 um wide from the bus end (x 645, y 166) to the foot of the PS
-* spine (x 463, y 233), ~255 um: 4.3 sq = 0.12 ohm. The PS spine itself is met3 10 um x 562 um
-* (2.6 ohm end to end) fed at its foot and tapped evenly by the 20 pass rows, which the pass
-* sees as a third of it in series: 187 um of met3. Both degenerate the pass and not the replica.
-* Pass drain to BAT: the BAT spine's third (met3 10 um x 187 um) and a met5 route 20 um x
-* 300 um to the pad, 0.41 ohm (headroom only).
-RWVDD VDD VDDF sky130_fd_pr__res_generic_m5 w=20 l=300
-RWSNS SNSF PSR sky130_fd_pr__res_generic_m5 w=60 l=255
-RWPS PSR PS sky130_fd_pr__res_generic_m3 w=10 l=187
-RWBS BATC BATR sky130_fd_pr__res_generic_m3 w=10 l=187
-RWBAT BATR BAT sky130_fd_pr__res_generic_m5 w=20 l=300
+* 10 mA wiring of the drawn core and its routes to the pads
+* Estimated from the drawn shapes by tools/wiring_estimate.py (make layout); the chains' links
+* inside the core are marked metal resistors in the extracted netlist.
+Xwiring VDD VDDF SNSF PS BATC BAT core_wiring
 
 * wire load estimates, ~40 aF/um of met1 and met2
 * code and enable buses, ~500 um each

@@ -141,56 +141,107 @@ RKB23 b23 SNSK sky130_fd_pr__res_generic_m1 w=0.5 l=30
 RKB24 b24 SNSK sky130_fd_pr__res_generic_m1 w=0.5 l=30
 RKB25 b25 SNSK sky130_fd_pr__res_generic_m1 w=0.5 l=30
 * set resistor, 10 units in series
-XT1 K s1 VDDF rnet_unit
-XT2 s1 s2 VDDF rnet_unit
-XT3 s2 s3 VDDF rnet_unit
-XT4 s3 s4 VDDF rnet_unit
-XT5 s4 s5 VDDF rnet_unit
-XT6 s5 s6 VDDF rnet_unit
-XT7 s6 s7 VDDF rnet_unit
-XT8 s7 s8 VDDF rnet_unit
-XT9 s8 s9 VDDF rnet_unit
-XT10 s9 SET VDDF rnet_unit
+* Joined by met3 links in bands beyond the heads, marked as the kit's metal resistor so that
+* the extraction carries them; 20 um wide, as the ten links' sum must stay far below 0.1 % of Rset.
+XT1 K s1a VDDF rnet_unit
+RLS1 s1a s1b sky130_fd_pr__res_generic_m3 w=20 l=59.09
+XT2 s1b s2a VDDF rnet_unit
+RLS2 s2a s2b sky130_fd_pr__res_generic_m3 w=20 l=51.09
+XT3 s2b s3a VDDF rnet_unit
+RLS3 s3a s3b sky130_fd_pr__res_generic_m3 w=20 l=59.09
+XT4 s3b s4a VDDF rnet_unit
+RLS4 s4a s4b sky130_fd_pr__res_generic_m3 w=20 l=51.09
+XT5 s4b s5a VDDF rnet_unit
+RLS5 s5a s5b sky130_fd_pr__res_generic_m3 w=20 l=59.09
+XT6 s5b s6a VDDF rnet_unit
+RLS6 s6a s6b sky130_fd_pr__res_generic_m3 w=20 l=51.09
+XT7 s6b s7a VDDF rnet_unit
+RLS7 s7a s7b sky130_fd_pr__res_generic_m3 w=20 l=59.09
+XT8 s7b s8a VDDF rnet_unit
+RLS8 s8a s8b sky130_fd_pr__res_generic_m3 w=20 l=51.09
+XT9 s8b s9a VDDF rnet_unit
+RLS9 s9a s9b sky130_fd_pr__res_generic_m3 w=20 l=59.09
+XT10 s9b SET VDDF rnet_unit
 * replica resistor, 40 units in series
 * 1000 x the sense resistor, so the replica (a thousandth of the pass) sees the same source drop.
-XR1 K r1 VDDF rnet_unit
-XR2 r1 r2 VDDF rnet_unit
-XR3 r2 r3 VDDF rnet_unit
-XR4 r3 r4 VDDF rnet_unit
-XR5 r4 r5 VDDF rnet_unit
-XR6 r5 r6 VDDF rnet_unit
-XR7 r6 r7 VDDF rnet_unit
-XR8 r7 r8 VDDF rnet_unit
-XR9 r8 r9 VDDF rnet_unit
-XR10 r9 r10 VDDF rnet_unit
-XR11 r10 r11 VDDF rnet_unit
-XR12 r11 r12 VDDF rnet_unit
-XR13 r12 r13 VDDF rnet_unit
-XR14 r13 r14 VDDF rnet_unit
-XR15 r14 r15 VDDF rnet_unit
-XR16 r15 r16 VDDF rnet_unit
-XR17 r16 r17 VDDF rnet_unit
-XR18 r17 r18 VDDF rnet_unit
-XR19 r18 r19 VDDF rnet_unit
-XR20 r19 r20 VDDF rnet_unit
-XR21 r20 r21 VDDF rnet_unit
-XR22 r21 r22 VDDF rnet_unit
-XR23 r22 r23 VDDF rnet_unit
-XR24 r23 r24 VDDF rnet_unit
-XR25 r24 r25 VDDF rnet_unit
-XR26 r25 r26 VDDF rnet_unit
-XR27 r26 r27 VDDF rnet_unit
-XR28 r27 r28 VDDF rnet_unit
-XR29 r28 r29 VDDF rnet_unit
-XR30 r29 r30 VDDF rnet_unit
-XR31 r30 r31 VDDF rnet_unit
-XR32 r31 r32 VDDF rnet_unit
-XR33 r32 r33 VDDF rnet_unit
-XR34 r33 r34 VDDF rnet_unit
-XR35 r34 r35 VDDF rnet_unit
-XR36 r35 r36 VDDF rnet_unit
-XR37 r36 r37 VDDF rnet_unit
-XR38 r37 r38 VDDF rnet_unit
-XR39 r38 r39 VDDF rnet_unit
-XR40 r39 RS VDDF rnet_unit
+* Its links are met3 5 um wide, in the band nearest the heads.
+XR1 K r1a VDDF rnet_unit
+RLR1 r1a r1b sky130_fd_pr__res_generic_m3 w=5 l=11.09
+XR2 r1b r2a VDDF rnet_unit
+RLR2 r2a r2b sky130_fd_pr__res_generic_m3 w=5 l=19.09
+XR3 r2b r3a VDDF rnet_unit
+RLR3 r3a r3b sky130_fd_pr__res_generic_m3 w=5 l=3.09
+XR4 r3b r4a VDDF rnet_unit
+RLR4 r4a r4b sky130_fd_pr__res_generic_m3 w=5 l=11.09
+XR5 r4b r5a VDDF rnet_unit
+RLR5 r5a r5b sky130_fd_pr__res_generic_m3 w=5 l=3.09
+XR6 r5b r6a VDDF rnet_unit
+RLR6 r6a r6b sky130_fd_pr__res_generic_m3 w=5 l=19.09
+XR7 r6b r7a VDDF rnet_unit
+RLR7 r7a r7b sky130_fd_pr__res_generic_m3 w=5 l=11.09
+XR8 r7b r8a VDDF rnet_unit
+RLR8 r8a r8b sky130_fd_pr__res_generic_m3 w=5 l=3.09
+XR9 r8b r9a VDDF rnet_unit
+RLR9 r9a r9b sky130_fd_pr__res_generic_m3 w=5 l=11.09
+XR10 r9b r10a VDDF rnet_unit
+RLR10 r10a r10b sky130_fd_pr__res_generic_m3 w=5 l=19.09
+XR11 r10b r11a VDDF rnet_unit
+RLR11 r11a r11b sky130_fd_pr__res_generic_m3 w=5 l=3.09
+XR12 r11b r12a VDDF rnet_unit
+RLR12 r12a r12b sky130_fd_pr__res_generic_m3 w=5 l=11.09
+XR13 r12b r13a VDDF rnet_unit
+RLR13 r13a r13b sky130_fd_pr__res_generic_m3 w=5 l=3.09
+XR14 r13b r14a VDDF rnet_unit
+RLR14 r14a r14b sky130_fd_pr__res_generic_m3 w=5 l=19.09
+XR15 r14b r15a VDDF rnet_unit
+RLR15 r15a r15b sky130_fd_pr__res_generic_m3 w=5 l=11.09
+XR16 r15b r16a VDDF rnet_unit
+RLR16 r16a r16b sky130_fd_pr__res_generic_m3 w=5 l=3.09
+XR17 r16b r17a VDDF rnet_unit
+RLR17 r17a r17b sky130_fd_pr__res_generic_m3 w=5 l=11.09
+XR18 r17b r18a VDDF rnet_unit
+RLR18 r18a r18b sky130_fd_pr__res_generic_m3 w=5 l=19.09
+XR19 r18b r19a VDDF rnet_unit
+RLR19 r19a r19b sky130_fd_pr__res_generic_m3 w=5 l=3.09
+XR20 r19b r20a VDDF rnet_unit
+RLR20 r20a r20b sky130_fd_pr__res_generic_m3 w=5 l=11.09
+XR21 r20b r21a VDDF rnet_unit
+RLR21 r21a r21b sky130_fd_pr__res_generic_m3 w=5 l=3.09
+XR22 r21b r22a VDDF rnet_unit
+RLR22 r22a r22b sky130_fd_pr__res_generic_m3 w=5 l=19.09
+XR23 r22b r23a VDDF rnet_unit
+RLR23 r23a r23b sky130_fd_pr__res_generic_m3 w=5 l=11.09
+XR24 r23b r24a VDDF rnet_unit
+RLR24 r24a r24b sky130_fd_pr__res_generic_m3 w=5 l=3.09
+XR25 r24b r25a VDDF rnet_unit
+RLR25 r25a r25b sky130_fd_pr__res_generic_m3 w=5 l=11.09
+XR26 r25b r26a VDDF rnet_unit
+RLR26 r26a r26b sky130_fd_pr__res_generic_m3 w=5 l=19.09
+XR27 r26b r27a VDDF rnet_unit
+RLR27 r27a r27b sky130_fd_pr__res_generic_m3 w=5 l=3.09
+XR28 r27b r28a VDDF rnet_unit
+RLR28 r28a r28b sky130_fd_pr__res_generic_m3 w=5 l=11.09
+XR29 r28b r29a VDDF rnet_unit
+RLR29 r29a r29b sky130_fd_pr__res_generic_m3 w=5 l=3.09
+XR30 r29b r30a VDDF rnet_unit
+RLR30 r30a r30b sky130_fd_pr__res_generic_m3 w=5 l=19.09
+XR31 r30b r31a VDDF rnet_unit
+RLR31 r31a r31b sky130_fd_pr__res_generic_m3 w=5 l=11.09
+XR32 r31b r32a VDDF rnet_unit
+RLR32 r32a r32b sky130_fd_pr__res_generic_m3 w=5 l=3.09
+XR33 r32b r33a VDDF rnet_unit
+RLR33 r33a r33b sky130_fd_pr__res_generic_m3 w=5 l=11.09
+XR34 r33b r34a VDDF rnet_unit
+RLR34 r34a r34b sky130_fd_pr__res_generic_m3 w=5 l=19.09
+XR35 r34b r35a VDDF rnet_unit
+RLR35 r35a r35b sky130_fd_pr__res_generic_m3 w=5 l=3.09
+XR36 r35b r36a VDDF rnet_unit
+RLR36 r36a r36b sky130_fd_pr__res_generic_m3 w=5 l=11.09
+XR37 r36b r37a VDDF rnet_unit
+RLR37 r37a r37b sky130_fd_pr__res_generic_m3 w=5 l=3.09
+XR38 r37b r38a VDDF rnet_unit
+RLR38 r38a r38b sky130_fd_pr__res_generic_m3 w=5 l=19.09
+XR39 r38b r39a VDDF rnet_unit
+RLR39 r39a r39b sky130_fd_pr__res_generic_m3 w=5 l=11.09
+XR40 r39b RS VDDF rnet_unit
 .ends rnet

@@ -7,6 +7,7 @@ device bars on met2, vertical risers on met3 and one horizontal met4 track a net
 """
 
 import argparse
+import json
 import os
 
 import klayout.db as db
@@ -173,10 +174,11 @@ LAYERS = {
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
     "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "hvi": (75, 20),
     "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "hvntm": (125, 20), "rpm": (86, 20),
-    "polyres": (66, 13), "rm1": (68, 13), "rm4": (71, 13),
+    "polyres": (66, 13), "rm1": (68, 13), "rm3": (70, 13), "rm4": (71, 13),
 }
 LABELS = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
 CUT = {"licon": 0.17, "mcon": 0.17, "via1": 0.15, "via2": 0.20, "via3": 0.20}
+SPACE = {"via1": 0.17, "via2": 0.20, "via3": 0.20}
 
 RISER_W = 0.34      # met3 riser width
 SLOT = 1.4          # riser pitch; the resistor array uses the half-way slots
@@ -192,6 +194,7 @@ class Drawing:
     def __init__(self):
         self.regions = {name: db.Region() for name in LAYERS}
         self.texts = []
+        self.wiring = {}
 
     def rect(self, layer, x0, y0, x1, y1):
         x0, x1 = sorted((x0, x1))
@@ -634,14 +637,70 @@ def chain_nets(kind, idx, n, first, last, prefix):
     return (a, b) if idx % 2 == 1 else (b, a)
 
 
+# link bands beyond each poly end, (near, far) from the end: the replica chain's links nearest
+# (its 80 ends stay short), the set chain's wide links beyond them, then the Kelvin bar
+R_BAND = (1.0, 6.0)
+T_BAND = (7.0, 27.0)
+KELVIN_L = 30.0
+BAR = (29.0, 37.0)
+PAD_X = (0.41, 5.32)        # a unit head's met1 pad, from the unit's left edge
+
+
+RS_RISER = 6.0       # width of the replica chain's end, riser and block, to the replica
+
+
+def clear(d, layer, box, gap, allow=()):
+    """Fail if anything already drawn on layer comes within gap of box (but in the allowed boxes)."""
+    probe = db.Region(db.Box(nm(box[0] - gap), nm(box[1] - gap), nm(box[2] + gap), nm(box[3] + gap)))
+    for x0, y0, x1, y1 in allow:
+        probe -= db.Region(db.Box(nm(x0), nm(y0), nm(x1), nm(y1)))
+    hit = d.regions[layer] & probe
+    assert hit.is_empty(), (layer, box, [str(p.bbox()) for p in hit.each()][:4])
+
+
+def via_array(d, kind, x0, y0, x1, y1, e=0.09):
+    """Fill a box with cuts of one kind at their closest pitch, e inside its edges; the count."""
+    c, s = CUT[kind], SPACE[kind]
+    x0, x1 = sorted((x0, x1))
+    y0, y1 = sorted((y0, y1))
+    nx = int((x1 - x0 - 2 * e - c) / (c + s) + 1e-9) + 1
+    ny = int((y1 - y0 - 2 * e - c) / (c + s) + 1e-9) + 1
+    assert nx >= 1 and ny >= 1, (kind, x0, y0, x1, y1)
+    cx0 = (x0 + x1) / 2 - (nx - 1) * (c + s) / 2
+    cy0 = (y0 + y1) / 2 - (ny - 1) * (c + s) / 2
+    for i in range(nx):
+        for j in range(ny):
+            d.cut(kind, cx0 + i * (c + s), cy0 + j * (c + s))
+    return nx * ny
+
+
+def junction(d, ux, Y, side, band, reach=None):
+    """A chain unit's head taken to its link band: met1 and met2 joined by via1 from the head pad
+    out to the band, via2 into the band's met3. reach: met3 further out (a finger to the bar).
+    Returns the wiring record of this end."""
+    xa, xb = ux + PAD_X[0], ux + PAD_X[1]
+    inner = Y - side * 1.59
+    y = lambda t: Y + side * t
+    near, far = band
+    d.rect("met1", xa, inner, xb, y(far))
+    d.rect("met2", xa, y(-0.3), xb, y(far))
+    n1 = via_array(d, "via1", xa, y(-0.3), xb, y(far))
+    n2 = via_array(d, "via2", xa, y(near), xb, y(far))
+    d.rect("met3", xa, y(near), xb, y(reach if reach is not None else far))
+    return {"stub_length": near + 0.3, "stub_width": xb - xa, "via1": n1, "via2": n2}
+
+
 def draw_rnet(d, x0, y0):
-    """The array; y0 is the bottom of the unit poly. Returns (pins below, pins above, extents)."""
+    """The array; y0 is the bottom of the unit poly. Returns (pins below, pins above, extents,
+    the right-hand escapes of SET and RS)."""
     pitch = 8.0
     units = rnet_plan()
     H = RES_L + 2 * 2.08
+    tops = {1: y0 + H, -1: y0}
     below, above = [], []
     sense_x = {}
-    draw_rnet.blocked = [(x0 + 2.0 - 1.0, x0 + 2.0 + 1.0)]
+    ends = {}          # (chain net, side) -> [(ux, unit kind)]
+    wiring = d.wiring.setdefault("rnet", {"ends": [], "links": [], "legs": []})
     for u, unit in enumerate(units):
         ux = x0 + u * pitch
         bot, top = draw_poly_res(d, ux, y0, RES_W, RES_L)
@@ -653,29 +712,28 @@ def draw_rnet(d, x0, y0):
             for (hx, hy), side in ((top, 1), (bot, -1)):
                 # bus stack at the left of the head, Kelvin tap at the right
                 via_stack(d, ux + 1.3, hy, "met4", nx=3, ny=2, pitch=0.6)
-                draw_rnet.blocked.append((ux + 1.3 - 0.8, ux + 1.3 + 0.8))
                 k = snap_slot(ux + 4.1, SLOT / 2)
                 k = k if k >= ux + 3.3 else round(k + SLOT, 3)
                 k = k if k <= ux + 4.9 else round(k - SLOT, 3)
                 yh = hy + side * 0.51
-                yk = yh + side * 30.0
+                yk = yh + side * KELVIN_L
                 d.rect("met1", k - 0.25, yh, k + 0.25, yk)
                 d.rect("rm1", k - 0.25, yh, k + 0.25, yk)
-                d.rect("met1", k - 0.25, yk, k + 0.25, yk + side * 0.6)
-                ye = yk + side * 0.3
-                d.cut("via1", k, ye)
-                d.rect("met2", k - 0.25, ye - 0.25, k + 0.25, ye + 0.25)
-                (above if side > 0 else below).append(("K" if side > 0 else "SNSK", k, ye, "met2"))
+                # the leg's end into the bar: met1 pad, via1, met2, via2
+                ye = yk + side * 3.4
+                d.rect("met1", k - 0.8, yk, k + 0.8, ye)
+                d.rect("met2", k - 0.8, yk, k + 0.8, ye)
+                n1 = via_array(d, "via1", k - 0.8, yk, k + 0.8, ye)
+                n2 = via_array(d, "via2", k - 0.8, yk, k + 0.8, ye)
+                wiring["legs"].append({"side": side, "x": k, "via1": n1, "via2": n2})
         else:
-            if unit[0] == "T":
+            kind = unit[0]
+            if kind == "T":
                 t, b = chain_nets("T", unit[1], N_SET, "K", "SET", "s")
             else:
                 t, b = chain_nets("R", unit[1], N_REP, "K", "RS", "r")
-            for net, (hx, hy), side in ((t, top, 1), (b, bot, -1)):
-                s = snap_slot(hx, SLOT / 2)
-                d.cut("via1", s, hy)
-                d.rect("met2", s - 0.2, hy - 0.2, s + 0.2, hy + 0.2)
-                (above if side > 0 else below).append((net, s, hy, "met2"))
+            for net, side in ((t, 1), (b, -1)):
+                ends.setdefault(net, []).append((ux, kind, side))
     x_end = x0 + (len(units) - 1) * pitch + RES_W
     # buses: met4, 30 um wide over the heads; patches over each sense unit, marked segments between
     ht = y0 + H - 1.04
@@ -696,6 +754,58 @@ def draw_rnet(d, x0, y0):
         d.rect("rm4", a, bot_bus[1], b, bot_bus[3])
     d.label("met4", "VDDF", top_bus[0] + 2.0, (top_bus[1] + top_bus[3]) / 2)
     d.label("met4", "SNSF", bot_bus[2] - 2.0, (bot_bus[1] + bot_bus[3]) / 2)
+    wiring["snsf"] = (bot_bus[2] - 2.0, (bot_bus[1] + bot_bus[3]) / 2)
+    # Kelvin bars: K above, SNSK below, met3 and met4, via3 beside every leg
+    legs = [g["x"] for g in wiring["legs"] if g["side"] == 1]
+    k_first = min(ux for ux, kind, side in ends["K"])
+    bars = {}
+    for side, net in ((1, "K"), (-1, "SNSK")):
+        Y = tops[side]
+        ya, yb = Y + side * BAR[0], Y + side * BAR[1]
+        bx0, bx1 = k_first + PAD_X[0], max(legs) + 0.8
+        d.rect("met3", bx0, ya, bx1, yb)
+        d.rect("met4", bx0, ya, bx1, yb)
+        n3 = 0
+        for k in legs:
+            n3 += via_array(d, "via3", k - 2.0, ya, k + 2.0, yb)
+        bars[net] = (bx0, ya, bx1, yb)
+        drain = sum(ux + RES_W / 2 for ux, kind, side in ends["K"]) / len(ends["K"])
+        wiring.setdefault("bars", {})[net] = {"x0": bx0, "x1": bx1, "height": abs(yb - ya), "via3": n3,
+                                               "legs": legs, "drain": drain}
+    # chain links: met3 in the chain's band between two heads, marked between the pads
+    band = {"T": T_BAND, "R": R_BAND}
+    for net, members in sorted(ends.items()):
+        members.sort()
+        for ux, kind, side in members:
+            reach = None
+            if net == "K":
+                reach = BAR[0]
+            rec = junction(d, ux, tops[side], side, band[kind], reach)
+            rec.update({"net": net, "chain": kind, "side": side})
+            wiring["ends"].append(rec)
+        if net not in ("K", "SET", "RS"):
+            assert len(members) == 2, (net, members)
+            (ua, kind, side), (ub, _, _) = members
+            near, far = band[kind]
+            Y = tops[side]
+            ya, yb = Y + side * near, Y + side * far
+            d.rect("met3", ua + PAD_X[0], ya, ub + PAD_X[1], yb)
+            d.rect("rm3", ua + PAD_X[1], ya, ub + PAD_X[0], yb)
+            wiring["links"].append({"net": net, "chain": kind, "side": side,
+                                    "length": round(ub + PAD_X[0] - ua - PAD_X[1], 3), "width": far - near})
+    # SET and RS leave to the right in their bands, past the dummies
+    Y = tops[1]
+    (u_set, _, _), = ends["SET"]
+    (u_rs, _, _), = ends["RS"]
+    x_set = snap_slot(x_end + 3.0, SLOT / 2)
+    d.rect("met3", u_set + PAD_X[0], Y + T_BAND[0], x_set + 1.0, Y + T_BAND[1])
+    d.rect("met3", u_rs + PAD_X[0], Y + R_BAND[0], x_set + 3.0, Y + R_BAND[1])
+    above.append(("SET", x_set, Y + T_BAND[1] - 0.5, "met3"))
+    wiring["set_escape"] = {"length": x_set - u_set - PAD_X[1], "width": T_BAND[1] - T_BAND[0]}
+    wiring["rs_escape"] = {"length": x_set + 3.0 - u_rs - PAD_X[1], "width": R_BAND[1] - R_BAND[0]}
+    # SNSK goes down to the amplifier from the bar's end nearest the chains' K
+    xs = snap_slot(k_first + 3.0, SLOT / 2)
+    below.append(("SNSK", xs, (bars["SNSK"][1] + bars["SNSK"][3]) / 2, "met3"))
     # dummies: all of each end's dummies and the well tap under one met1 plate, on VDDF
     ring = (x0 - 1.2 - 0.29, y0 - 1.2 - 0.29, x_end + 1.2 + 0.29, y0 + H + 1.2 + 0.29)
     for xa, xb in ((ring[0], x0 + (N_DUMMY - 1) * pitch + RES_W),
@@ -716,8 +826,11 @@ def draw_rnet(d, x0, y0):
             d.cut("mcon", xc, y0 + 3.0 + j * 2.0)
         d.rect("li", xc - 0.085, y0 + 2.5, xc + 0.085, y0 + 11.5)
     d.rect("nwell", ring[0] - 0.3, ring[1] - 0.3, ring[2] + 0.3, ring[3] + 0.3)
-    extent = (min(top_bus[0], ring[0]) - 1, bot_bus[1], max(bot_bus[2], ring[2]) + 1, top_bus[3])
-    return below, above, extent
+    extent = (min(top_bus[0], ring[0]) - 1, bars["SNSK"][1], max(bot_bus[2], ring[2], x_set + 3.0) + 1,
+              bars["K"][3])
+    escapes = {"SET": (x_set, u_set + PAD_X[0], Y + T_BAND[0], Y + T_BAND[1]),
+               "RS": (x_set + 3.0, u_rs + PAD_X[0], Y + R_BAND[0], Y + R_BAND[1])}
+    return below, above, extent, escapes
 
 
 # ---------------------------------------------------------------------------------------------
@@ -757,7 +870,7 @@ def replica_offset():
     return ARRAY_DX + 1.59 + row_width(chains[:3], PASS_L) + 0.6 + row_width([chains[3]], PASS_L) / 2
 
 
-def draw_pass(d, x0, y0, units, free=lambda s: True):
+def draw_pass(d, x0, y0, units, free=lambda s: True, snsf=(0.0, 0.0)):
     """Rows of PASS_PER_ROW unit fingers, the replica row in the middle. Returns the pins going
     down to channel B, those going straight down to channel A (replica_out and the island's), and
     the extent."""
@@ -877,9 +990,66 @@ def draw_pass(d, x0, y0, units, free=lambda s: True):
     yt0 = min(r.taps[1] for _, r in rows) - 0.4
     yt1 = max(r.taps[3] for _, r in rows) + 0.4
     d.rect("hvi", xt0, yt0, xt1, yt1)
-    d.label("met3", "PS", (spine["PS"][0] + spine["PS"][1]) / 2, (y_lo + y_hi) / 2)
+    feed_ps(d, rows, n_lower, x0, x_right, [p for p in pins if p[0] == "RS"], through, snsf)
     d.label("met3", "BAT", (spine["BAT"][0] + spine["BAT"][1]) / 2, (y_lo + y_hi) / 2)
+    d.wiring["bat"] = {
+        "rows": [{"x0": r.diff[0], "x1": r.diff[2], "feeds": [r.box[2]], "width": 1.5}
+                 for k, r in rows if k == "pass"],
+        "spine": {"length": y_hi - y_lo, "width": 10.0, "via2": 60}}
     return pins, through, (x0, y_lo, spine["BAT"][1], y_hi)
+
+
+FEED_PITCH = 30.0   # PS feeds along a pass row's source bar
+
+
+def feed_ps(d, rows, n_lower, x0, x_right, rs_pins, through, snsf):
+    """PS as a met4 sheet over the pass rows (and to the left of the island and the replica's
+    middle), joined to the PS spine and to every pass row's source bar every FEED_PITCH through
+    via3 and via2, so that a row's bar carries its current a few fingers at most."""
+    lower = [r for k, r in rows[:n_lower]]
+    upper = [r for k, r in rows[n_lower + 1:]]
+    middle = rows[n_lower][1]
+    cut_x0 = min([xb0 for n, yb, xb0, xb1, side in middle.bars if n in ("RS", RI, RO, "DET")]
+                 + [x0 + replica_offset() - 60.0]) - 5.0
+    boxes = [(x0, lower[0].box[1], x_right, lower[-1].box[3]),
+             (x0, lower[-1].box[3], cut_x0, upper[0].box[1]),
+             (x0, upper[0].box[1], x_right, upper[-1].box[3])]
+    for box in boxes:
+        clear(d, "met4", box, 0.6)
+    for box in boxes:
+        d.rect("met4", *box)
+    # risers drawn later: RS (wide) and those going straight down to channel A
+    keep_out = [(x - RS_RISER / 2 - 2.5, x + RS_RISER / 2 + 2.5) for _, x, _, _ in rs_pins]
+    keep_out += [(x - 2.5, x + 2.5) for _, x, _, _ in through]
+    rec = {"rows": [], "sheet": {}, "spine_via3": 0}
+    for r in lower + upper:
+        (yb, xb0, xb1), = [(yb, xb0, xb1) for n, yb, xb0, xb1, side in r.bars if n == "PS"]
+        feeds, n2, n3 = [xb0], 0, 0
+        xc = xb0 + 4.0
+        while xc < xb1 - 4.0:
+            box = (xc - 1.5, yb - 0.75, xc + 1.5, yb + 0.75)
+            probe = db.Region(db.Box(nm(box[0] - 0.6), nm(box[1] - 0.6), nm(box[2] + 0.6), nm(box[3] + 0.6)))
+            if (d.regions["met3"] & probe).is_empty() and not any(a < xc < b for a, b in keep_out):
+                d.rect("met3", *box)
+                n2 += via_array(d, "via2", *box)
+                n3 += via_array(d, "via3", *box)
+                feeds.append(xc)
+            xc += FEED_PITCH
+        rec["rows"].append({"x0": r.diff[0], "x1": r.diff[2], "feeds": feeds, "width": 1.5,
+                            "via2": n2, "via3": n3})
+    # the spine under the sheet
+    for _, y0, _, y1 in boxes:
+        y = y0 + 0.5
+        while y + 3.0 < y1 - 0.5:
+            rec["spine_via3"] += via_array(d, "via3", x0 + 0.3, y, x0 + 9.7, y + 3.0)
+            y += 10.0
+    # the port where the strap from SNSF lands: the sheet's lower edge nearest to it
+    lx = min(max(snsf[0], x0 + 30.0), x_right - 30.0)
+    ly = lower[0].box[1] + 2.0
+    d.label("met4", "PS", lx, ly)
+    rec["sheet"] = {"width": x_right - x0, "height": upper[-1].box[3] - lower[0].box[1],
+                    "port": [lx, ly], "snsf": list(snsf)}
+    d.wiring["ps"] = rec
 
 
 # ---------------------------------------------------------------------------------------------
@@ -889,9 +1059,10 @@ def build(units, tracks_a=60, tracks_b=60):
     pins_a, amp_top, amp_x1, amp_used, boundary = draw_strip(d, ROWS, 0.0, 20.0)
     # channel A: the amplifier's risers come up, the array's and RD/DET's come down
     ya = amp_top + 2.0
-    rnet_y0 = ya + tracks_a * TRACK_PITCH + 34.0
-    r_below, r_above, r_ext = draw_rnet(d, 4.0, rnet_y0)
-    blocked = draw_rnet.blocked
+    rnet_y0 = ya + tracks_a * TRACK_PITCH + 42.0
+    r_below, r_above, r_ext, escapes = draw_rnet(d, 4.0, rnet_y0)
+    # the array's met3 bands span it whole: no riser from the pass crosses it
+    blocked = [(r_ext[0], r_ext[2] + 1.0)]
     yb = r_ext[3] + 4.0
     pass_y0 = yb + tracks_b * TRACK_PITCH + 4.0
     pass_x = snap_slot(boundary - replica_offset())
@@ -900,8 +1071,24 @@ def build(units, tracks_a=60, tracks_b=60):
         return (all(abs(s - u) > 0.5 for u in amp_used) and not any(a - 0.5 < s < b + 0.5 for a, b in blocked)
                 and all(abs(s - x) > 1.0 for _, x, _, _ in r_below + r_above))
 
-    p_pins, through, p_ext = draw_pass(d, pass_x, pass_y0, units, free)
-    keep = {LABEL_NET.get(p, p) for p in PORTS} - {"VDDF", "SNSF", "PS", "BAT", "RSELHB"}
+    p_pins, through, p_ext = draw_pass(d, pass_x, pass_y0, units, free, d.wiring["rnet"]["snsf"])
+    # RS: the replica chain's end straight to the replica's source, wide, outside the channels
+    (rs_x, rs_y), = [(x, y) for n, x, y, _ in p_pins if n == "RS"]
+    p_pins = [p for p in p_pins if p[0] != "RS"]
+    x_esc, _, y_lo, y_hi = escapes["RS"]
+    assert rs_x > x_esc + 6.0, (rs_x, x_esc)
+    half = RS_RISER / 2
+    block = (x_esc - 1.0, y_lo, rs_x + half, escapes["SET"][3])
+    riser = (rs_x - half, y_lo, rs_x + half, rs_y + 0.25)
+    clear(d, "met3", block, 0.6, allow=[(x_esc - 5.0, y_lo, x_esc + 0.5, escapes["RS"][3])])
+    clear(d, "met3", riser, 0.6)
+    for box in (block, riser):
+        d.rect("met3", *box)
+    d.rect("met2", rs_x - half - 0.1, rs_y - 0.25, rs_x + half + 0.1, rs_y + 0.25)
+    n2 = via_array(d, "via2", rs_x - half, rs_y - 0.25, rs_x + half, rs_y + 0.25, e=0.05)
+    d.wiring["rs_route"] = {"block": [block[2] - block[0], block[3] - block[1]], "riser": [RS_RISER, rs_y - y_lo],
+                            "via2": n2}
+    keep = {LABEL_NET.get(p, p) for p in PORTS} - {"VDDF", "SNSF", "PS", "BAT", "RSELHB", "SET"}
     cross = ["SET", "PG", "VW", "BAT", "VSS"]
     x_cross = snap_slot(max(amp_x1, r_ext[2], p_ext[2]) + 30.0)
     cross_x = {}
@@ -922,10 +1109,14 @@ def build(units, tracks_a=60, tracks_b=60):
         d.rect("met3", x - RISER_W / 2, track_a[n] - 0.2, x + RISER_W / 2, track_b[n] + 0.2)
         d.cut("via3", x, track_a[n])
         d.cut("via3", x, track_b[n])
+    # SET's port at the set chain's end, so that the set current stays out of the amplifier's
+    # input wiring
+    x_set, xs0, ys0, ys1 = escapes["SET"]
+    d.label("met3", "SET", xs0 + 2.5, (ys0 + ys1) / 2)
     # labels on channel A tracks
     for port in PORTS:
         net = LABEL_NET.get(port, port)
-        if net in track_a:
+        if net in track_a and net != "SET":
             d.label("met4", port, left_a[net] + 0.5, track_a[net])
     # RSELHB reaches no device in the core: a labelled stub
     d.rect("met4", -8.0, ya - 3.0, -4.0, ya - 2.5)
@@ -942,6 +1133,9 @@ def main():
     d, again_a, again_b = build(args.units, used_a, used_b)
     assert (again_a, again_b) == (used_a, used_b)
     d.write(args.out)
+    # the drawn wiring's geometry, for tools/wiring_estimate.py
+    with open(os.path.splitext(args.out)[0] + "_wiring.json", "w") as f:
+        json.dump(d.wiring, f, indent=1)
     box = d.bbox()
     print(f"wrote {args.out}: {box.width() / 1000:.1f} x {box.height() / 1000:.1f} um")
 

@@ -1,13 +1,13 @@
 pass block bench: replica accuracy, headroom and gate capacitance
 .param iset=40u vbat=0
 * rnet and pass, the set current an ideal sink
-VDDF vddf 0 {vdd}
+VVDD vdd 0 {vdd}
 ISET set 0 {iset}
 * wiring as in charger_analog
-RWSNS snsf ps sky130_fd_pr__res_generic_m5 w=40 l=60
+.include build/extracted/wiring.spice
+Xwiring vdd vddf snsf ps batc bat core_wiring
 XR vddf snsf k snsk set rs rnet
 XP ps rs pg batc test det rselh rselhb enh vw vddf 0 pass
-RWBAT batc bat sky130_fd_pr__res_generic_m5 w=20 l=300
 * bench-only ideal amplifier in the OTA's place
 BAMP pg 0 v = max(0, min({vdd}, 1e5*(v(set) - v(snsk)) + {vdd}/2))
 VRH rselh 0 {vdd}

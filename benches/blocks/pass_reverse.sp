@@ -7,13 +7,13 @@ SSUP vsw vdd ctl 0 supsw
 VCTL ctl 0 pwl(0 1 20u 1 20.01u {1 - flt})
 .model supsw sw vt=0.5 vh=0.1 ron=0.01 roff=1e12
 RFLOAT vdd 0 1meg
-RWVDD vdd vddf sky130_fd_pr__res_generic_m5 w=20 l=300
-RWSNS snsf ps sky130_fd_pr__res_generic_m5 w=40 l=60
+* wiring as in charger_analog
+.include build/extracted/wiring.spice
+Xwiring vdd vddf snsf ps batc bat core_wiring
 XR vddf snsf k snsk set rs rnet
 * the DAC's set sink is off with the supply gone: SET hangs on Rset alone
 * no OTA on PG: only the pass block holds it
 XP ps rs pg batc test det rselh rselhb enh vw vdd 0 pass
-RWBAT batc bat sky130_fd_pr__res_generic_m5 w=20 l=300
 * ENH and RSELH at 0 (the guard's lockout) or at VDD (lvl = 1), the highest they can be
 BENH enh 0 v = {lvl}*v(vdd)
 BRSH rselh 0 v = {lvl}*v(vdd)
