@@ -762,7 +762,7 @@ def draw_rnet(d, x0, y0):
     for side, net in ((1, "K"), (-1, "SNSK")):
         Y = tops[side]
         ya, yb = Y + side * BAR[0], Y + side * BAR[1]
-        bx0, bx1 = k_first + PAD_X[0], max(legs) + 0.8
+        bx0, bx1 = k_first + PAD_X[0], max(legs) + 2.5
         d.rect("met3", bx0, ya, bx1, yb)
         d.rect("met4", bx0, ya, bx1, yb)
         n3 = 0

@@ -21,6 +21,7 @@ SHEETS = {"met1": "rm1", "met2": "rm2", "met3": "rm3", "met4": "rm4", "met5": "r
 CUTS = {"via1": "rcvia", "via2": "rcvia2", "via3": "rcvia3", "via4": "rcvia4"}
 SET_OHM, REP_OHM = 10 * 625.0, 40 * 625.0
 SHARE_LIMIT = 0.1      # percent of each chain
+K_SHARE = 1.25         # K's current over the set current (40 + 10 uA at full scale)
 
 # Routes of the top level, not drawn in the core: (layer, width, length) in um
 VDD_ROUTE = ("met5", 20.0, 300.0)
@@ -221,16 +222,19 @@ def report(geo, kits):
     out = []
     worst = {}
     for corner, kit in kits.items():
+        # the K network carries the set and the replica current (1.25 x the set current): it
+        # adds to the set chain's drop as 1.25 x its resistance; the replica's source follows
+        # K's node, so it leaves the replica's ratio alone
         k_eff = kelvin_parts(geo, kit)
         for chain, name, total in (("T", "Rset", SET_OHM), ("R", "Rrep", REP_OHM)):
             metal, rest = chain_parts(geo, kit, chain)
-            share = 100 * (metal + rest) / total
-            out.append(f"{name} links at {corner}: {metal + rest:.3f} ohm ({share:.4f} % of {total:.0f} ohm): "
-                       f"{metal:.3f} ohm marked metal (in the extraction), {rest:.3f} ohm stubs, vias and routes "
-                       f"(estimated, not simulated)")
+            shared = K_SHARE * k_eff if chain == "T" else 0.0
+            share = 100 * (metal + rest + shared) / total
+            more = f", {shared:.3f} ohm K network" if chain == "T" else ""
+            out.append(f"{name} links at {corner}: {metal + rest + shared:.3f} ohm ({share:.4f} % of {total:.0f} ohm): "
+                       f"{metal:.3f} ohm marked metal (in the extraction), {rest:.3f} ohm stubs, vias and routes"
+                       f"{more} (estimated, not simulated)")
             worst[name] = max(worst.get(name, 0.0), share)
-        out.append(f"K network at {corner}: {k_eff:.3f} ohm shared by both chains (not simulated): "
-                   f"{100 * k_eff * 1.25 / SET_OHM:.4f} % of full scale")
         terms = path_terms(geo)
         out.append(f"10 mA path at {corner}: " + ", ".join(f"{n} {ohm(kit, terms[n]):.4f} ohm" for n in terms))
     for name, share in worst.items():
