@@ -93,3 +93,22 @@ plots: $(CORE_GROUPED)
 
 clean:
 	rm -rf build
+
+# Every wiring resistance doubled: the metal resistors of the extracted core (tools/wiring_estimate.py
+# scale) and the 10 mA path's estimate (wiring_scale = 2). Full scale (cell at 0.6 V) and the
+# replica (codes 0 and 15) at tt and ss_cold, nominal, as drawn and doubled; prints the moves and
+# fails if full scale moves by 0.2 % or the replica error by 0.5 point.
+WIRING_RUNS := build/wiring-doubled
+.PHONY: wiring-doubled
+wiring-doubled: build/seq/test_seq.spice $(CORE_GROUPED)
+	@mkdir -p $(WIRING_RUNS)
+	$(PYTHON) tools/wiring_estimate.py scale $(CORE_GROUPED) 2 -o $(WIRING_RUNS)/core_grouped.spice
+	@for case in drawn doubled; do \
+	  if [ $$case = doubled ]; then more="-D grouped=$(WIRING_RUNS)/core_grouped.spice --at wiring_scale=2"; else more=""; fi; \
+	  echo "== wiring $$case"; rm -rf $(WIRING_RUNS)/$$case; \
+	  $(SIGNOFF) sim signoff/charger.toml fullscale --corner tt,ss_cold --samples 0 --at vbat=0.6 -j 2 $$more \
+	    --out $(WIRING_RUNS)/$$case/fullscale > $(WIRING_RUNS)/$$case-fullscale.log 2>&1 || exit 1; \
+	  $(SIGNOFF) sim signoff/charger.toml replica --corner tt,ss_cold --samples 0 --at code=0,15 -j 2 $$more \
+	    --out $(WIRING_RUNS)/$$case/replica > $(WIRING_RUNS)/$$case-replica.log 2>&1 || exit 1; \
+	  done
+	$(PYTHON) tools/wiring_estimate.py moves $(WIRING_RUNS)/drawn $(WIRING_RUNS)/doubled

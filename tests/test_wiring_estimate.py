@@ -117,17 +117,49 @@ def test_garbled_or_missing_fails(tmp_path):
     assert done.returncode == 1 and not out.exists()
 
 
-def test_double(tmp_path):
+def test_scale(tmp_path):
     out = tmp_path / "doubled.spice"
-    done = run(tmp_path, "double", CASES / "wiring_netlist.spice", "-o", out)
+    done = run(tmp_path, "scale", CASES / "wiring_netlist.spice", 2, "-o", out)
     assert done.returncode == 0, done.stderr
     lines = out.read_text().splitlines()
-    assert "R1 A B sky130_fd_pr__res_generic_m3 w=2.5 l=11.09" in lines
-    assert "R2 B C sky130_fd_pr__res_generic_m1 l=30 w=0.25" in lines
+    assert "R1 A B sky130_fd_pr__res_generic_m3 w=5 l=11.09 scale=2" in lines
+    assert "R2 B C sky130_fd_pr__res_generic_m1 l=30 w=0.5 scale=2" in lines
     assert "XM1 A C B W sky130_fd_pr__pfet_g5v0d10v5 w=10 l=10" in lines
+    again = tmp_path / "again.spice"
+    assert run(tmp_path, "scale", out, 2, "-o", again).returncode == 1 and not again.exists()
 
 
-def test_double_without_resistor_fails(tmp_path):
+def test_scale_without_resistor_fails(tmp_path):
     out = tmp_path / "doubled.spice"
-    done = run(tmp_path, "double", CASES / "regroup_tiny.spice", "-o", out)
+    done = run(tmp_path, "scale", CASES / "regroup_tiny.spice", 2, "-o", out)
     assert done.returncode == 1 and not out.exists()
+
+
+MOVES = CASES / "wiring_moves"
+
+
+def test_moves_known_answer():
+    found = {what: (move, limit) for run, what, a, b, move, unit, limit in we.moves(MOVES / "drawn", MOVES / "doubled")}
+    assert found["full scale"] == (pytest.approx(0.1), 0.2)
+    assert found["replica error"] == (pytest.approx(0.6), 0.5)
+    back = {what: move for run, what, a, b, move, unit, limit in we.moves(MOVES / "doubled", MOVES / "drawn")}
+    assert back["full scale"] == pytest.approx(-0.0999, abs=1e-4) and back["replica error"] == pytest.approx(-0.6)
+
+
+def test_moves_too_far_fails(tmp_path):
+    done = run(tmp_path, "moves", MOVES / "drawn", MOVES / "doubled")
+    assert done.returncode == 1 and "moved too far" in done.stderr
+    assert "full scale 10 -> 10.01, moved +0.1000 % (below 0.2 %)" in done.stdout
+    assert "not below 0.5 point" in done.stdout
+
+
+def test_moves_missing_run_fails(tmp_path):
+    import shutil
+    shutil.copytree(MOVES / "drawn", tmp_path / "drawn")
+    shutil.copytree(MOVES / "drawn", tmp_path / "doubled")
+    assert run(tmp_path, "moves", tmp_path / "drawn", tmp_path / "doubled").returncode == 0
+    (tmp_path / "doubled" / "replica" / "tt_code_15.0" / "run.log").write_text("rep_err_pct = nan\n")
+    assert run(tmp_path, "moves", tmp_path / "drawn", tmp_path / "doubled").returncode == 1
+    shutil.rmtree(tmp_path / "doubled" / "replica")
+    assert run(tmp_path, "moves", tmp_path / "drawn", tmp_path / "doubled").returncode == 1
+    assert run(tmp_path, "moves", tmp_path / "nothing", tmp_path / "doubled").returncode == 1

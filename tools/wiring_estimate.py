@@ -4,15 +4,19 @@
 `estimate GEOMETRY -o WIRING` reads the record (JSON) that layout/core.py writes beside the GDS and
 the kit's sheet and via resistances (typical and high), prints the set and replica chains' link
 sums and their share of each chain, and writes the 10 mA path's resistances as a SPICE
-subcircuit (core_wiring) for charger_analog and the benches to include. `double NETLIST -o OUT`
-writes a copy of an extracted netlist with every metal resistor's width halved. A record or a
-netlist that can't be read fails with a message and exit status 1.
+subcircuit (core_wiring) for charger_analog and the benches to include. `scale NETLIST FACTOR -o
+OUT` writes a copy of an extracted netlist with every metal resistor's resistance times FACTOR.
+`moves DRAWN
+DOUBLED` compares the figures of two `signoff sim` spec folders (the wiring as drawn and doubled):
+full scale must move by less than 0.2 % and the replica error by less than 0.5 point. A record,
+netlist or run that can't be read fails with a message and exit status 1, as does a move too large.
 """
 
 import argparse
 import json
 import math
 import os
+import pathlib
 import re
 import sys
 
@@ -243,25 +247,67 @@ def report(geo, kits):
     return out
 
 
-def double(text):
-    """An extracted netlist with every res_generic metal resistor at half its width."""
+def scale(text, factor):
+    """An extracted netlist with every metal resistor's resistance times factor (ngspice's
+    resistor scale, which leaves its w and l, and so its match to the schematic, alone)."""
     count = 0
-
-    def half(match):
-        nonlocal count
-        count += 1
-        return f"{match.group(1)}{float(match.group(2)) / 2:.6g}"
-
     lines = []
     for line in text.splitlines():
-        if re.search(r"sky130_fd_pr__res_generic_m\d", line, re.I):
-            line, n = re.subn(r"(\bw\s*=\s*)([0-9.eE+-]+)", half, line, flags=re.I)
-            if n != 1:
-                raise Garbled(f"a metal resistor without one width: {line}")
+        if re.search(r"\bsky130_fd_pr__res_generic_m\d\b", line, re.I):
+            if re.search(r"\bscale\s*=", line, re.I):
+                raise Garbled(f"a metal resistor already scaled: {line}")
+            line = f"{line} scale={factor:g}"
+            count += 1
         lines.append(line)
     if not count:
         raise Garbled("no metal resistor found")
     return "\n".join(lines) + "\n", count
+
+
+# figure: (what, how its move is measured, the largest move allowed)
+MOVES = {"ichg_ma": ("full scale", "%", 0.2), "rep_err_pct": ("replica error", "point", 0.5)}
+
+
+def figures(path):
+    """{name: value} of the lines "name = number" in a run's log."""
+    found = {}
+    with open(path) as f:
+        for line in f:
+            m = re.fullmatch(r"\s*(\w+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)\s*", line)
+            if m:
+                found[m.group(1)] = float(m.group(2))
+    return found
+
+
+def moves(drawn, doubled):
+    """[(run, what, drawn value, doubled value, move, unit, limit)] over the runs of two spec
+    folders; a run or a figure that one of them lacks fails."""
+    out = []
+
+    def runs(folder):
+        # a run's folder may carry the wiring_scale it was run at
+        return {pathlib.Path(re.sub(r"_wiring_scale_[^/_]+", "", str(p.relative_to(folder)))): p
+                for p in pathlib.Path(folder).rglob("run.log")}
+
+    mine, theirs = runs(drawn), runs(doubled)
+    if not mine:
+        raise Garbled(f"no run in {drawn}")
+    for run in sorted(mine):
+        a = figures(mine[run])
+        other = theirs.get(run, pathlib.Path(doubled) / run)
+        if not other.exists():
+            raise Garbled(f"{other} is missing")
+        b = figures(other)
+        names = [n for n in MOVES if n in a]
+        if not names:
+            raise Garbled(f"{pathlib.Path(drawn) / run}: no figure of {', '.join(MOVES)}")
+        for name in names:
+            if name not in b:
+                raise Garbled(f"{other}: no {name}")
+            what, unit, limit = MOVES[name]
+            move = 100 * (b[name] / a[name] - 1) if unit == "%" else b[name] - a[name]
+            out.append((str(run.parent), what, a[name], b[name], move, unit, limit))
+    return out
 
 
 def load(path):
@@ -283,9 +329,13 @@ def main(argv=None):
     est.add_argument("geometry")
     est.add_argument("-o", "--output", required=True)
     est.add_argument("--kit", default=KIT, help="the kit's r+c folder")
-    dbl = sub.add_parser("double")
-    dbl.add_argument("netlist")
-    dbl.add_argument("-o", "--output", required=True)
+    scl = sub.add_parser("scale")
+    scl.add_argument("netlist")
+    scl.add_argument("factor", type=float)
+    scl.add_argument("-o", "--output", required=True)
+    mov = sub.add_parser("moves")
+    mov.add_argument("drawn")
+    mov.add_argument("doubled")
     args = ap.parse_args(argv)
     try:
         if args.command == "estimate":
@@ -300,12 +350,21 @@ def main(argv=None):
             for line in lines:
                 print(line)
             print(f"wiring_estimate: wrote {args.output}")
+        elif args.command == "moves":
+            over = 0
+            for run, what, a, b, move, unit, limit in moves(args.drawn, args.doubled):
+                bad = abs(move) >= limit
+                over += bad
+                print(f"{run}: {what} {a:.6g} -> {b:.6g}, moved {move:+.4f} {unit} "
+                      f"({'not ' if bad else ''}below {limit:g} {unit})")
+            if over:
+                raise Garbled(f"{over} figure(s) moved too far with the wiring doubled")
         else:
             with open(args.netlist) as f:
-                text, count = double(f.read())
+                text, count = scale(f.read(), args.factor)
             with open(args.output, "w") as f:
                 f.write(text)
-            print(f"wiring_estimate: {count} metal resistors at half width in {args.output}")
+            print(f"wiring_estimate: {count} metal resistors scaled by {args.factor:g} in {args.output}")
     except (OSError, Garbled, KeyError, TypeError, ValueError) as problem:
         print(f"wiring_estimate: {problem!r}" if isinstance(problem, KeyError) else f"wiring_estimate: {problem}",
               file=sys.stderr)
