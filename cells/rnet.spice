@@ -60,36 +60,38 @@ RBT22 t21 t22 sky130_fd_pr__res_generic_m4 w=30 l=21
 RBT23 t22 t23 sky130_fd_pr__res_generic_m4 w=30 l=21
 RBT24 t23 t24 sky130_fd_pr__res_generic_m4 w=30 l=21
 RBT25 t24 t25 sky130_fd_pr__res_generic_m4 w=30 l=21
-* bottom bus, taken at unit 25
+* bottom bus, taken at unit 25, 60 um wide
+* The pass's source hangs on the bus's end and the replica on the units' average, so this bus's
+* drop moves the replica: twice the top bus's width halves it.
 * Fed and taken at opposite ends, so every unit's path through the two buses is as long.
-RBB1 b1 b2 sky130_fd_pr__res_generic_m4 w=30 l=21
-RBB2 b2 b3 sky130_fd_pr__res_generic_m4 w=30 l=21
-RBB3 b3 b4 sky130_fd_pr__res_generic_m4 w=30 l=21
-RBB4 b4 b5 sky130_fd_pr__res_generic_m4 w=30 l=21
-RBB5 b5 b6 sky130_fd_pr__res_generic_m4 w=30 l=21
-RBB6 b6 b7 sky130_fd_pr__res_generic_m4 w=30 l=21
-RBB7 b7 b8 sky130_fd_pr__res_generic_m4 w=30 l=21
-RBB8 b8 b9 sky130_fd_pr__res_generic_m4 w=30 l=21
-RBB9 b9 b10 sky130_fd_pr__res_generic_m4 w=30 l=21
-RBB10 b10 b11 sky130_fd_pr__res_generic_m4 w=30 l=21
-RBB11 b11 b12 sky130_fd_pr__res_generic_m4 w=30 l=21
-RBB12 b12 b13 sky130_fd_pr__res_generic_m4 w=30 l=21
-RBB13 b13 b14 sky130_fd_pr__res_generic_m4 w=30 l=21
-RBB14 b14 b15 sky130_fd_pr__res_generic_m4 w=30 l=21
-RBB15 b15 b16 sky130_fd_pr__res_generic_m4 w=30 l=21
-RBB16 b16 b17 sky130_fd_pr__res_generic_m4 w=30 l=21
-RBB17 b17 b18 sky130_fd_pr__res_generic_m4 w=30 l=21
-RBB18 b18 b19 sky130_fd_pr__res_generic_m4 w=30 l=21
-RBB19 b19 b20 sky130_fd_pr__res_generic_m4 w=30 l=21
-RBB20 b20 b21 sky130_fd_pr__res_generic_m4 w=30 l=21
-RBB21 b21 b22 sky130_fd_pr__res_generic_m4 w=30 l=21
-RBB22 b22 b23 sky130_fd_pr__res_generic_m4 w=30 l=21
-RBB23 b23 b24 sky130_fd_pr__res_generic_m4 w=30 l=21
-RBB24 b24 b25 sky130_fd_pr__res_generic_m4 w=30 l=21
-RBB25 b25 SNSF sky130_fd_pr__res_generic_m4 w=30 l=3
+RBB1 b1 b2 sky130_fd_pr__res_generic_m4 w=60 l=21
+RBB2 b2 b3 sky130_fd_pr__res_generic_m4 w=60 l=21
+RBB3 b3 b4 sky130_fd_pr__res_generic_m4 w=60 l=21
+RBB4 b4 b5 sky130_fd_pr__res_generic_m4 w=60 l=21
+RBB5 b5 b6 sky130_fd_pr__res_generic_m4 w=60 l=21
+RBB6 b6 b7 sky130_fd_pr__res_generic_m4 w=60 l=21
+RBB7 b7 b8 sky130_fd_pr__res_generic_m4 w=60 l=21
+RBB8 b8 b9 sky130_fd_pr__res_generic_m4 w=60 l=21
+RBB9 b9 b10 sky130_fd_pr__res_generic_m4 w=60 l=21
+RBB10 b10 b11 sky130_fd_pr__res_generic_m4 w=60 l=21
+RBB11 b11 b12 sky130_fd_pr__res_generic_m4 w=60 l=21
+RBB12 b12 b13 sky130_fd_pr__res_generic_m4 w=60 l=21
+RBB13 b13 b14 sky130_fd_pr__res_generic_m4 w=60 l=21
+RBB14 b14 b15 sky130_fd_pr__res_generic_m4 w=60 l=21
+RBB15 b15 b16 sky130_fd_pr__res_generic_m4 w=60 l=21
+RBB16 b16 b17 sky130_fd_pr__res_generic_m4 w=60 l=21
+RBB17 b17 b18 sky130_fd_pr__res_generic_m4 w=60 l=21
+RBB18 b18 b19 sky130_fd_pr__res_generic_m4 w=60 l=21
+RBB19 b19 b20 sky130_fd_pr__res_generic_m4 w=60 l=21
+RBB20 b20 b21 sky130_fd_pr__res_generic_m4 w=60 l=21
+RBB21 b21 b22 sky130_fd_pr__res_generic_m4 w=60 l=21
+RBB22 b22 b23 sky130_fd_pr__res_generic_m4 w=60 l=21
+RBB23 b23 b24 sky130_fd_pr__res_generic_m4 w=60 l=21
+RBB24 b24 b25 sky130_fd_pr__res_generic_m4 w=60 l=21
+RBB25 b25 SNSF sky130_fd_pr__res_generic_m4 w=60 l=3
 * Kelvin taps
 * A tap at both heads of every unit: the equal taps average the unit drops and carry almost no
-* current, so K - SNSK leaves out the 10 mA buses.
+* current, so K - SNSK leaves out the 10 mA buses. The lower ones reach past the wider bus.
 RKT1 t1 K sky130_fd_pr__res_generic_m1 w=0.5 l=30
 RKT2 t2 K sky130_fd_pr__res_generic_m1 w=0.5 l=30
 RKT3 t3 K sky130_fd_pr__res_generic_m1 w=0.5 l=30
@@ -115,31 +117,31 @@ RKT22 t22 K sky130_fd_pr__res_generic_m1 w=0.5 l=30
 RKT23 t23 K sky130_fd_pr__res_generic_m1 w=0.5 l=30
 RKT24 t24 K sky130_fd_pr__res_generic_m1 w=0.5 l=30
 RKT25 t25 K sky130_fd_pr__res_generic_m1 w=0.5 l=30
-RKB1 b1 SNSK sky130_fd_pr__res_generic_m1 w=0.5 l=30
-RKB2 b2 SNSK sky130_fd_pr__res_generic_m1 w=0.5 l=30
-RKB3 b3 SNSK sky130_fd_pr__res_generic_m1 w=0.5 l=30
-RKB4 b4 SNSK sky130_fd_pr__res_generic_m1 w=0.5 l=30
-RKB5 b5 SNSK sky130_fd_pr__res_generic_m1 w=0.5 l=30
-RKB6 b6 SNSK sky130_fd_pr__res_generic_m1 w=0.5 l=30
-RKB7 b7 SNSK sky130_fd_pr__res_generic_m1 w=0.5 l=30
-RKB8 b8 SNSK sky130_fd_pr__res_generic_m1 w=0.5 l=30
-RKB9 b9 SNSK sky130_fd_pr__res_generic_m1 w=0.5 l=30
-RKB10 b10 SNSK sky130_fd_pr__res_generic_m1 w=0.5 l=30
-RKB11 b11 SNSK sky130_fd_pr__res_generic_m1 w=0.5 l=30
-RKB12 b12 SNSK sky130_fd_pr__res_generic_m1 w=0.5 l=30
-RKB13 b13 SNSK sky130_fd_pr__res_generic_m1 w=0.5 l=30
-RKB14 b14 SNSK sky130_fd_pr__res_generic_m1 w=0.5 l=30
-RKB15 b15 SNSK sky130_fd_pr__res_generic_m1 w=0.5 l=30
-RKB16 b16 SNSK sky130_fd_pr__res_generic_m1 w=0.5 l=30
-RKB17 b17 SNSK sky130_fd_pr__res_generic_m1 w=0.5 l=30
-RKB18 b18 SNSK sky130_fd_pr__res_generic_m1 w=0.5 l=30
-RKB19 b19 SNSK sky130_fd_pr__res_generic_m1 w=0.5 l=30
-RKB20 b20 SNSK sky130_fd_pr__res_generic_m1 w=0.5 l=30
-RKB21 b21 SNSK sky130_fd_pr__res_generic_m1 w=0.5 l=30
-RKB22 b22 SNSK sky130_fd_pr__res_generic_m1 w=0.5 l=30
-RKB23 b23 SNSK sky130_fd_pr__res_generic_m1 w=0.5 l=30
-RKB24 b24 SNSK sky130_fd_pr__res_generic_m1 w=0.5 l=30
-RKB25 b25 SNSK sky130_fd_pr__res_generic_m1 w=0.5 l=30
+RKB1 b1 SNSK sky130_fd_pr__res_generic_m1 w=0.5 l=60
+RKB2 b2 SNSK sky130_fd_pr__res_generic_m1 w=0.5 l=60
+RKB3 b3 SNSK sky130_fd_pr__res_generic_m1 w=0.5 l=60
+RKB4 b4 SNSK sky130_fd_pr__res_generic_m1 w=0.5 l=60
+RKB5 b5 SNSK sky130_fd_pr__res_generic_m1 w=0.5 l=60
+RKB6 b6 SNSK sky130_fd_pr__res_generic_m1 w=0.5 l=60
+RKB7 b7 SNSK sky130_fd_pr__res_generic_m1 w=0.5 l=60
+RKB8 b8 SNSK sky130_fd_pr__res_generic_m1 w=0.5 l=60
+RKB9 b9 SNSK sky130_fd_pr__res_generic_m1 w=0.5 l=60
+RKB10 b10 SNSK sky130_fd_pr__res_generic_m1 w=0.5 l=60
+RKB11 b11 SNSK sky130_fd_pr__res_generic_m1 w=0.5 l=60
+RKB12 b12 SNSK sky130_fd_pr__res_generic_m1 w=0.5 l=60
+RKB13 b13 SNSK sky130_fd_pr__res_generic_m1 w=0.5 l=60
+RKB14 b14 SNSK sky130_fd_pr__res_generic_m1 w=0.5 l=60
+RKB15 b15 SNSK sky130_fd_pr__res_generic_m1 w=0.5 l=60
+RKB16 b16 SNSK sky130_fd_pr__res_generic_m1 w=0.5 l=60
+RKB17 b17 SNSK sky130_fd_pr__res_generic_m1 w=0.5 l=60
+RKB18 b18 SNSK sky130_fd_pr__res_generic_m1 w=0.5 l=60
+RKB19 b19 SNSK sky130_fd_pr__res_generic_m1 w=0.5 l=60
+RKB20 b20 SNSK sky130_fd_pr__res_generic_m1 w=0.5 l=60
+RKB21 b21 SNSK sky130_fd_pr__res_generic_m1 w=0.5 l=60
+RKB22 b22 SNSK sky130_fd_pr__res_generic_m1 w=0.5 l=60
+RKB23 b23 SNSK sky130_fd_pr__res_generic_m1 w=0.5 l=60
+RKB24 b24 SNSK sky130_fd_pr__res_generic_m1 w=0.5 l=60
+RKB25 b25 SNSK sky130_fd_pr__res_generic_m1 w=0.5 l=60
 * set resistor, 10 units in series
 * Joined by met3 links in bands beyond the heads, marked as the kit's metal resistor so that
 * the extraction carries them; 20 um wide, as the ten links' sum must stay far below 0.1 % of Rset.

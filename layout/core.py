@@ -641,8 +641,12 @@ def chain_nets(kind, idx, n, first, last, prefix):
 # (its 80 ends stay short), the set chain's wide links beyond them, then the Kelvin bar
 R_BAND = (1.0, 6.0)
 T_BAND = (7.0, 27.0)
-KELVIN_L = 30.0
-BAR = (29.0, 37.0)
+# Kelvin legs and bars: K above; SNSK below, beyond the sense bus, which is twice as wide there:
+# the pass's source sees the bus's end, the replica the units' average, so that bus's drop moves
+# the replica (a 60 um bus halves it)
+KELVIN_L = {1: 30.0, -1: 60.0}
+BAR = {1: (29.0, 37.0), -1: (59.0, 67.0)}
+BUS_W = {1: 30.0, -1: 60.0}
 PAD_X = (0.41, 5.32)        # a unit head's met1 pad, from the unit's left edge
 
 
@@ -716,7 +720,7 @@ def draw_rnet(d, x0, y0):
                 k = k if k >= ux + 3.3 else round(k + SLOT, 3)
                 k = k if k <= ux + 4.9 else round(k - SLOT, 3)
                 yh = hy + side * 0.51
-                yk = yh + side * KELVIN_L
+                yk = yh + side * KELVIN_L[side]
                 d.rect("met1", k - 0.25, yh, k + 0.25, yk)
                 d.rect("rm1", k - 0.25, yh, k + 0.25, yk)
                 # the leg's end into the bar: met1 pad, via1, met2, via2
@@ -735,14 +739,14 @@ def draw_rnet(d, x0, y0):
             for net, side in ((t, 1), (b, -1)):
                 ends.setdefault(net, []).append((ux, kind, side))
     x_end = x0 + (len(units) - 1) * pitch + RES_W
-    # buses: met4, 30 um wide over the heads; patches over each sense unit, marked segments between
+    # buses: met4 over the heads (BUS_W); patches over each sense unit, marked segments between
     ht = y0 + H - 1.04
     hb = y0 + 1.04
     seg = 3.0
     first = sense_x[1] + 1.3 - 1.5
     last = sense_x[N_SENSE] + 1.3 + 1.5
-    top_bus = (x0 - 6.0, ht - 2.0, last, ht + 28.0)
-    bot_bus = (first, hb - 28.0, x_end + 12.0, hb + 2.0)
+    top_bus = (x0 - 6.0, ht - 2.0, last, ht + BUS_W[1] - 2.0)
+    bot_bus = (first, hb - BUS_W[-1] + 2.0, x_end + 12.0, hb + 2.0)
     d.rect("met4", *top_bus)
     d.rect("met4", *bot_bus)
     d.rect("rm4", first - seg, top_bus[1], first, top_bus[3])
@@ -761,7 +765,7 @@ def draw_rnet(d, x0, y0):
     bars = {}
     for side, net in ((1, "K"), (-1, "SNSK")):
         Y = tops[side]
-        ya, yb = Y + side * BAR[0], Y + side * BAR[1]
+        ya, yb = Y + side * BAR[side][0], Y + side * BAR[side][1]
         bx0, bx1 = k_first + PAD_X[0], max(legs) + 2.5
         d.rect("met3", bx0, ya, bx1, yb)
         d.rect("met4", bx0, ya, bx1, yb)
@@ -779,7 +783,7 @@ def draw_rnet(d, x0, y0):
         for ux, kind, side in members:
             reach = None
             if net == "K":
-                reach = BAR[0]
+                reach = BAR[1][0]
             rec = junction(d, ux, tops[side], side, band[kind], reach)
             rec.update({"net": net, "chain": kind, "side": side})
             wiring["ends"].append(rec)
@@ -1059,7 +1063,7 @@ def build(units, tracks_a=60, tracks_b=60):
     pins_a, amp_top, amp_x1, amp_used, boundary = draw_strip(d, ROWS, 0.0, 20.0)
     # channel A: the amplifier's risers come up, the array's and RD/DET's come down
     ya = amp_top + 2.0
-    rnet_y0 = ya + tracks_a * TRACK_PITCH + 42.0
+    rnet_y0 = ya + tracks_a * TRACK_PITCH + BAR[-1][1] + 5.0
     r_below, r_above, r_ext, escapes = draw_rnet(d, 4.0, rnet_y0)
     # the array's met3 bands span it whole: no riser from the pass crosses it
     blocked = [(r_ext[0], r_ext[2] + 1.0)]
