@@ -146,23 +146,23 @@ RKB25 b25 SNSK sky130_fd_pr__res_generic_m1 w=0.5 l=60
 * Joined by met3 links in bands beyond the heads, marked as the kit's metal resistor so that
 * the extraction carries them; 20 um wide, as the ten links' sum must stay far below 0.1 % of Rset.
 XT1 K s1a VDDF rnet_unit
-RLS1 s1a s1b sky130_fd_pr__res_generic_m3 w=20 l=59.09
+RLS1 s1a s1b sky130_fd_pr__res_generic_m3 w=20 l=54.49
 XT2 s1b s2a VDDF rnet_unit
-RLS2 s2a s2b sky130_fd_pr__res_generic_m3 w=20 l=51.09
+RLS2 s2a s2b sky130_fd_pr__res_generic_m3 w=20 l=46.49
 XT3 s2b s3a VDDF rnet_unit
-RLS3 s3a s3b sky130_fd_pr__res_generic_m3 w=20 l=59.09
+RLS3 s3a s3b sky130_fd_pr__res_generic_m3 w=20 l=54.49
 XT4 s3b s4a VDDF rnet_unit
-RLS4 s4a s4b sky130_fd_pr__res_generic_m3 w=20 l=51.09
+RLS4 s4a s4b sky130_fd_pr__res_generic_m3 w=20 l=46.49
 XT5 s4b s5a VDDF rnet_unit
-RLS5 s5a s5b sky130_fd_pr__res_generic_m3 w=20 l=59.09
+RLS5 s5a s5b sky130_fd_pr__res_generic_m3 w=20 l=54.49
 XT6 s5b s6a VDDF rnet_unit
-RLS6 s6a s6b sky130_fd_pr__res_generic_m3 w=20 l=51.09
+RLS6 s6a s6b sky130_fd_pr__res_generic_m3 w=20 l=46.49
 XT7 s6b s7a VDDF rnet_unit
-RLS7 s7a s7b sky130_fd_pr__res_generic_m3 w=20 l=59.09
+RLS7 s7a s7b sky130_fd_pr__res_generic_m3 w=20 l=54.49
 XT8 s7b s8a VDDF rnet_unit
-RLS8 s8a s8b sky130_fd_pr__res_generic_m3 w=20 l=51.09
+RLS8 s8a s8b sky130_fd_pr__res_generic_m3 w=20 l=46.49
 XT9 s8b s9a VDDF rnet_unit
-RLS9 s9a s9b sky130_fd_pr__res_generic_m3 w=20 l=59.09
+RLS9 s9a s9b sky130_fd_pr__res_generic_m3 w=20 l=54.49
 XT10 s9b SET VDDF rnet_unit
 * replica resistor, 40 units in series
 * 1000 x the sense resistor, so the replica (a thousandth of the pass) sees the same source drop.

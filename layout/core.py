@@ -641,6 +641,7 @@ def chain_nets(kind, idx, n, first, last, prefix):
 # (its 80 ends stay short), the set chain's wide links beyond them, then the Kelvin bar
 R_BAND = (1.0, 6.0)
 T_BAND = (7.0, 27.0)
+T_SPREAD = 2.3      # the set chain's heads widened over the gaps to their neighbours
 # Kelvin legs and bars: K above; SNSK below, beyond the sense bus, which is twice as wide there:
 # the pass's source sees the bus's end, the replica the units' average, so that bus's drop moves
 # the replica (a 60 um bus halves it)
@@ -678,20 +679,23 @@ def via_array(d, kind, x0, y0, x1, y1, e=0.09):
     return nx * ny
 
 
-def junction(d, ux, Y, side, band, reach=None):
+def junction(d, ux, Y, side, band, reach=None, spread=0.0):
     """A chain unit's head taken to its link band: met1 and met2 joined by via1 from the head pad
-    out to the band, via2 into the band's met3. reach: met3 further out (a finger to the bar).
-    Returns the wiring record of this end."""
+    out to the band, via2 into the band's met3, all spread wider than the pad by spread on each
+    side beyond the head. reach: met3 further out (a finger to the bar). Returns the wiring record
+    of this end."""
     xa, xb = ux + PAD_X[0], ux + PAD_X[1]
+    wa, wb = xa - spread, xb + spread
     inner = Y - side * 1.59
     y = lambda t: Y + side * t
     near, far = band
     d.rect("met1", xa, inner, xb, y(far))
-    d.rect("met2", xa, y(-0.3), xb, y(far))
-    n1 = via_array(d, "via1", xa, y(-0.3), xb, y(far))
-    n2 = via_array(d, "via2", xa, y(near), xb, y(far))
-    d.rect("met3", xa, y(near), xb, y(reach if reach is not None else far))
-    return {"stub_length": near + 0.3, "stub_width": xb - xa, "via1": n1, "via2": n2}
+    d.rect("met1", wa, y(-0.2), wb, y(far))
+    d.rect("met2", wa, y(-0.2), wb, y(far))
+    n1 = via_array(d, "via1", wa, y(-0.2), wb, y(far))
+    n2 = via_array(d, "via2", wa, y(near), wb, y(far))
+    d.rect("met3", wa, y(near), wb, y(reach if reach is not None else far))
+    return {"stub_length": near + 0.2, "stub_width": wb - wa, "via1": n1, "via2": n2}
 
 
 def draw_rnet(d, x0, y0):
@@ -784,7 +788,7 @@ def draw_rnet(d, x0, y0):
             reach = None
             if net == "K":
                 reach = BAR[1][0]
-            rec = junction(d, ux, tops[side], side, band[kind], reach)
+            rec = junction(d, ux, tops[side], side, band[kind], reach, T_SPREAD if kind == "T" else 0.0)
             rec.update({"net": net, "chain": kind, "side": side})
             wiring["ends"].append(rec)
         if net not in ("K", "SET", "RS"):
@@ -793,10 +797,12 @@ def draw_rnet(d, x0, y0):
             near, far = band[kind]
             Y = tops[side]
             ya, yb = Y + side * near, Y + side * far
-            d.rect("met3", ua + PAD_X[0], ya, ub + PAD_X[1], yb)
-            d.rect("rm3", ua + PAD_X[1], ya, ub + PAD_X[0], yb)
-            wiring["links"].append({"net": net, "chain": kind, "side": side,
-                                    "length": round(ub + PAD_X[0] - ua - PAD_X[1], 3), "width": far - near})
+            spread = T_SPREAD if kind == "T" else 0.0
+            xa, xb = ua + PAD_X[1] + spread, ub + PAD_X[0] - spread
+            d.rect("met3", xa, ya, xb, yb)
+            d.rect("rm3", xa, ya, xb, yb)
+            wiring["links"].append({"net": net, "chain": kind, "side": side, "length": round(xb - xa, 3),
+                                    "width": far - near})
     # SET and RS leave to the right in their bands, past the dummies
     Y = tops[1]
     (u_set, _, _), = ends["SET"]

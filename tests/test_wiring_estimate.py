@@ -65,10 +65,10 @@ def test_chains():
     geo = tiny()
     metal, rest = we.chain_parts(geo, KIT, "T")
     assert metal == pytest.approx(0.1)
-    assert rest == pytest.approx(2 * (0.05 * 0.5 + 4 / 100 + 3 / 60))
+    assert rest == pytest.approx(2 * (0.1 * 0.5 + 4 / 100 + 3 / 60))
     metal, rest = we.chain_parts(geo, KIT, "R")
     assert metal == pytest.approx(0.1)
-    assert rest == pytest.approx(2 * (0.05 * 0.2 + 4 / 20 + 3 / 10) + 0.05 * (2 + 2 + 10) + 3 / 15)
+    assert rest == pytest.approx(2 * (0.1 * 0.2 + 4 / 20 + 3 / 10) + 0.05 * (2 + 2 + 10) + 3 / 15)
     assert we.kelvin_parts(geo, KIT) == pytest.approx(12.5 * 0.025 / 4 + 2 * (4 / 4 + 3 / 3) / 4)
     assert we.chain_parts(geo, HIGH, "T")[1] == pytest.approx(2 * we.chain_parts(geo, KIT, "T")[1])
 

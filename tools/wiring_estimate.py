@@ -101,7 +101,9 @@ def chain_parts(geo, kit, chain):
     if not links or not ends:
         raise Garbled(f"no links or ends of chain {chain}")
     metal = sum(kit["rm3"] * g["length"] / g["width"] for g in links)
-    stub = parallel_sheet(kit, ("met1", "met2"))
+    # A head's stub counts as met1 alone, as Magic's resistance extraction of a test cell has it;
+    # the met2 beside it, joined by via1 all along, would halve it.
+    stub = kit["rm1"]
     rest = sum(stub * g["stub_length"] / g["stub_width"] + kit["rcvia"] / g["via1"] + kit["rcvia2"] / g["via2"]
                for g in ends)
     if chain == "R":
