@@ -77,7 +77,7 @@ test: build/seq/test_seq.spice $(CORE_GROUPED) pytest signoff
 sim: build/seq/test_seq.spice $(CORE_GROUPED)
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-crossings: build/seq/test_seq.spice
+crossings: build/seq/test_seq.spice $(CORE_WIRING)
 	@mkdir -p build/crossings
 	@for c in $(CROSSINGS); do echo "== crossing $$c"; \
 	  $(SIGNOFF) sim benches/blocks.toml $(CROSSING_BENCHES) --corner $$c --samples 0 \
