@@ -4,6 +4,10 @@
 Run with $PYTHON_EXE (klayout.db). Every device is drawn from the tables below; the wiring is
 device bars on met2, vertical risers on met3 and one horizontal met4 track a net in two channels
 (A between the amplifier row and the resistor array, B between the array and the pass device).
+The precision paths are drawn apart: the set and replica chains' links in met3 bands beyond the
+resistor heads, the replica chain's end straight to the replica, and PS as a met4 sheet over the
+pass rows. The geometry of that wiring goes to core_wiring.json beside the GDS, for
+tools/wiring_estimate.py.
 """
 
 import argparse

@@ -25,6 +25,7 @@ $(CORE_GDS): layout/core.py
 	$(LAYOUT_PYTHON) layout/core.py -o $@
 
 $(CORE_GEOMETRY): $(CORE_GDS)
+	test -f $@ || $(LAYOUT_PYTHON) layout/core.py -o $<
 
 $(CORE_WIRING): $(CORE_GEOMETRY) tools/wiring_estimate.py
 	@mkdir -p $(dir $@)
