@@ -17,9 +17,10 @@ Xguard ENL RSL VDD18 IRSNS IREF BAT VDD VSS ENH ENHB RSELH RSELHB guard
 Xidac IREF B0 B1 B2 B3 BB0 BB1 BB2 BB3 ENH ENHB SET IBOTA IRSNS VDD VSS idac
 
 * set node bypass
-* SET follows the supply at high frequency: the DAC's output capacitance against Rset's 6.25 kohm
-* otherwise leaves part of a supply ripple between the amplifier's inputs.
-XCSET SET VDD sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* SET follows the supply at high frequency: the amplifier's input and the DAC's output (about
+* 0.8 pF) against Rset's 6.25 kohm otherwise leave part of a supply ripple between the amplifier's
+* inputs. 29 pF puts Rset's corner well below 1 MHz, where the loop no longer corrects.
+XCSET SET VDD sky130_fd_pr__cap_mim_m3_1 w=120 l=120
 
 * core: OTA, resistor array, pass
 Xcore VDD VDDF SNSF PS BATC VSS SET TEST OTAOUT PG ENH ENHB RSELH RSELHB IBOTA core
