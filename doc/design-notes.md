@@ -389,3 +389,64 @@ as a row of its own.
   same three verdicts. The locked rows' worst figures moved where the fallback had read them:
   inl 0.091 -> 0.017 LSB, line_reg 0.55 -> 0.015 %; full scale, replica, settling and the
   whole-circuit runs stayed within a few hundredths of their units.
+
+## Wiring, code-0 enable, ripple, the disabling edge and CI time (2026-12-23)
+
+### Current pushed into the cell at every disable
+- What: after EN falls, the charge current rose to +54 % of its set value at code 0 for ~10 ns
+  and +4 % at code 15 (`signoff sim signoff/charger_own.toml disable --corner tt`, extracted).
+- Cause, read from the OTA's nodes in a copy of the disable bench (schematic, tt): the current
+  rises while PG rises, so it is not the channel current but the pass's own channel charge. The
+  pull-ups (XMSU W=20 L=0.5 and XPU W=4 L=0.5) lift PG by ~10-20 mV/ns, and the drain's share of
+  the 1000-finger pass's channel charge (about a quarter of Cox x W x L x dVPG/dt) leaves through
+  the drain cascodes into the cell. A wider supply-side well switch (XW2 W=80) changed nothing.
+- Trials (schematic, tt unless stated): both pull-ups W=1 L=8: +1.1 %, but the charger then took
+  12.2 us to turn off after IREF was lost (own row lost_off <= 5 us); MSU W=2 L=4 and XPU W=1
+  L=4: +1.8..+2.5 %, lost_off 5.06 us.
+- Fix: MSU W=4 L=4 and XPU W=2 L=4. Extracted, nominal: +4.9..+6.5 % over the four corners
+  (limit 10 %), lost_off 2.7-3.8 us; reverse current, reconnection, brownout and the VDD18
+  plateau unchanged within their limits (ff_hot).
+
+### Supply ripple in the charge current
+- What: a 50 mV sine on VDD gave 12.7 % peak-to-peak of code 0's current at 1 MHz and 3.2 % at
+  100 kHz, 1.9 % at code 15 and 1 MHz (tt, extracted); 4.2 % at code 0 and 1 MHz on the
+  schematic core.
+- Cause, from an AC run of the same circuit (supply to charge current, extracted): VW, the
+  pass's well, followed only 91 % of the ripple at 1 MHz. The well switch from the supply (XW1
+  W=10, about 1 kohm) against the well's capacitance let the body-to-source voltage swing, and
+  the body effect added to the gate's lag (PG 94 %). A wider XW2 (the switch from the cell) had
+  no effect, as it is off while the supply is present.
+- Fix 1: XW1 W=80 nf=8. VW follows 99.8 %, and code 0 at 1 MHz fell to 4.5 % (tt) and 5.14 %
+  (ss_cold, limit 5 %).
+- Cause of the rest: SET lagged the supply by 1.8 degrees at 1 MHz (6.25 kohm of Rset against
+  about 0.8 pF of the amplifier's input and the DAC's output), while SNSK, fed by the Kelvin taps,
+  did not, so part of the ripple stood between the amplifier's inputs.
+- Trials: a 5 pF bypass from SET to VDD, 4.82 % at ss_cold (5.09 % once the wiring change
+  landed); 10 pF from PG to PS, 4.92 %, and it would load the loop; 16 pF from SET to VDD, 4.30 %.
+- Fix 2: 29 pF (MIM, 120 x 120 um) from SET to VDD in charger_analog: 3.71 % at tt and 3.89 %
+  at ss_cold (code 0, 1 MHz); code 15 0.57 % at tt. The set node's time constant (180 ns) is far
+  below the loop's. The capacitor sits outside the drawn core and is not drawn yet.
+
+### The model could not fail
+- What: the model's full scale is 16 x Iu x Rset / Rsense - Vos / Rsense by construction, so the
+  agreement row passed whatever the gain, bandwidth or head-room parameters were; and its
+  transistor reference ran under the bench's own start-up file, without the configurations'
+  optran, so it fell back to ngspice's 10 us transient operating point.
+- Fix: the model bench also compares code 0 (own row model_code0, +-2 %) and the settling after
+  enable at codes 0 and 15 (own row model_settle, +-30 %), with the transistor runs under the
+  configuration's start-up file. The model gained the turn-on boost (current, release level and
+  the gate swing to it), the amplifier's slew current, the detector finger's current and the
+  replica and detector ratios; the guard's levels come from the guard's own bench. All are block
+  simulations at the run's corner.
+- Before the boost was redesigned the model settled 44-46 % slower than the transistors at tt:
+  the old boost overshot its release to about 80 % of code 0's current, which the model,
+  starting from the release level, does not do.
+
+### Magic's licon.8a errors on the sequencer's routed block
+- What: Magic's full DRC on the flow's 6_final.gds reported 28 licon.8a errors.
+- Cause: all 28 lie in the 14 instances of sky130_fd_sc_hd__clkdlybuf4s15_1 that hold fixing
+  inserts. The flow platform's copy of the cell library has two licon.8a errors in that cell;
+  the kit's own copy of the same cell has none (Magic, each cell alone).
+- Fix: flow/config.mk keeps the cell out (DONT_USE_CELLS). Magic's full DRC on 6_final.gds: 0
+  errors; setup slack 497.50 ns, hold slack 0.1046 ns (`make flow`, 2026-12-23).
+
