@@ -23,8 +23,11 @@ CDONE done 0 20f
 XDUT vdd 0 vdd18 bat test iref code0 code1 code2 code3 en tm clk rst_n done charger
 .control
 save i(vcell) i(vtest) v(xdut.c0) v(xdut.c1) v(xdut.c2) v(xdut.c3) v(xdut.ens)
-tran 5n 138u
-* ichg_err_lsb and rep_err_pct at the end of each dwell: tools/measure.py system
+let stop = 138u
+tran 5n $&stop
+* ichg_err_lsb and rep_err_pct at the end of each dwell: tools/measure.py system (record to stop_us)
+let stop_us = stop*1e6
+echo "stop_us = $&stop_us"
 wrdata system.dat i(vcell) i(vtest) v(xdut.c0) v(xdut.c1) v(xdut.c2) v(xdut.c3) v(xdut.ens)
 .endc
 .end

@@ -20,10 +20,18 @@ def run(*args):
                           capture_output=True, text=True)
 
 
-def run_on_record(tmp_path, what, t, i, marker):
-    """Write a two-vector wrdata record, run `measure.py what` on it, return (path, figures)."""
+def write_record(tmp_path, what, t, i, marker, stop_us=None):
+    """A two-vector wrdata record and, beside it, a run.log stating the stop (the record's end)."""
     p = tmp_path / f"{what}.dat"
     p.write_text("".join(f"{a:.9e} {b:.9e} {a:.9e} {c:.9e}\n" for a, b, c in zip(t, i, marker)))
+    stop = t[-1] * 1e6 if stop_us is None else stop_us
+    (tmp_path / "run.log").write_text(f"stop_us = {stop:.9g}\n")
+    return p
+
+
+def run_on_record(tmp_path, what, t, i, marker):
+    """Write a two-vector wrdata record, run `measure.py what` on it, return (path, figures)."""
+    p = write_record(tmp_path, what, t, i, marker)
     r = run(what, str(p))
     assert r.returncode == 0, r.stderr
     return p, dict(line.split(" = ") for line in r.stdout.strip().split("\n"))
@@ -385,3 +393,81 @@ def test_enable_edge_known_and_missing():
     assert m.enable_edge(t, en) == pytest.approx(4e-6)
     with pytest.raises(m.MeasureError):
         m.enable_edge(t, [0.0] * 10)
+
+
+# ---- records cut short ----
+
+def test_record_reaching_its_stop_passes_and_a_cut_one_fails():
+    t = [k * 1e-8 for k in range(6001)]                 # 0 .. 60 us
+    m.check_reaches(t, 60e-6)
+    m.check_reaches(t, 59.99e-6)
+    with pytest.raises(m.MeasureError):
+        m.check_reaches(t, 60.02e-6)
+    with pytest.raises(m.MeasureError):
+        m.check_reaches(t[:-1], 60e-6)
+
+
+def test_stop_time_from_a_log():
+    assert m.read_stop(os.path.join(CASES, "stop_60us.log")) == pytest.approx(60e-6, rel=1e-12)
+    for name in ("stop_missing.log", "stop_garbled.log", "no_such_file.log"):
+        with pytest.raises(m.MeasureError):
+            m.read_stop(os.path.join(CASES, name))
+
+
+def test_enable_record_cut_after_the_edge_fails(tmp_path):
+    # settles in 2 ln(100) = 9.2 us; cut 5 us after the edge, its last sample would read as final
+    t, i = first_order(2e-6, t_edge=5e-6)
+    en = [0.0 if tk < 5e-6 else 1.8 for tk in t]
+    n = sum(1 for tk in t if tk <= 10e-6)
+    p = write_record(tmp_path, "enable", t[:n], i[:n], en[:n], stop_us=60)
+    r = run("enable", str(p))
+    assert r.returncode != 0 and r.stdout == ""
+    assert "before the bench's stop time" in r.stderr
+    # the whole record, against the same stop time, reads
+    p = write_record(tmp_path, "enable", t, i, en, stop_us=60)
+    r = run("enable", str(p))
+    assert r.returncode == 0, r.stderr
+
+
+def test_enable_stop_from_a_given_log(tmp_path):
+    t, i = first_order(2e-6, t_edge=5e-6, t_end=50e-6)
+    en = [0.0 if tk < 5e-6 else 1.8 for tk in t]
+    p = write_record(tmp_path, "enable", t, i, en)
+    assert run("enable", str(p)).returncode == 0
+    assert run("enable", str(p), os.path.join(CASES, "stop_60us.log")).returncode != 0
+
+
+@pytest.mark.parametrize("name", ["stop_missing.log", "stop_garbled.log", "no_such_file.log"])
+def test_record_without_a_stop_time_fails(tmp_path, name):
+    t, i = first_order(2e-6, t_edge=5e-6)
+    en = [0.0 if tk < 5e-6 else 1.8 for tk in t]
+    p = write_record(tmp_path, "enable", t, i, en)
+    r = run("enable", str(p), os.path.join(CASES, name))
+    assert r.returncode != 0 and r.stdout == ""
+    (tmp_path / "run.log").unlink()
+    assert run("enable", str(p)).returncode != 0
+
+
+def test_step_record_cut_after_the_step_fails(tmp_path):
+    t, i = step_record(10e-3, 0.625e-3, t_end=60e-6, n=6001)
+    evt = [0.0 if tk < 40e-6 else 1.0 for tk in t]
+    n = sum(1 for tk in t if tk <= 45e-6)
+    p = write_record(tmp_path, "step", t[:n], i[:n], evt[:n], stop_us=60)
+    r = run("step", str(p))
+    assert r.returncode != 0 and r.stdout == ""
+    p = write_record(tmp_path, "step", t, i, evt, stop_us=60)
+    assert run("step", str(p)).returncode == 0
+
+
+def test_system_record_cut_short_fails(tmp_path):
+    # five dwells recorded, the log states a stop 10 us later than the record's end
+    t, ic, it, bits, en = system_record([(n + 1) * LSB for n in range(5)])
+    p = tmp_path / "system.dat"
+    cols = [ic, it] + bits + [en]
+    p.write_text("".join(" ".join(f"{t[k]:.9e} {c[k]:.9e}" for c in cols) + "\n" for k in range(len(t))))
+    (tmp_path / "run.log").write_text(f"stop_us = {t[-1] * 1e6 + 10:.9g}\n")
+    r = run("system", str(p))
+    assert r.returncode != 0 and r.stdout == ""
+    (tmp_path / "run.log").write_text(f"stop_us = {t[-1] * 1e6:.9g}\n")
+    r = run("system", str(p))
+    assert r.returncode == 0, r.stderr

@@ -13,9 +13,11 @@ Each function is the definition of one figure of the rows:
 Usage (from a bench's run folder, SIGNOFF_DIR, or with explicit files):
   measure.py inl     [run.log]
   measure.py linereg [run.log]
-  measure.py enable  [enable.dat]
-  measure.py step    [step.dat]
-  measure.py system  [system.dat]
+  measure.py enable  [enable.dat [run.log]]
+  measure.py step    [step.dat [run.log]]
+  measure.py system  [system.dat [run.log]]
+A record's bench prints its transient's stop time as "stop_us = number" in its run.log (by
+default the one beside the record); a record that ends before it fails.
 Each prints "name = number" lines and exits non-zero, printing nothing, on any missing,
 garbled or incomplete input: a measurement that can't be made is never a pass.
 """
@@ -270,6 +272,29 @@ def read_columns(path, ncols):
     return [list(c) for c in zip(*rows)]
 
 
+def read_stop(path):
+    """The stop time (s) that a bench's log states for its transient ("stop_us = number")."""
+    stop = read_named(path, ["stop_us"])["stop_us"] * 1e-6
+    if not stop > 0:
+        raise MeasureError(f"{path}: stop time not positive: {stop!r} s")
+    return stop
+
+
+def check_reaches(t, stop, rel=1e-6):
+    """Fail a record that ends before its bench's stop time (s): its last sample is not final."""
+    if not t or t[-1] < stop * (1 - rel):
+        end = t[-1] if t else None
+        raise MeasureError(f"the record ends at {end!r} s, before the bench's stop time {stop!r} s")
+
+
+def read_record(path, ncols, log=None):
+    """Columns of a record (as read_columns) that must reach the stop time stated in its log."""
+    cols = read_columns(path, ncols)
+    stop = read_stop(log if log else os.path.join(os.path.dirname(path) or ".", "run.log"))
+    check_reaches(cols[0], stop)
+    return cols
+
+
 def _dir_file(args, default):
     if args:
         return args[0]
@@ -294,19 +319,22 @@ def main(argv):
         print(f"dfs_pct = {line_regulation_pct(vals['ich_vlo'], vals['ich_vhi']):.6g}")
     elif what == "enable":
         path = _dir_file(args, "enable.dat")
-        t, i, en = read_columns(path, 2)
+        log = args[1] if len(args) > 1 else None
+        t, i, en = read_record(path, 2, log)
         settle, over = settle_and_overshoot(t, i, enable_edge(t, en))
         print(f"settle_us = {settle * 1e6:.6g}")
         print(f"overshoot_pct = {over:.6g}")
     elif what == "step":
         path = _dir_file(args, "step.dat")
-        t, i, evt = read_columns(path, 2)
+        log = args[1] if len(args) > 1 else None
+        t, i, evt = read_record(path, 2, log)
         settle, excursion = step_response(t, i, enable_edge(t, evt))
         print(f"settle_us = {settle * 1e6:.6g}")
         print(f"overshoot_pct = {excursion:.6g}")
     elif what == "system":
         path = _dir_file(args, "system.dat")
-        t, ichg, itest, b0, b1, b2, b3, en = read_columns(path, 7)
+        log = args[1] if len(args) > 1 else None
+        t, ichg, itest, b0, b1, b2, b3, en = read_record(path, 7, log)
         err, rep, samples = system_errors(t, ichg, itest, [b0, b1, b2, b3], en)
         for c, tq, ic, it in samples:
             print(f"ich_d{c}_ma = {ic * 1e3:.6g}")

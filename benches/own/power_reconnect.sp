@@ -22,7 +22,8 @@ VTEST testp 0 1.0
 XDUT vdd 0 vdd18 bat test iref c0 c1 c2 c3 en rsel charger_analog
 .control
 save i(vcell) i(vvdd) v(evt) v(xdut.pg)
-tran 20n 200u
+let stop = 200u
+tran 20n $&stop
 meas tran pg_min_v min v(xdut.pg) from=1u to=200u
 * The cell's peak includes the pin's own capacitance discharging from the supply level; the
 * supply's peak is the pass's surge. settle_us: tools/measure.py step.
@@ -33,6 +34,8 @@ let supply_peak_ma = -isup*1e3
 echo "pg_min_v = $&pg_min_v"
 echo "peak_ma = $&peak_ma"
 echo "supply_peak_ma = $&supply_peak_ma"
+let stop_us = stop*1e6
+echo "stop_us = $&stop_us"
 wrdata step.dat i(vcell) v(evt)
 .endc
 .end

@@ -47,8 +47,11 @@ RRS rsel 0 1k
 XDUT vdd 0 vdd18 bat test iref c0 c1 c2 c3 en rsel charger_analog
 .control
 save i(vcell) v(evt)
-tran 20n 90u
-* settle_us and overshoot_pct: tools/measure.py step
+let stop = 90u
+tran 20n $&stop
+* settle_us and overshoot_pct: tools/measure.py step, which fails a record short of stop_us
+let stop_us = stop*1e6
+echo "stop_us = $&stop_us"
 wrdata step.dat i(vcell) v(evt)
 .endc
 .end
