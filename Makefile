@@ -26,6 +26,8 @@ BENCH ?= fullscale
 CROSSINGS := fs_cold_3v0 ff_hot_3v0 ss_hot_3v0 ff_cold_3v6 ff_res_high ss_res_low
 CROSSING_BENCHES := blk_ls_up blk_guard blk_idac blk_ota blk_pass blk_rnet fullscale replica enable loop
 CORNER ?= tt
+# cores for `make signoff`, from the machine
+NPROC ?= $(shell nproc)
 PLOT_BENCHES := plot_codes plot_vcell plot_linereg plot_enable plot_loop plot_replica
 SYSTEM_DAT := build/main/system/spec/system/tt/system.dat
 
@@ -58,12 +60,13 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # The configurations run side by side; each log is printed whole when its run ends, and any run
-# that fails fails the target. charger.toml asks for all eight cores: the other two end after
-# about 25 minutes, and its whole-circuit runs come last.
+# that fails fails the target. charger.toml asks for every core, charger_own.toml for three in
+# eight (at least one) and core.toml for one: the smaller two end first, and charger.toml's
+# whole-circuit runs come last.
 signoff: build/seq/test_seq.spice $(CORE_GROUPED)
 	@mkdir -p build/ci
 	@for c in $(CONFIGS); do n=$$(basename $$c .toml); \
-	  case $$n in charger) j=8 ;; charger_own) j=3 ;; *) j=1 ;; esac; \
+	  case $$n in charger) j=$(NPROC) ;; charger_own) j=$$(( $(NPROC) * 3 / 8 > 1 ? $(NPROC) * 3 / 8 : 1 )) ;; *) j=1 ;; esac; \
 	  echo "== signoff run $$c on $$j cores (log build/ci/$$n.log)"; \
 	  ( $(SIGNOFF) run $$c -j $$j > build/ci/$$n.log 2>&1; echo $$? > build/ci/$$n.rc ) & \
 	  done; wait; status=0; for c in $(CONFIGS); do n=$$(basename $$c .toml); \
