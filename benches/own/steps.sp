@@ -1,6 +1,7 @@
 steps: code, supply and cell steps while charging
 * step at 5 us: 1 code 15 -> 0, 2 code 0 -> 15, 3 supply 3.0 -> 3.6 V, 4 supply 3.6 -> 3.0 V,
 * 5 cell 0 -> 1.2 V, 6 cell 1.2 -> 0 V; supply and cell steps take 1 us
+* Not earlier than 5 us: the first microseconds of a transient still move the operating point.
 .param step=1
 .param code_a = {step == 1 ? 15 : step == 2 ? 0 : 15}
 .param code_b = {step == 1 ? 0 : step == 2 ? 15 : 15}
