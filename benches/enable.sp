@@ -11,9 +11,9 @@ XDUT vdd 0 vdd18 bat test iref c0 c1 c2 c3 enx rsel charger_analog
 .control
 save i(vcell) v(enx)
 * The operating point is the disabled charger settled, but the first microseconds of a transient
-* still move it: an edge at 2 us read settling 0.07 us shorter than at 5 or 10 us. 40 us after
+* still move it: an edge at 2 us read settling 0.07 us shorter than at 5 or 10 us. 30 us after
 * the edge the current is within 0.01 % of its value 70 us after it.
-let stop = 45u
+let stop = 35u
 tran 20n $&stop
 * settle_us and overshoot_pct: tools/measure.py enable, which fails a record short of stop_us
 let stop_us = stop*1e6
