@@ -11,11 +11,19 @@ module charger_model #(
     parameter real A0      = 2.0e5,     // dc gain (V/V)
     parameter real VOS     = 0.0,       // input error at the full-scale gate level (V)
     parameter real UGF     = 630.0e3,   // unity-gain frequency into the pass gate (Hz)
-    parameter real ISLEW   = 40.0e-6,   // output current at a large error, pulling the gate down (A)
+    parameter real ISLEW   = 40.0e-6,   // output current at the error ESLEW, pulling the gate down (A)
+    parameter real ESLEW   = 0.2,       // input error at which ISLEW is taken (V)
     // turn-on boost
     parameter real IBST    = 100.0e-6,  // boost current on the pass gate (A)
     parameter real IREL    = 0.11e-6,   // detector current at which the boost is released (A)
     parameter real VREL    = 1.2,       // gate swing from the supply at which the detector passes IREL (V)
+    // the same amplifier figures at the lowest codes' bias, and how many codes have it
+    parameter integer LOWCODES = 0,
+    parameter real UGF0    = 630.0e3,
+    parameter real ISLEW0  = 40.0e-6,
+    parameter real IBST0   = 100.0e-6,
+    parameter real IREL0   = 0.11e-6,
+    parameter real VREL0   = 1.2,
     // pass device
     parameter real IQ      = 10.0e-3,   // current at which the pass is linearised (A)
     parameter real GMP     = 19.5e-3,   // pass transconductance at IQ (A/V)
@@ -51,7 +59,7 @@ module charger_model #(
     localparam real PI = 3.141592653589793;
     localparam real DT = STEP_NS * 1.0e-9;
 
-    real iset, vset;
+    real iset, vset, ugf, islew, ibst, irel, vrel;
     real loop_t, ireg, imax, target, gm, k, tau, swing, step, slew;
     logic vdd_good, guard_ok, released;
 
@@ -70,6 +78,13 @@ module charger_model #(
     // set point
     assign iset = (code + 1) * IU;
     assign vset = iset * RSET;
+
+    // amplifier bias: the lowest codes have their own
+    assign ugf = (code < LOWCODES) ? UGF0 : UGF;
+    assign islew = (code < LOWCODES) ? ISLEW0 : ISLEW;
+    assign ibst = (code < LOWCODES) ? IBST0 : IBST;
+    assign irel = (code < LOWCODES) ? IREL0 : IREL;
+    assign vrel = (code < LOWCODES) ? VREL0 : VREL;
 
     // guard, sampled every step: lockout with hysteresis, logic supply, reference
     assign enh = en && guard_ok;
@@ -95,22 +110,23 @@ module charger_model #(
             swing = 0.0;
             released = 1'b0;
         end else if (!released) begin
-            // turn-on boost: the gate falls at IBST / CPG and the pass conducts little until
-            // the detector finger passes IREL, which releases the boost
-            swing = swing + IBST * DT / CPG;
-            if (swing >= VREL) begin
-                ichg = NDET * IREL;
+            // turn-on boost: the gate falls at ibst / CPG, helped by the amplifier's slew path,
+            // which the whole set voltage drives (in proportion up to ESLEW), and the pass
+            // conducts little until the detector finger passes irel, which releases the boost
+            swing = swing + (ibst + islew * ((vset < ESLEW) ? vset / ESLEW : 1.0)) * DT / CPG;
+            if (swing >= vrel) begin
+                ichg = NDET * irel;
                 released = 1'b1;
             end
         end else begin
             // regulation: first-order at the loop's unity-gain frequency, the amplifier's UGF
             // into the gate times the degenerated pass's gain gm Rs / (1 + gm Rs), gm as sqrt(I);
-            // large errors slew the gate at ISLEW / CPG
-            gm = GMP * $sqrt(((ichg > NDET * IREL) ? ichg : NDET * IREL) / IQ);
+            // large errors slew the gate at islew / CPG
+            gm = GMP * $sqrt(((ichg > NDET * irel) ? ichg : NDET * irel) / IQ);
             k = gm * RSENSE / (1.0 + gm * RSENSE);
-            tau = 1.0 / (2.0 * PI * UGF * k);
+            tau = 1.0 / (2.0 * PI * ugf * k);
             step = (target - ichg) * (1.0 - $exp(-DT / tau));
-            slew = gm / (1.0 + gm * RSENSE) * ISLEW / CPG * DT;
+            slew = gm / (1.0 + gm * RSENSE) * islew / CPG * DT;
             if (step > slew) step = slew;
             ichg = ichg + step;
         end

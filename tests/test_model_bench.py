@@ -99,6 +99,10 @@ def test_boost_current_and_release_level():
     # the amplifier's own output current drops out
     ibst, irel = mb.boost(idet, [-p + 2e-6 for p in pull])
     assert ibst == pytest.approx(100e-6) and irel == pytest.approx(0.25e-6)
+    # a boost that starts slowly is read from its peak
+    slow = [p * min(1.0, x / 0.05e-6) for p, x in zip(pull, idet)]
+    ibst, irel = mb.boost(idet, [-p for p in slow])
+    assert ibst == pytest.approx(100e-6) and irel == pytest.approx(0.25e-6)
     # a boost that pushes the wrong way, or never releases, fails
     with pytest.raises(mb.BenchError):
         mb.boost(idet, pull)
@@ -148,13 +152,15 @@ def test_main_without_corner_environment_fails(monkeypatch):
 DESIGN = dict(VDD=3.3, VDD18=1.8, IU=2.5e-6, RSET=6250.0, RSENSE=25.0, A0=1e4, VOS=0.0,
               UGF=100e3, ISLEW=40e-6, IBST=100e-6, IREL=0.1e-6, VREL=1.0, IQ=10e-3, GMP=25e-3,
               CPG=100e-12, VHEAD=0.5, NREP=1000.0, NDET=1000.0, VDD_ON=2.46, VDD_OFF=2.19,
-              VDD18_OK=1.35)
+              VDD18_OK=1.35, LOWCODES=0, UGF0=100e3, ISLEW0=40e-6, IBST0=100e-6, IREL0=0.1e-6,
+              VREL0=1.0, ESLEW=0.2)
 
 
 def model_run(tmp_path, top, plusargs=("+curve=charge.dat",), **over):
     p = dict(DESIGN, **over)
-    (tmp_path / "params.svh").write_text(
-        "".join(f"localparam real P_{k} = {v!r};\n" for k, v in p.items()))
+    (tmp_path / "params.svh").write_text("".join(
+        f"localparam {'integer' if isinstance(v, int) else 'real'} P_{k} = {v!r};\n"
+        for k, v in p.items()))
     return mb.icarus(top, str(tmp_path), list(plusargs))
 
 
@@ -193,11 +199,37 @@ def test_model_enable_dead_time_and_loop(tmp_path):
     final = loop_current_ma(15.625e-3, gmp=1000.0)
     tau = 1 / (2 * math.pi * 100e3)
     want = 1e-6 + tau * math.log((final - 0.1) / (0.01 * final))
-    assert model_settle(tmp_path, 0, GMP=1000.0) == pytest.approx(want, rel=0.02)
+    # (a slew current of 1 A read at a 1e9 V error: no slew limit, nothing added to the boost)
+    free = dict(GMP=1000.0, ISLEW=1.0, ISLEW0=1.0, ESLEW=1e9)
+    assert model_settle(tmp_path, 0, **free) == pytest.approx(want, rel=0.02)
     # half the boost current doubles the dead time
-    assert model_settle(tmp_path, 0, GMP=1000.0, IBST=50e-6) == pytest.approx(want + 1e-6, rel=0.02)
+    assert model_settle(tmp_path, 0, IBST=50e-6, **free) == pytest.approx(want + 1e-6, rel=0.02)
+    # the slew path at full set voltage adds its current to the boost: 100 + 100 uA halves it
+    assert model_settle(tmp_path, 0, GMP=1000.0, ISLEW=100e-6, ESLEW=15.625e-3) == pytest.approx(
+        want - 0.5e-6, rel=0.02)
     # the real pass's lower gm at low current slows code 0
     assert model_settle(tmp_path, 0) > 3 * want
+
+
+def test_model_low_codes_take_their_own_bias(tmp_path):
+    # code 0 with its own amplifier figures: twice the UGF settles the loop part twice as fast
+    free = dict(GMP=1000.0, ISLEW=1.0, ISLEW0=1.0, ESLEW=1e9)
+    base = model_settle(tmp_path, 0, **free)
+    fast = model_settle(tmp_path, 0, LOWCODES=1, UGF0=200e3, **free)
+    assert fast - 1e-6 == pytest.approx((base - 1e-6) / 2, rel=0.03)
+    # code 15 is not among them
+    assert model_settle(tmp_path, 15, LOWCODES=1, UGF0=200e3) == pytest.approx(
+        model_settle(tmp_path, 15), rel=1e-6)
+
+
+def test_low_codes_counted_from_code_0():
+    assert mb.low_codes([20e-6, 20.5e-6] + [10e-6] * 14) == 2
+    assert mb.low_codes([10e-6] * 16) == 16
+    assert mb.low_codes([10e-6] + [20e-6] * 15) == 1
+    with pytest.raises(mb.BenchError):
+        mb.low_codes([10e-6] * 15)
+    with pytest.raises(mb.BenchError):
+        mb.low_codes([0.0] * 16)
 
 
 def test_model_enable_slews_at_full_scale(tmp_path):

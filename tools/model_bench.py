@@ -85,6 +85,16 @@ def slope_at(xs, ys, x0):
     raise BenchError(f"{x0:g} lies outside the curve")
 
 
+def low_codes(bias):
+    """How many codes from code 0 up share code 0's amplifier bias (within 10 %)."""
+    if len(bias) != NCODES or not all(b > 0 for b in bias):
+        raise BenchError(f"the amplifier's bias is not positive at every code: {bias}")
+    n = 0
+    while n < NCODES and abs(bias[n] - bias[0]) <= 0.1 * bias[0]:
+        n += 1
+    return n
+
+
 def unit_current(currents):
     """DAC unit by least squares through zero: I(n) = (n + 1) x Iu."""
     if len(currents) != NCODES:
@@ -99,15 +109,31 @@ def unit_current(currents):
 
 def boost(idet, iout):
     """Boost current (A, pulling the gate down) and the detector current that releases it (A,
-    where the boost has fallen to half), from the output current against the detector current.
-    """
+    where the boost has fallen to half of its largest value), from the output current against
+    the detector current. The boost may take a little while to start."""
     if len(idet) < 3 or len(idet) != len(iout):
         raise BenchError("the boost sweep is empty or uneven")
     pull = [-i for i in iout]
-    on, off = pull[0], pull[-1]
-    if not on - off > 0:
+    peak = max(range(len(pull)), key=lambda k: pull[k])
+    on, off = pull[peak], pull[-1]
+    if not on - off > 0 or peak == len(pull) - 1:
         raise BenchError(f"the detector current never releases the boost: {on:g} A to {off:g} A")
-    return on - off, crossing(idet, pull, (on + off) / 2.0)
+    return on - off, crossing(idet[peak:], pull[peak:], (on + off) / 2.0)
+
+
+def ramp(path):
+    """Detector current and output current over the detector ramp of the boost record: from
+    the first sample with a detector current on to the ramp's top, where the record goes on with
+    the slew measurement."""
+    try:
+        _, iout, idet = measure.read_columns(path, 2)
+    except measure.MeasureError as e:
+        raise BenchError(str(e))
+    top = max(idet) if idet else 0.0
+    on = [k for k, i in enumerate(idet) if 0 < i < 0.999 * top]
+    if not on:
+        raise BenchError(f"{path}: the detector current never rises")
+    return [idet[k] for k in on], [iout[k] for k in on]
 
 
 def settle_error_pct(model, transistors):
@@ -204,7 +230,8 @@ def main():
         # DAC
         dac = sim("idac")
         iu = unit_current([need(dac, f"iset_c{n}") for n in range(NCODES)])
-        ibota = need(dac, "ibota")
+        bias = [need(dac, f"ibota_c{n}") for n in range(NCODES)]
+        ibota, lowcodes = bias[-1], low_codes(bias)
         # resistors
         res = sim("rnet")
         rsense, rset, rrep = need(res, "rsense"), need(res, "rset"), need(res, "rrep")
@@ -226,11 +253,16 @@ def main():
         # amplifier: small signal at full scale, then its drive of the gate at turn-on
         ota = sim("ota", vset=vset, ibota=ibota, idet=ifs / 1000.0, vq=pgq, cpg=cpg)
         vos, a0, ugf = need(ota, "vos"), 10 ** (need(ota, "a0_db") / 20.0), need(ota, "ugf")
-        drive = sim("ota_drive", vset=vset / NCODES, ibota=ibota)
-        islew = -need(drive, "islew")
-        ibst, irel = boost(*table(os.path.join(workdir, "ota_boost.dat")))
+        ugf0 = need(sim("ota", vset=vset, ibota=bias[0], idet=ifs / 1000.0, vq=pgq, cpg=cpg), "ugf")
         pgd, idt = table(os.path.join(workdir, "pass_det.dat"))
-        vrel = vdd - crossing(pgd, idt, irel)
+        drive = {}
+        for name, ib in (("fs", ibota), ("low", bias[0])):
+            islew_b = -need(sim("ota_drive", vset=vset / NCODES, ibota=ib, eslew=vset, vq=pgq),
+                            "islew")
+            ibst_b, irel_b = boost(*ramp(os.path.join(workdir, "ota_boost.dat")))
+            drive[name] = (islew_b, ibst_b, irel_b, vdd - crossing(pgd, idt, irel_b))
+        islew, ibst, irel, vrel = drive["fs"]
+        islew0, ibst0, irel0, vrel0 = drive["low"]
         # guard levels, from the guard's own bench
         guard = spice("guard", {}, workdir, header, netlist, init=startup,
                       source=os.path.join(ROOT, "benches", "blocks", "guard.sp"))
@@ -239,11 +271,13 @@ def main():
         params = dict(VDD=vdd, VDD18=vdd18, IU=iu, RSET=rset, RSENSE=rsense, A0=a0, VOS=vos,
                       UGF=ugf, ISLEW=islew, IBST=ibst, IREL=irel, VREL=vrel, IQ=ifs, GMP=gmp,
                       CPG=cpg, VHEAD=vhead, NREP=nrep, NDET=ndet, VDD_ON=vdd_on,
-                      VDD_OFF=vdd_off, VDD18_OK=vdd18_ok)
+                      VDD_OFF=vdd_off, VDD18_OK=vdd18_ok, LOWCODES=lowcodes, UGF0=ugf0,
+                      ISLEW0=islew0, IBST0=ibst0, IREL0=irel0, VREL0=vrel0, ESLEW=vset)
         with open(os.path.join(workdir, "params.svh"), "w") as f:
             f.write("// Model parameters, written by tools/model_bench.py from block simulations\n")
             for k, v in params.items():
-                f.write(f"localparam real P_{k} = {v:.10g};\n")
+                kind = "integer" if isinstance(v, int) else "real"
+                f.write(f"localparam {kind} P_{k} = {v:.10g};\n")
         # the model, then the transistors at the same corner
         mod = icarus("tb_fullscale", workdir)
         model = [need(mod, f"model_ichg_ma_{v}") * 1e-3 for v in VBATS]
@@ -270,6 +304,10 @@ def main():
     print(f"a0_db = {20 * math.log10(a0):.3f}")
     print(f"vos_mv = {vos * 1e3:.6f}")
     print(f"ugf_khz = {ugf * 1e-3:.3f}")
+    print(f"low_codes = {lowcodes}")
+    print(f"ugf0_khz = {ugf0 * 1e-3:.3f}")
+    print(f"ibst0_ua = {ibst0 * 1e6:.3f}")
+    print(f"irel0_ua = {irel0 * 1e6:.4f}")
     print(f"islew_ua = {islew * 1e6:.3f}")
     print(f"ibst_ua = {ibst * 1e6:.3f}")
     print(f"irel_ua = {irel * 1e6:.4f}")

@@ -38,10 +38,10 @@ while k < 16
   reset
   op
   let iset = -i(vset)
+  let ibota = -i(vib)
   echo "iset_c$&k = $&iset"
+  echo "ibota_c$&k = $&ibota"
   let k = k + 1
 end
-let ibota = -i(vib)
-echo "ibota = $&ibota"
 .endc
 .end

@@ -1,23 +1,23 @@
 model: error amplifier's drive of the pass gate
 * OUT is held near the gate level at which the pass starts to conduct, the inputs at code 0's
-* level. The boost is read as the output current against the detector current, with no input
-* error; the slew current with a 0.2 V error and the boost released.
+* level with no error. The amplifier is enabled at 1 us and the detector current ramps from 0 to
+* 0.5 uA over 2-52 us, so the boost is read as it runs at turn-on, its release latch included.
+* Then, the boost released and OUT at the full-scale gate level {vq}, an input error of {eslew}
+* (the full-scale set voltage, the largest error at turn-on) gives the slew current.
 VDD vdd 0 {vdd}
-VENH enh 0 {vdd}
-VENHB enhb 0 0
+VENH enh 0 PWL(0 0 1u 0 1.01u {vdd})
+VENHB enhb 0 PWL(0 {vdd} 1u {vdd} 1.01u 0)
 IIB ib 0 {ibota}
-IDET vdd det 0
+IDET vdd detm PWL(0 0 2u 0 52u 0.5u)
+VDETM detm det 0
 VINP inp 0 {vdd - vset}
-VERR inn inp 0
-VOUT out 0 {vdd - 1.2}
+VERR inn inp PWL(0 0 53u 0 53.1u {eslew})
+VOUT out 0 PWL(0 {vdd - 1.2} 52.5u {vdd - 1.2} 52.6u {vq})
 XA inp inn out det ib enh enhb vdd vdd 0 ota
 .control
-dc idet 0 0.5u 10n
-wrdata ota_boost.dat i(vout)
-alter idet dc = 0.5u
-alter verr dc = 0.2
-op
-let islew = i(vout)
+tran 10n 60u
+wrdata ota_boost.dat i(vout) i(vdetm)
+meas tran islew find i(vout) at=60u
 echo "islew = $&islew"
 .endc
 .end
