@@ -63,16 +63,24 @@ XMDB DET pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 ad=0.6 as=0.6 pd=3.2 p
 XMDD DET DET VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=1 nf=4 ad=1.5 as=1.5 pd=8 ps=8
 
 * boost release comparator
-* x4 against 0.45 uA: the boost ends when the finger passes ~0.1 uA, a sixth of code 0's.
-* The low threshold leaves room for the delay that the drawn comparator's wiring adds.
-XMDM dx DET VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=16 L=1 nf=16 ad=5.1 as=5.1 pd=27.2 ps=27.2
+* x3 against 0.45 uA: trips when the finger passes ~0.15 uA, near where the boost's taper ends,
+* so neither an early nor a late trip moves the charge current past the taper's end.
+XMDM dx DET VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=12 L=1 nf=12 ad=3.9 as=3.9 pd=20.8 ps=20.8
 XMDP dx pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=3.5 L=4 ad=2.1 as=2.1 pd=8.2 ps=8.2
 XMSX dx ENH VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
 * strong P, weak N: trips early on dx's fall
 XMX1N dxb dx VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=2 ad=0.6 as=0.6 pd=3.2 ps=3.2
 XMX1P dxb dx VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=2.4 as=2.4 pd=9.2 ps=9.2
-XMX2N bst dxb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
-XMX2P bst dxb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
+
+* release latch
+* arm is set while disabled and cleared by the comparator's first trip; the long-L inverter
+* only holds it, so the set and clear devices overpower it.
+XMLS arm ENH VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
+XMLC arm dxb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
+XMLAN armb arm VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
+XMLAP armb arm VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
+XMLBN arm armb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=4 ad=0.6 as=0.6 pd=3.2 ps=3.2
+XMLBP arm armb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=4 ad=0.6 as=0.6 pd=3.2 ps=3.2
 
 * gate drive clamp
 * The finger's current / 8 against 3 uA: above ~24 uA (about 2.4 x full scale) the excess,
@@ -86,7 +94,14 @@ XMCP up cy VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=256 L=1 nf=16 ad=81.6 as=81.6 
 XMSY cy ENH VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
 
 * turn-on boost
-XMB1 nb1 bst nb2 VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 ad=6 as=6 pd=21.2 ps=21.2
+* The boost's gate bg is a diode fed by 2.5 uA less six times the detector finger's current: the
+* boost runs at its source's 100 uA, then tapers to nothing as the charge current nears 0.42 mA,
+* below every code's target, whatever the comparator's delay.
+XMBI bgs pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=4 ad=6 as=6 pd=21.2 ps=21.2
+XMBE bg armb bgs VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
+XMBD bg bg VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=2 ad=0.6 as=0.6 pd=3.2 ps=3.2
+XMBT bg DET VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=24 L=1 nf=24 ad=7.5 as=7.5 pd=40 ps=40
+XMB1 nb1 bg nb2 VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 ad=6 as=6 pd=21.2 ps=21.2
 XMB2 OUT ENH nb1 VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 ad=6 as=6 pd=21.2 ps=21.2
 * 80 NMOS units, 100 uA
 XMBS nb2 vnb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=160 L=8 nf=80 ad=48.6 as=48.6 pd=210.6 ps=210.6
