@@ -76,7 +76,7 @@ XMX1P dxb dx VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=2.4 as=2.4 pd=9.2
 * arm is set while disabled and cleared by the comparator's first trip; the long-L inverter
 * only holds it, so the set and clear devices overpower it.
 XMLS arm ENH VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
-XMLC arm dxb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
+XMLC arm dxb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
 XMLAN armb arm VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
 XMLAP armb arm VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
 XMLBN arm armb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=4 ad=0.6 as=0.6 pd=3.2 ps=3.2

@@ -53,13 +53,18 @@ DEVICES = {
     # ota: boost release detector
     "MDB": ("p", "DET", "pb", "VDD", "VDD", 1, 20, 1),
     "MDD": ("n", "DET", "DET", "VSS", "VSS", 4, 1, 4),
-    "MDM": ("n", "dx", "DET", "VSS", "VSS", 16, 1, 16),
+    "MDM": ("n", "dx", "DET", "VSS", "VSS", 12, 1, 12),
     "MDP": ("p", "dx", "pb", "VDD", "VDD", 3.5, 4, 1),
     "MSX": ("p", "dx", "ENH", "VDD", "VDD", 1, 0.5, 1),
     "MX1N": ("n", "dxb", "dx", "VSS", "VSS", 1, 2, 1),
     "MX1P": ("p", "dxb", "dx", "VDD", "VDD", 4, 0.5, 1),
-    "MX2N": ("n", "bst", "dxb", "VSS", "VSS", 1, 0.5, 1),
-    "MX2P": ("p", "bst", "dxb", "VDD", "VDD", 2, 0.5, 1),
+    # ota: release latch
+    "MLS": ("p", "arm", "ENH", "VDD", "VDD", 1, 0.5, 1),
+    "MLC": ("n", "arm", "dxb", "VSS", "VSS", 1, 0.5, 1),
+    "MLAN": ("n", "armb", "arm", "VSS", "VSS", 1, 0.5, 1),
+    "MLAP": ("p", "armb", "arm", "VDD", "VDD", 2, 0.5, 1),
+    "MLBN": ("n", "arm", "armb", "VSS", "VSS", 1, 4, 1),
+    "MLBP": ("p", "arm", "armb", "VDD", "VDD", 1, 4, 1),
     # ota: gate-drive clamp on the detector finger
     "MCM": ("n", "cy", "DET", "VSS", "VSS", 1, 2, 1),
     "MCR": ("p", "cy", "pb", "VDD", "VDD", 24, 4, 2),
@@ -67,7 +72,11 @@ DEVICES = {
     "MCP": ("p", "up", "cy", "VDD", "VDD", 256, 1, 16),
     "MSY": ("p", "cy", "ENH", "VDD", "VDD", 1, 0.5, 1),
     # ota: turn-on boost
-    "MB1": ("n", "nb1", "bst", "nb2", "VSS", 10, 0.5, 1),
+    "MBI": ("p", "bgs", "pb", "VDD", "VDD", 10, 4, 1),
+    "MBE": ("p", "bg", "armb", "bgs", "VDD", 2, 0.5, 1),
+    "MBD": ("n", "bg", "bg", "VSS", "VSS", 1, 2, 1),
+    "MBT": ("n", "bg", "DET", "VSS", "VSS", 24, 1, 24),
+    "MB1": ("n", "nb1", "bg", "nb2", "VSS", 10, 0.5, 1),
     "MB2": ("n", "OTAOUT", "ENH", "nb1", "VSS", 10, 0.5, 1),
     "MBS": ("n", "nb2", "vnb", "VSS", "VSS", 160, 8, 80),
     "MBP": ("p", "nb1", "ENH", "VDD", "VDD", 1, 0.5, 1),
@@ -142,21 +151,27 @@ ROWS = [
     ("w", ["MIVP", "MVDP"]),
 ]
 
-# The boost release detector and the gate-drive clamp sit in an island inside the pass array,
-# next to the detector finger, so that DET, cy and the comparator's nodes stay short
+# The boost release detector, its latch, the boost's taper and the gate-drive clamp sit in an
+# island inside the pass array, next to the detector finger, so that DET, cy, bg and the
+# comparator's nodes stay short
 ISLAND = [
     ("n", ["MSD"]),
-    ("n", _times("MDM", 8) + _times("MDD", 4) + _times("MDM", 8)),
-    ("n", ["MX1N", "MCM"]),
-    ("n", ["MX2N"]),
+    ("n", _times("MDM", 6) + _times("MDD", 4) + _times("MDM", 6)),
+    ("n", ["MX1N", "MCM", "MBD"]),
+    ("n", ["MLAN", "MLC"]),
+    # the pre-bias row sits under the replica row's DET bar, which needs a free riser slot
     ("p", ["MDB"]),
+    ("n", _times("MBT", 24)),
+    ("n", ["MLBN"]),
     ("p", ["MDP"]),
     ("p", _times("MCR", 2)),
-    ("p", ["MSX", "MSY"]),
+    ("p", ["MSX", "MSY", "MLS"]),
     ("p", ["MCY"]),
     ("p", _times("MCP", 16)),
     ("p", ["MX1P"]),
-    ("p", ["MX2P"]),
+    ("p", ["MLAP", "MBE"]),
+    ("p", ["MBI"]),
+    ("p", ["MLBP"]),
 ]
 # nets whose bars are drawn short and farthest from the diffusion
 SENSITIVE = ("DET", "cy")
