@@ -63,9 +63,9 @@ XMDB DET pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 ad=0.6 as=0.6 pd=3.2 p
 XMDD DET DET VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=1 nf=4 ad=1.5 as=1.5 pd=8 ps=8
 
 * boost release comparator
-* x3 against 0.45 uA: trips when the finger passes ~0.15 uA, near where the boost's taper ends,
-* so neither an early nor a late trip moves the charge current past the taper's end.
-XMDM dx DET VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=12 L=1 nf=12 ad=3.9 as=3.9 pd=20.8 ps=20.8
+* x4 against 0.45 uA: trips when the finger passes ~0.1 uA, below where the boost's taper ends,
+* so the trip's delay only decides how much of the taper is used.
+XMDM dx DET VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=16 L=1 nf=16 ad=5.1 as=5.1 pd=27.2 ps=27.2
 XMDP dx pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=3.5 L=4 ad=2.1 as=2.1 pd=8.2 ps=8.2
 XMSX dx ENH VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
 * strong P, weak N: trips early on dx's fall
@@ -94,15 +94,19 @@ XMCP up cy VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=256 L=1 nf=16 ad=81.6 as=81.6 
 XMSY cy ENH VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
 
 * turn-on boost
-* The boost's gate bg is a diode fed by 2.5 uA less six times the detector finger's current: the
-* boost runs at its source's 100 uA, then tapers to nothing as the charge current nears 0.42 mA,
-* below every code's target, whatever the comparator's delay.
+* The taper's gate bg is a diode fed by 1.25 uA less eight times the detector finger's current:
+* the boost tapers to nothing as the charge current nears 0.16 mA (0.31 mA at codes 0 and 1,
+* where the bias is doubled), below every code's target, whatever the comparator's delay. MB1
+* ends it at the latch's trip, and MBK then holds bg down against the trip edges' coupling.
 XMBI bgs pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=4 ad=6 as=6 pd=21.2 ps=21.2
 XMBE bg armb bgs VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
 XMBD bg bg VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=2 ad=0.6 as=0.6 pd=3.2 ps=3.2
-XMBT bg DET VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=24 L=1 nf=24 ad=7.5 as=7.5 pd=40 ps=40
-XMB1 nb1 bg nb2 VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 ad=6 as=6 pd=21.2 ps=21.2
+XMBT bg DET VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=32 L=1 nf=32 ad=9.9 as=9.9 pd=52.8 ps=52.8
+XMBK bg armb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
 XMB2 OUT ENH nb1 VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 ad=6 as=6 pd=21.2 ps=21.2
+XMB1 nb1 arm nbg VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 ad=6 as=6 pd=21.2 ps=21.2
+* beside the taper's diode, so that bg stays short
+XMBG nbg bg nb2 VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 ad=6 as=6 pd=21.2 ps=21.2
 * 80 NMOS units, 100 uA
 XMBS nb2 vnb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=160 L=8 nf=80 ad=48.6 as=48.6 pd=210.6 ps=210.6
 * holds the boost path at VDD while disabled, so MB2 takes no charge from PG at the enable edge
