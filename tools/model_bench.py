@@ -171,10 +171,10 @@ def worst_error_pct(model, transistors):
 
 # runs
 
-def spice(name, params, workdir, header, netlist, source=None, init=None):
-    """Run a deck (model/decks/NAME.sp unless source names one) with the corner's header, the
-    netlist and parameters, under the start-up file in init (default: the bench's own)."""
-    with open(source or os.path.join(DECKS, name + ".sp")) as f:
+def spice(name, params, workdir, header, netlist, init=None):
+    """Run model/decks/NAME.sp with the corner's header, the netlist and parameters, under the
+    start-up file in init (default: the bench's own)."""
+    with open(os.path.join(DECKS, name + ".sp")) as f:
         title, body = f.read().split("\n", 1)
     deck = [title, f".include {header}", f".include {netlist}"]
     deck += [f".param {k}={v:.10g}" for k, v in params.items()]
@@ -263,9 +263,8 @@ def main():
             drive[name] = (islew_b, ibst_b, irel_b, vdd - crossing(pgd, idt, irel_b))
         islew, ibst, irel, vrel = drive["fs"]
         islew0, ibst0, irel0, vrel0 = drive["low"]
-        # guard levels, from the guard's own bench
-        guard = spice("guard", {}, workdir, header, netlist, init=startup,
-                      source=os.path.join(ROOT, "benches", "blocks", "guard.sp"))
+        # guard levels, on the guard bench's ramps
+        guard = sim("guard")
         vdd_on, vdd_off = need(guard, "uvlo_release_v"), need(guard, "uvlo_trip_v")
         vdd18_ok = need(guard, "vdd18_trip_v")
         params = dict(VDD=vdd, VDD18=vdd18, IU=iu, RSET=rset, RSENSE=rsense, A0=a0, VOS=vos,
