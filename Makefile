@@ -110,7 +110,7 @@ clean:
 
 # Design attempts at an unmet own row, each a patch applied to a copy; the records are what the
 # row's out_of_reach names.
-RAMP_ATTEMPTS := well_switch_8x slow_enable_edge both
+RAMP_ATTEMPTS := well_switch_32x slow_enable_edge both
 attempts:
 	@for a in $(RAMP_ATTEMPTS); do sh tools/attempt.sh signoff/attempts/ramp_discharge/$$a.patch \
 	  signoff/attempts/ramp_discharge/$$a.txt signoff/charger_own.toml power_ramp --corner tt \
