@@ -3,8 +3,9 @@ Design review
 
 This is the charger's review table. Each row is a case in which the design, as planned or as
 first built, failed or could fail, with its severity, the fix, the test or run that covers it and
-its state now. The cases come from three readings of the plan (D1-D9, S1 and P1-P6) and from the
-runs of the first cut outside CI (R1-R11). States name the run that shows them; "schematic" and
+its state now. The cases come from three readings of the plan (D1-D9, S1 and P1-P6), from the
+runs of the first cut outside CI (R1-R11), from building the model, sequencer bench and flow
+(M1-M6) and from the runs of the second landing outside CI (W1-W11). States name the run that shows them; "schematic" and
 "extracted" say which netlist was simulated.
 
 Plan, first reading
@@ -312,7 +313,104 @@ Third stage: model, sequencer bench, flow
    * - M6
      - Magic's full DRC on the flow's GDS reports 28 licon.8a errors.
      - medium
-     - Not traced.
-     - No row; the block's layout is not signed off here.
-     - Open.
+     - All 28 lie in the flow platform's copy of sky130_fd_sc_hd__clkdlybuf4s15_1 (the kit's own
+       copy of the cell has none); flow/config.mk keeps that cell out.
+     - A run of Magic's full DRC on build/flow's 6_final.gds (no row; the block's layout is not
+       signed off here).
+     - Fixed: 0 errors (`make flow`, then Magic, 2026-12-23); hold slack 0.1046 ns.
+
+Second landing, runs outside CI
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 7 25 25 15
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - state
+   * - W1
+     - The set and replica chains' links (single vias and thin risers, ~40 ohm each) were in no
+       run; with them full scale read 10.60 mA at tt.
+     - high
+     - Via-rich met3 links marked as the kit's metal resistors (in the extraction and LVS); the
+       rest of the wiring estimated from the drawn shapes by tools/wiring_estimate.py.
+     - `make layout` prints the link sums; rows fs_current and replica on the extracted core;
+       `make wiring-doubled` at tt and ss_cold.
+     - Met: Rset's links 0.069 %, Rrep's 0.072 % of their chains at the kit's high values; the
+       doubled run moves full scale 0.022 % and the replica 0.38 point (doc/design-notes.md).
+       The estimated part inside the core (0.045 % of Rset) is printed, not simulated.
+   * - W2
+     - The pass rows' source bars (~0.8 ohm, fed at one end) degenerated the pass and not the
+       replica, in no run.
+     - high
+     - A met4 PS sheet feeds every row's source bar every 30 um.
+     - Row replica (16 samples, four corners); `make wiring-doubled`.
+     - Met: replica error at code 15 +0.12 % at tt (was +1.82 %).
+   * - W3
+     - The model's agreement could not fail: its full scale holds by construction, and its
+       transistor reference missed the configurations' operating-point transient.
+     - high
+     - The model compared at code 0 and on the enable settling; boost, slew, ratios and guard
+       levels from block simulations; whole-charger decks under the configuration's start-up file.
+     - Own rows model_code0 (+-2 %) and model_settle (+-30 %), four corners; tests/test_model_bench.py.
+     - model_code0 met; model_settle not met (44 % at code 15, tt), listed in signoff/pending.
+   * - W4
+     - Hand wiring differed between files and the datasheet.
+     - medium
+     - One generated wiring file, build/extracted/wiring.spice, included everywhere.
+     - `make layout`; every bench that includes charger_analog or core_dc.
+     - Done.
+   * - W5
+     - 50 mV of supply ripple gave 12.8 % peak-to-peak at code 0 and 1 MHz (1.9 % at code 15).
+     - medium
+     - The supply-side well switch eight times wider (VW follows the ripple); 29 pF from SET to
+       VDD (Rset's corner well below 1 MHz).
+     - Own rows ripple_code0, ripple_code15, ripple_average (tt, ss_cold).
+     - Met in design runs: 4.1 % at code 0, 0.61 % at code 15 (ss_cold, extracted).
+   * - W6
+     - Every disable pushed +48..+54 % of code 0's current into the cell for ~11 ns.
+     - low
+     - Weak gate pull-ups: the pass's channel charge no longer leaves fast through its drain.
+     - Own row disable_overshoot (codes 0 and 15, ss_cold and ff_hot); own row lost_off.
+     - Met in design runs: +4.8..+5.6 %; lost_off 2.7-3.8 us.
+   * - W7
+     - A measurement read an enable record cut short as settled.
+     - medium
+     - Record benches print their stop time; measure.py fails a shorter record.
+     - tests/test_measure.py (enable, step and system records cut short; missing and garbled stop).
+     - Fixed (pytest in CI).
+   * - W8
+     - Documents: stale curves and figures, no ratings or operating conditions, no disabled
+       current, area or list of what remains to be drawn; ramp_discharge called out of reach
+       without records; the licon.8a errors in no list.
+     - low
+     - Datasheet sections added; ramp_discharge carries three attempt records; M6 traced.
+     - doc/datasheet.md; signoff/attempts/ramp_discharge; M6.
+     - Done in part: the datasheet's curves were not regenerated in this landing.
+   * - W9
+     - `make` was silent for minutes and hid a failing log.
+     - low
+     - A line before each step with its runs and time, the failing log's tail, a verdict.
+     - The Makefile's main target.
+     - Done.
+   * - W10
+     - Overshoot after enable at sf_cold, code 0: up to 15.8 % in a few draws, a race between the
+       boost's slew and its release.
+     - high
+     - The boost tapers with the detector current and ends by itself below every code's target;
+       its release is latched.
+     - Locked rows settle and overshoot; own row enable_overshoot_draws (64 draws, sf_cold, codes
+       0 and 1, at most 5 %); 200-draw runs at sf_cold and ss_cold.
+     - Met: no draw above 0.03 % in 800 (doc/design-notes.md).
+   * - W11
+     - Code-0 settling had 0.06 us left at slow process, 85 C, 3.0 V, low-value resistors.
+     - medium
+     - Twice the amplifier's bias at codes 0 and 1.
+     - Corner ss_hot_res_low with own rows settle_slow_loop, step_settle_slow_loop,
+       step_overshoot_slow_loop (16 samples).
+     - Met: settle 8.8-9.8 us, step 15 -> 0 10.4-10.9 us.
 

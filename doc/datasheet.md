@@ -61,6 +61,30 @@ voltage whatever the cell and the tester do. The core (amplifier, resistor array
 | RST_N | input | 1.8 V logic | active-low reset of the sequencer |
 | DONE | output | 1.8 V logic | test sequence finished |
 
+## Absolute maximum ratings
+
+These are the ratings of the kit's devices that the pins reach, not figures simulated here. No run
+goes beyond the recommended operating conditions below.
+
+| quantity | min | max | unit | set by |
+|---|---|---|---|---|
+| VDD, BAT, TEST to VSS | -0.3 | 5.0 | V | g5v0d10v5 gate oxide (5 V devices) |
+| VDD18 to VSS | -0.3 | 1.98 | V | sky130_fd_sc_hd cells (their fast timing corner is 1.95 V) |
+| CODE[3:0], EN, TM, CLK, RST_N | -0.3 | VDD18 + 0.3 | V | sky130_fd_sc_hd inputs |
+| IREF current | | 20 | uA | twice the reference; the set current scales with it |
+
+## Recommended operating conditions
+
+| quantity | min | typ | max | unit |
+|---|---|---|---|---|
+| VDD | 3.0 | 3.3 | 3.6 | V |
+| VDD18 | 1.62 | 1.8 | 1.98 | V |
+| IREF | | 10 | | uA |
+| cell voltage at BAT | 0 | 1.2 | VDD - 1.4 | V |
+| TEST in test mode | | 1.0 | | V |
+| CLK in test mode | | 1 | | MHz |
+| temperature | -20 | | 85 | C |
+
 ## Electrical characteristics
 
 Over the four locked corners (tt: 3.3 V, 27 C; ss_cold: 3.0 V, -20 C, resistors high; ff_hot:
@@ -136,7 +160,9 @@ each dwell, with TEST held at 1.0 V: the charge settles into 1 % within 20 us at
 
 TM low clears the test state at once, with or without the clock, and the outputs return to CODE
 and EN straight away; raising TM again restarts at code 0. RST_N low resets the sequencer at
-once; its release takes effect two clock edges later. Outside test mode CODE and EN pass straight
+once; its release takes effect two clock edges later, so with TM already high the sequence shows
+code 0 at the fourth clock edge after RST_N rises (two for the reset's release, two for TM's
+synchroniser). Outside test mode CODE and EN pass straight
 through, with the replica switch open.
 
 ## Power-up and protection
@@ -156,19 +182,39 @@ cell (13-26.5 uA for under a microsecond; a charge of about 10 pC), the displace
 of the pass's gate as it slews at turn-on; no steady path conducts from the cell. This misses
 the project's own 5 uA bound on instantaneous current and is listed as open.
 
+## What the IP does not do
+
+The charger does not end the charge. It holds the coded current for as long as EN is high, and a
+cell that is full keeps receiving it until the cell's voltage reaches the open-cell detector's
+level (VDD - 1.22 V at tt). The chip must end the charge itself, by time, by the cell's voltage or
+by its temperature, and lower EN.
+
+## Power in the pass device
+
+The pass device drops VDD less the cell's voltage and the wiring and sense drops: at full scale,
+VDD 3.6 V and a cell at 0 V it carries 10 mA across about 3.3 V, 33 mW, and about 21 mW with the
+cell at 1.2 V. Spread over the 1000-finger array this is no local hot spot, but place the core away from
+circuits that are sensitive to a few kelvin of gradient.
+
 ## Integration
 
 - Reference: feed IREF with 10 uA from a source that stays within 1 % over temperature; the full
   scale follows it one for one. The IREF pin sits at the reference diode's 1.10-1.18 V.
-- Supplies: VDD carries the charge current. The core's own 10 mA wiring adds about 0.4 ohm from
-  VDD and 0.4 ohm to BAT; keep your routing from the pads within the same budget, so that a cell
-  at 1.2 V keeps the pass's headroom at VDD 3.0 V.
+- Supplies: VDD carries the charge current. The 10 mA path's resistance is estimated from the
+  drawn core by tools/wiring_estimate.py into build/extracted/wiring.spice, which every run
+  includes: at typical 0.05 ohm of PS sheet and 1.03 ohm of drain bars and spine inside the core,
+  plus routes that are not drawn yet and that you must draw to at least the assumed widths: VDD
+  pad to VDDF (met5 20 x 300 um, 0.43 ohm), the SNSF-PS strap (met5 60 um wide, 200 via4 at each
+  end, 0.05 ohm) and the BAT route to its pad (met5 20 x 300 um, 0.43 ohm).
 - VDD18 may come up before or after VDD; the charger stays off until both are good.
 - TEST: hold it at 1.0 V during test mode. Outside test mode the switch is open and the pin may
   float or stay on the tester.
 - Keep TM low in normal use; CLK may then stop.
 - Full scale holds within 0.02 % up to a 1.6 V cell at VDD 3.0 V (tt); above VDD - 1.22 V
   the open-cell detector stops the charge.
+- What remains to be drawn: the blocks outside the core (level shifters, guard, DAC), the set
+  node's 29 pF bypass capacitor (MIM, 120 x 120 um), the sequencer's placement (its routed block
+  comes from `make flow`), and the top-level routes named above.
 
 ## Model
 

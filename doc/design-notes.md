@@ -450,3 +450,91 @@ as a row of its own.
 - Fix: flow/config.mk keeps the cell out (DONT_USE_CELLS). Magic's full DRC on 6_final.gds: 0
   errors; setup slack 497.50 ns, hold slack 0.1046 ns (`make flow`, 2026-12-23).
 
+### Precision wiring of the drawn core
+- What: the set (Rset) and replica (Rrep) chains were linked by single vias and thin risers,
+  about 40 ohm a link, which no run saw because the extraction keeps capacitance only. With the
+  links added by hand to a copy of the extracted netlist full scale read 10.60 mA at tt (limit
+  10.5 mA). Each pass row's met2 source bar, fed at one end, put ~0.8 ohm in series with the pass
+  and none with the replica. The 10 mA path's resistance was typed in by hand, with other values
+  in benches/core_dc.sp than in cells/charger_analog.spice.
+- Fix: every chain link is a via1/via2 array up into a met3 band beyond the unit heads (replica
+  links 5 um wide, set links 20 um), marked as the kit's metal resistor (res_generic_m3, 48 of
+  them), so the extraction and LVS carry them; the Kelvin legs end in via arrays into met3/met4 K
+  and SNSK bars; RS runs in its own 6 um met3 route; a met4 PS sheet feeds every pass row's source
+  bar every 30 um. tools/wiring_estimate.py computes the rest from the drawn shapes with the kit's
+  sheet and via resistances and writes build/extracted/wiring.spice (the 10 mA path as the kit's
+  metal devices, via terms as the kit's via parameters, so each follows the corner), which
+  charger_analog, core_dc and the pass block benches include.
+- Sums printed by `make layout` (2026-12-23): Rset's links 3.76 ohm at typical, 4.34 ohm at the
+  kit's high values (0.069 % of Rset); Rrep's 12.7 and 18.0 ohm (0.072 %); both under 0.1 %.
+- Not in any run: the stubs, vias, K network and RS route inside the core (2.8 ohm on Rset and
+  9.0 ohm on Rrep at typical, 0.045 % and 0.036 %) are estimated and printed only, because
+  signoff refuses a core netlist whose devices differ from the schematic's. The VDD and BAT routes
+  to the pads and the SNSF-PS strap are top-level routes that the estimate assumes (met5 20 x 300
+  um; met5 60 um with 200 via4 at each end); they are not drawn.
+- Check against Magic: its resistance extraction of a test cell with the marked link crashes with
+  signal 11 (as the whole core does); unmarked, unit terminal to terminal reads 3.922 ohm, of
+  which about 0.6 ohm is link wiring against the estimate's 0.31 ohm (Magic seems to take each
+  via array as one contact). If Magic is right the set chain comes to about 0.11 % in the worst
+  case.
+- `make wiring-doubled` (every metal resistor of the extracted core at scale 2, the 10 mA
+  estimate doubled; nominal, 2026-12-23): full scale moved +0.022 % (tt) and +0.020 % (ss_cold),
+  limit 0.2 %; the replica error +0.373 and +0.376 point at code 15, +0.149 and +0.156 at code 0,
+  limit 0.5 point. At a 30 um bottom sense bus the replica moved 0.53 point; the bus is 60 um.
+- Replica error at code 15 fell from +1.82 to +0.12 % (tt, extracted) as the PS spine left the
+  pass's path. Core area 927,410 um2 (1121 x 827 um).
+- Slips on the way: the PS sheet's via stacks shorted replica_out to PS (LVS; fixed by keep-out
+  zones round the risers); via3 outside met3/met4 at the Kelvin bar ends (DRC).
+
+### Overshoot after enable at code 0: the release race
+- What: 2 of 32 draws at sf_cold, code 0, overshot by 15.5-15.8 % on a seed other than CI's; on
+  seed 7, 3 of 32 above 5 % (5.05, 6.64, 7.54 %; extracted).
+- Cause (boost nodes saved for a failing and a passing draw): the current rose from 0.1 to 0.6 mA
+  in ~170 ns while the release comparator's output took 177 ns to fall (4 x the finger's current
+  less 0.45 uA into ~100 fF). The failing draw released at 105 % of its final current, the
+  passing one at 93 %. The cell voltage plays no part.
+- Fix: the boost tapers with the detector current (its gate is a diode fed by 1.25 uA less eight
+  times the finger's current) and ends by itself as the charge nears 0.16 mA, whatever the
+  comparator's delay; the release is latched (set while disabled, cleared by the first trip);
+  the amplifier's bias is doubled at codes 0 and 1 (four more DAC bias units), so the code-0
+  loop has the margin it lost.
+- Attempts on the way: the taper alone slowed code-0 settling to 16.2-16.5 us at the slow-loop
+  crossing; the doubled bias first doubled the boost too, and the current ran past the taper's end
+  (0.49 mA) in the detector's 50 ns lag, so the taper's mirror ratio was lowered; on the extracted
+  core the comparator's and latch's edges coupled into the taper's gate through 147 fF of wire
+  (1 of 16 draws at 1.17 %), so the taper's device moved into the island beside its diode.
+- Runs (extracted, 2026-12-23): 200 draws at sf_cold (seed 11) and ss_cold (seed 12), codes 0 and
+  1, cell 0 V: no overshoot above 0.03 %, settle 4.5-6.4 us. Own row enable_overshoot_draws
+  (64 draws at sf_cold, at most 5 %).
+
+### The slowest code-0 loop
+- What: at slow process, 85 C, 3.0 V and low-value resistors the own step row (code 15 -> 0)
+  settled in 19.94 of 20 us and the code-0 loop's UGF fell to 48 kHz.
+- Fix: the doubled amplifier bias at codes 0 and 1 (above): code-0 UGF 103.8 kHz there
+  (schematic); 16 draws: enable settle 8.79-9.75 us, step 15 -> 0 10.42-10.89 us (extracted).
+  The crossing is corner ss_hot_res_low of signoff/charger_own.toml, with own rows
+  settle_slow_loop, step_settle_slow_loop and step_overshoot_slow_loop.
+
+### CI time
+- What: CI's runs added up to about 270 CPU-minutes (estimated from single-run times and the run
+  counts), most of it in 50 us operating-point transients repeated for every code, sample and
+  corner, so a 2-core machine could not finish within 120 minutes.
+- Changes: the INL bench steps the 16 codes in one transient (20 us a code; every code within
+  0.00027 LSB of a 60 us dwell at the four corners; 15 us would leave 0.0018 LSB); the enable
+  record ends 30 us after its edge at 5 us (settling within 0.04 us of the 80 us record at the
+  four corners); charger.toml's operating-point transient takes 500 ns steps (the same currents to
+  six digits); the steps bench steps at 5 us and stops at 55 us; the Makefile takes its core
+  counts from nproc. Estimate after: about 171 CPU-minutes for what existed before, to which the
+  new own rows add about 45.
+- Tried and dropped: skipping the failing Newton iteration before the operating-point transient
+  (`optran 1`; the transient then failed at a 3.6 V supply); 500 ns steps in charger_own.toml (the
+  VDD18-plateau, floating-supply and reconnect benches moved); line regulation as one transient
+  (a 14 us tail needs a 60 us hold); 20 ns steps in the system bench (clock edges were lost);
+  40 ns steps in the enable bench (settling moved by up to 0.38 us).
+
+### Records cut short
+- What: `measure.py enable` read an enable record cut 5 us after its edge as settled (4.76 us
+  against 9.38 us for the whole record) and exited 0; `step` read the same way.
+- Fix: every record bench prints its stop time from the same variable that stops its transient,
+  and measure.py fails a record that ends before it, or a missing or garbled stop line, with a
+  test of each in tests/test_measure.py.
