@@ -53,7 +53,7 @@ main: build/seq/test_seq.spice $(CORE_GROUPED)
 	@echo "== 1/2 charge current at every code, tt, nominal: 2 runs (cell at 0 and 1.2 V), about a minute"
 	@$(SIGNOFF) sim signoff/charger.toml inl --corner tt --samples 0 --at vbat=0,1.2 --out build/main/codes \
 	  > build/main/codes.log 2>&1; grep -q '^row ' build/main/codes.log || $(call main_failed,build/main/codes.log)
-	@$(PYTHON) tools/code_table.py build/main/codes/spec/inl/tt_vbat_0/run.log build/main/codes/spec/inl/tt_vbat_1.2/run.log
+	@$(PYTHON) tools/code_table.py build/main/codes/spec/inl/tt_vbat_0.0/run.log build/main/codes/spec/inl/tt_vbat_1.2/run.log
 	@echo "== 2/2 the whole charger in test mode at tt, codes 0-3: 1 run, about 10 minutes"
 	@start=$$(date +%s); $(SIGNOFF) sim signoff/charger.toml system --corner tt --out build/main/system \
 	  > build/main/system.log 2>&1; grep -q '^row ' build/main/system.log || $(call main_failed,build/main/system.log); \

@@ -349,7 +349,8 @@ Second landing, runs outside CI
      - high
      - A met4 PS sheet feeds every row's source bar every 30 um.
      - Row replica (16 samples, four corners); `make wiring-doubled`.
-     - Met: replica error at code 15 +0.12 % at tt (was +1.82 %).
+     - Met: replica error at code 15 +0.12 % at tt (was +1.82 %); row replica -2.22..+0.95 %
+       in CI, -1.87..+0.44 % over 100 draws at ff_hot, code 0 (seed 4242).
    * - W3
      - The model's agreement could not fail: its full scale holds by construction, and its
        transistor reference missed the configurations' operating-point transient.
@@ -357,7 +358,8 @@ Second landing, runs outside CI
      - The model compared at code 0 and on the enable settling; boost, slew, ratios and guard
        levels from block simulations; whole-charger decks under the configuration's start-up file.
      - Own rows model_code0 (+-2 %) and model_settle (+-30 %), four corners; tests/test_model_bench.py.
-     - model_code0 met; model_settle not met (44 % at code 15, tt), listed in signoff/pending.
+     - model_code0 met (+0.06..+0.43 %); model_settle not met (+16..+60 %), listed in
+       signoff/pending (CI run of 2026-12-23).
    * - W4
      - Hand wiring differed between files and the datasheet.
      - medium
@@ -370,13 +372,14 @@ Second landing, runs outside CI
      - The supply-side well switch eight times wider (VW follows the ripple); 29 pF from SET to
        VDD (Rset's corner well below 1 MHz).
      - Own rows ripple_code0, ripple_code15, ripple_average (tt, ss_cold).
-     - Met in design runs: 4.1 % at code 0, 0.61 % at code 15 (ss_cold, extracted).
+     - Met: 4.11 % at code 0 and 0.61 % at code 15 worst, average moved 0.013 % (CI run of
+       2026-12-23).
    * - W6
      - Every disable pushed +48..+54 % of code 0's current into the cell for ~11 ns.
      - low
      - Weak gate pull-ups: the pass's channel charge no longer leaves fast through its drain.
      - Own row disable_overshoot (codes 0 and 15, ss_cold and ff_hot); own row lost_off.
-     - Met in design runs: +4.8..+5.6 %; lost_off 2.7-3.8 us.
+     - Met: +5.6 % worst; lost_off 4.0 us worst (CI run of 2026-12-23).
    * - W7
      - A measurement read an enable record cut short as settled.
      - medium
@@ -405,12 +408,13 @@ Second landing, runs outside CI
        its release is latched.
      - Locked rows settle and overshoot; own row enable_overshoot_draws (64 draws, sf_cold, codes
        0 and 1, at most 5 %); 200-draw runs at sf_cold and ss_cold.
-     - Met: no draw above 0.03 % in 800 (doc/design-notes.md).
+     - Met: no draw above 0.03 % in 800 design-run draws (doc/design-notes.md); 0.012 % worst
+       of CI's 128; locked overshoot 0.017 % worst.
    * - W11
      - Code-0 settling had 0.06 us left at slow process, 85 C, 3.0 V, low-value resistors.
      - medium
      - Twice the amplifier's bias at codes 0 and 1.
      - Corner ss_hot_res_low with own rows settle_slow_loop, step_settle_slow_loop,
        step_overshoot_slow_loop (16 samples).
-     - Met: settle 8.8-9.8 us, step 15 -> 0 10.4-10.9 us.
+     - Met: settle 9.6 us and step 11.2 us worst (CI run of 2026-12-23).
 

@@ -25,8 +25,8 @@ def code_rows(logs):
 
 def main(argv):
     rows = code_rows(argv)
-    head = "code  ideal mA" + "".join(f"   {os.path.basename(os.path.dirname(p)) or p:>22}" for p in argv)
-    print(head)
+    print("code  ideal mA" + "".join(f"   {os.path.basename(os.path.dirname(p)) or p:>24}" for p in argv))
+    print("              " + "".join(f"   {'current, error vs ideal':>24}" for _ in argv))
     for k, ideal, cells in rows:
         print(f"{k:4d}  {ideal * 1e3:8.4f}" + "".join(f"   {i * 1e3:9.4f} mA {e:+7.3f} LSB" for i, e in cells))
     return 0

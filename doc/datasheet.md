@@ -41,7 +41,7 @@ through all sixteen codes in test mode so that a tester can read them.
 The amplifier forces V(K) - V(SNSK) = Iset x Rset, so Ichg = (n + 1) x 2.5 uA x Rset / Rsense
 with Rset / Rsense = 250. The drain cascodes (gate on VSS) give the pass and the replica one drain
 voltage whatever the cell and the tester do. The core (amplifier, resistor array, pass) is drawn:
-875,790 um2 (1121 x 781 um).
+928,568 um2 (1123 x 827 um), per signoff/core.toml in the CI run of 2026-12-23.
 
 ![Core layout](img/core_layout.png)
 
@@ -89,39 +89,42 @@ goes beyond the recommended operating conditions below.
 
 Over the four locked corners (tt: 3.3 V, 27 C; ss_cold: 3.0 V, -20 C, resistors high; ff_hot:
 3.6 V, 85 C, resistors low; sf_cold: 3.6 V, -20 C, resistors low; VDD18 1.62-1.98 V) with 16
-mismatch samples where the column says so. "CI" is the `make test` run of 2026-12-23 (1992 s) (`signoff
-run` of signoff/charger.toml and signoff/charger_own.toml), with the core from its extracted
-netlist and the blocks around it as schematics; "curves" is `make plots` at tt on the extracted
-core, nominal, the same day; "model" is the real-number model.
+mismatch samples where the column says so. "CI" is the `make test` run of 2026-12-23 (2368 s,
+commit 0079de1: `signoff run` of signoff/charger.toml and signoff/charger_own.toml), with the
+core from its extracted netlist and its drawn metal resistance, and the blocks around it as
+schematics; "design" is the circuit's nominal arithmetic; "model" is the real-number model.
 
 | parameter | condition | min | typ | max | unit | run |
 |---|---|---|---|---|---|---|
 | charge current | code n | | (n + 1) x 0.625 | | mA | design |
-| full-scale current | code 15, cell 0-1.2 V, untrimmed, 16 samples | 9.905 | 9.983 | 10.048 | mA | CI (typ: curves) |
-| code-0 error | against 0.625 mA, cell 0.6 V, 16 samples | | +0.09 | 8.8 | % | CI (typ: curves) |
-| INL | endpoint fit, 16 codes, 16 samples | | 0.0004 | 0.017 | LSB | CI (typ: curves) |
-| line regulation | full scale, VDD 3.0 -> 3.6 V, 16 samples | | 0.004 | 0.015 | % | CI (typ: curves) |
-| settling after EN | into 1 %, codes 0 and 15, 16 samples | 3.4 | 7.6 | 14.35 | us | CI (typ: mean at tt) |
-| overshoot after EN | codes 0 and 15, 16 samples | | 0.005 | 6.82 | % | CI (typ: mean at tt) |
-| settling after a step | code 15 <-> 0, VDD 3.0 <-> 3.6 V, cell 0 <-> 1.2 V in 1 us | | | 16.6 | us | CI |
-| excursion after a step | the same steps | | | 3.4 | % | CI |
-| loop phase margin | every code and cell voltage, nominal | 89.5 | 90.0 | 91.1 | deg | CI |
-| loop unity-gain frequency | code 0, 16 samples | 48.9 | 75.0 | | kHz | CI (typ: curves) |
-| replica error | 1000 x I(TEST) against Ichg, TEST 1.0 V, codes 0 and 15, 16 samples | -0.73 | +1.13 | +2.11 | % | CI (typ: mean at tt) |
-| supply current | code 15, enabled, less the charge current | | 142.3 | | uA | CI, tt |
-| current from the cell | VDD at 0 V or floating, VDD18 on or off | | | 0.0036 | uA | CI |
+| full-scale current | code 15, cell 0-1.2 V, untrimmed, 16 samples | 9.934 | 9.985 | 10.048 | mA | CI (typ: `make`, tt, nominal) |
+| code-0 error | against 0.625 mA, cell 0.6 V, 16 samples | | -0.01 | 6.8 | % | CI (typ: `make`, tt, nominal) |
+| INL | endpoint fit, 16 codes, 16 samples | | | 0.021 | LSB | CI |
+| line regulation | full scale, VDD 3.0 -> 3.6 V, 16 samples | | | 0.019 | % | CI |
+| settling after EN | into 1 %, codes 0 and 15, 16 samples | 5.06 | | 8.06 | us | CI |
+| overshoot after EN | codes 0 and 15, 16 samples | | | 0.017 | % | CI |
+| settling after a step | code 15 <-> 0, VDD 3.0 <-> 3.6 V, cell 0 <-> 1.2 V in 1 us | | | 9.0 | us | CI |
+| excursion after a step | the same steps | | | 2.7 | % | CI |
+| charge current under supply ripple | 50 mV on VDD at 100 kHz and 1 MHz, tt and ss_cold, peak-to-peak of the set current | | | 4.1 (code 0), 0.61 (code 15) | % | CI |
+| current above its set value after EN falls | codes 0 and 15, ss_cold and ff_hot | | | 5.6 | % | CI |
+| loop phase margin | every code and cell voltage, nominal | 88.6 | | 90.1 | deg | CI |
+| loop unity-gain frequency | codes 0 and 15, 16 samples | 97.9 | | 279.8 | kHz | CI |
+| replica error | 1000 x I(TEST) against Ichg, TEST 1.0 V, codes 0 and 15, 16 samples | -2.22 | | +0.95 | % | CI |
+| supply current, enabled | code 15, less the charge and replica currents, tt | | 142.3 | | uA | CI |
+| supply current, disabled | EN low, reference present (absent), cell 1.2 V, tt and ff_hot | | 9.25 (2.3) | 10.02 (3.0) | uA | CI |
+| current from the cell | VDD at 0 V or floating, VDD18 on or off | | | 0.019 | uA | CI |
 | VDD lockout release / trip | rising / falling supply | 2.45 / 2.15 | | 2.60 / 2.28 | V | CI (guard schematic) |
 | VDD18 good | rising logic supply | 1.35 | | 1.43 | V | CI (guard schematic) |
-| off after VDD18 or IREF is lost | charge below 10 uA | | | 1.9 | us | CI |
-| model against transistors | full scale, same corner | +0.10 | +0.10 | +0.15 | % | CI |
-| 30 F charge, 0 -> 1.2 V | code 15 | 60.02 | 60.04 | 60.05 | min | CI (model) |
-| core area | drawn | | 875,790 | | um2 | signoff/core.toml, CI |
+| off after VDD18 or IREF is lost | charge below 10 uA | | | 4.0 | us | CI |
+| model against transistors | full scale; code 0 | +0.10; +0.06 | | +0.15; +0.43 | % | CI |
+| 30 F charge, 0 -> 1.2 V | code 15 | 60.01 | | 60.04 | min | CI (model) |
+| core area | drawn | | 928,568 | | um2 | signoff/core.toml, CI |
 
 Every operating point is found by a 50 us transient, as the circuit settles after enable; the
 charger's DC solutions by ngspice's usual homotopies read up to 0.8 % low at the lowest codes.
-The 6.82 % overshoot is one sample at sf_cold, code 0; every other sample stays under 0.03 %.
-The 8.8 % code-0 error is one mismatch sample at ff_hot (the amplifier's offset against a
-15.6 mV set drop).
+The 6.8 % code-0 error is one mismatch sample at ff_hot (the amplifier's offset against a
+15.6 mV set drop). The disabled supply current exceeds the project's own 10 uA bound by 0.02 uA
+at ff_hot with the reference present; it is listed as open.
 
 ## Typical curves
 
@@ -172,15 +175,16 @@ through, with the replica switch open.
 | VDD rising | held off until the lockout releases, then enabled through its turn-on path | release 2.45-2.60 V |
 | VDD falling | off below the lockout's trip | trip 2.15-2.28 V |
 | VDD18 low | off while VDD18 is below its good level, whatever the latches hold | good at 1.35-1.43 V |
-| IREF absent | off | off within 1.9 us of losing VDD18 or IREF |
-| cell rising past VDD - 1.22 V | charging stops; a transient of -62 to -85 uA flows for a moment as it does; then 0.9 nA flows out of a 3.6 V cell at VDD 3.3 V, 5 uA at VDD 3.0 V | curves, tt |
-| cell open | the pass is parked and the charger re-enters through its enable path when the cell returns | back within 1 % in 5.4-6.3 us; PG never below 0.74 V |
-| VDD at 0 V or floating with the cell in place | the wells and PG follow max(VDD, BAT); nothing conducts into VDD | at most 0.0036 uA from the cell, 0.0000034 uA into TEST |
+| IREF absent | off | off within 4.0 us of losing VDD18 or IREF (CI) |
+| cell rising past VDD - 1.22 V (tt; the level moves with the corner and is characterised at tt only) | charging stops; a transient of -62 to -85 uA flows for a moment as it does; then 0.9 nA flows out of a 3.6 V cell at VDD 3.3 V, 5 uA at VDD 3.0 V | curves, tt (`make plots`, before the wiring change) |
+| cell open | the pass is parked and the charger re-enters through its enable path when the cell returns | back within 1 % in 4.8-6.5 us; PG never below 0.75 V (CI) |
+| VDD at 0 V or floating with the cell in place | the wells and PG follow max(VDD, BAT); nothing conducts into VDD | at most 0.019 uA from the cell, 0.000012 uA into TEST (CI) |
 
 On a supply ramp the enable that follows the lockout's release draws a short current out of the
-cell (13-26.5 uA for under a microsecond; a charge of about 10 pC), the displacement current
-of the pass's gate as it slews at turn-on; no steady path conducts from the cell. This misses
-the project's own 5 uA bound on instantaneous current and is listed as open.
+cell (27-40 uA for under a microsecond over the four corners, CI), the pass's channel charge
+drawn through its drain as the gate slews at turn-on; no steady path conducts from the cell.
+This misses the project's own 5 uA bound on instantaneous current; three recorded attempts
+(signoff/attempts/ramp_discharge) did not bring it under, and it is listed as out of reach.
 
 ## What the IP does not do
 

@@ -441,6 +441,15 @@ as a row of its own.
 - Before the boost was redesigned the model settled 44-46 % slower than the transistors at tt:
   the old boost overshot its release to about 80 % of code 0's current, which the model,
   starting from the release level, does not do.
+- With the tapered, latched boost and the doubled bias at codes 0 and 1, a DC sweep could no
+  longer read the boost (the latch sits released in a DC solution), so the model bench reads it
+  from a transient: the amplifier enabled, the detector current ramped. The model takes the
+  lowest codes' own bias (as many codes as share code 0's bias in the DAC's simulation), and the
+  amplifier's slew path helps the boost in proportion to the set voltage.
+- State (CI run of 2026-12-23, four corners): model_code0 +0.06..+0.43 % (met); model_settle
+  +16..+60 % (limit +-30 %, not met). At full scale the transistors rise at about 4 mA/us after
+  the release, the model at 1.5-2.3 mA/us: its slew current, read with OUT held at one level,
+  is about half what the amplifier gives at turn-on. Listed in signoff/pending.
 
 ### Magic's licon.8a errors on the sequencer's routed block
 - What: Magic's full DRC on the flow's 6_final.gds reported 28 licon.8a errors.
@@ -526,6 +535,13 @@ as a row of its own.
   six digits); the steps bench steps at 5 us and stops at 55 us; the Makefile takes its core
   counts from nproc. Estimate after: about 171 CPU-minutes for what existed before, to which the
   new own rows add about 45.
+- Measured: the whole `.ci/run` on a clean clone (commit 0079de1, 8 cores, 2026-12-23) took
+  2368 s and 272 CPU-minutes (user and system time). The estimate was low: it timed single runs
+  on a quieter machine, while CI runs twelve jobs on eight cores. By the runs' own durations the
+  largest parts are the locked enable rows (384 runs), the four whole-circuit runs, inl (136
+  runs), the own enable and step rows at sf_cold and the slow-loop crossing, and the faults'
+  reruns. Still open: CI is above the 180 CPU-minutes that a 2-core machine needs to finish in
+  two hours, and no run on 2 cores was made.
 - Tried and dropped: skipping the failing Newton iteration before the operating-point transient
   (`optran 1`; the transient then failed at a 3.6 V supply); 500 ns steps in charger_own.toml (the
   VDD18-plateau, floating-supply and reconnect benches moved); line regulation as one transient
