@@ -221,10 +221,10 @@ alter VINPC acmag = 0
 echo "vout_min = $vmin_v"
 echo "vout_max = $vmax_v"
 * ---------------- transient: enable at code 0 (XD), boost and DET sink (XE) ----------------
-save v(pgd) v(psd) v(detd) v(xd.bst) v(xe.bst) i(VDDD) i(VOE) i(VDDA) v(inpa) v(inna)
+save v(pgd) v(psd) v(detd) v(xd.arm) v(xe.arm) i(VDDD) i(VOE) i(VDDA) v(inpa) v(inna)
 tran 5n 41u 0 20n
 let ich = ($vdd_v - v(psd))/25
-let bston = v(xd.bst)
+let bston = v(xd.arm)
 let vhalf = $vdd_v/2
 meas tran t_rel when bston=vhalf fall=1
 meas tran ich_rel find ich at=t_rel
@@ -239,7 +239,7 @@ let vos = v(inpa) - v(inna)
 meas tran vos_avg avg vos from=36u to=40u
 meas tran ioe_off avg i(VOE) from=25u to=30u
 meas tran ioe_on avg i(VOE) from=31u to=33u
-let bste = v(xe.bst)
+let bste = v(xe.arm)
 meas tran t_thr when bste=vhalf fall=1 from=33u
 let err = abs(ich/ich_fin - 1)
 meas tran t_set when err=0.01 cross=last

@@ -129,7 +129,8 @@ at ff_hot with the reference present; it is listed as open.
 ## Typical curves
 
 All curves are at tt (3.3 V, 27 C, VDD18 1.8 V), nominal (no mismatch), with the core from its
-extracted netlist and the blocks around it as schematics, from `make plots` on 2026-12-23
+extracted netlist (with its drawn metal resistance) and the blocks around it as schematics, from
+`make plots` on 2026-12-23 (after the CI run)
 (`signoff sim benches/plots.toml ... --corner tt`), except the test-mode run, which is the main
 job's (`make`), and the charge curve, which is the real-number model (`make model`, both
 2026-12-23). Each operating point of these curves is reached
@@ -138,14 +139,14 @@ below the table above).
 
 | curve | figure read off it |
 |---|---|
-| ![current against code](img/codes_tt.png) | full scale 9.9834 mA at 0 and 1.2 V; code 0 0.6255 mA (+0.08 %) |
-| ![INL](img/inl_tt.png) | largest INL 0.0004 LSB (endpoint fit) |
-| ![current against cell voltage](img/vcell_tt.png) | the code-15 current holds within 0.02 % up to a 1.6 V cell at VDD 3.0 V; the open-cell detector stops charging at VDD - 1.22 V |
-| ![line regulation](img/linereg_tt.png) | full scale 9.9832 -> 9.9836 mA from 3.0 to 3.6 V (0.004 % of 10 mA) |
-| ![enable](img/enable_tt.png) | into 1 % in 9.4 us (code 0) and 5.6 us (code 15), overshoot below 0.01 % |
-| ![loop gain and phase](img/loop_tt.png) | UGF 75.0 kHz, PM 90.2 deg (code 0); UGF 195 kHz, PM 89.7 deg (code 15) |
-| ![replica error](img/replica_tt.png) | +0.21 % (code 0) to +1.82 % (code 15), TEST at 1.0 V |
-| ![test mode](img/system_tt.png) | the whole charger with its sequencer in test mode, codes 0-3: 0.6255, 1.2492, 1.8731, 2.4969 mA at the dwells' ends, worst 0.005 LSB (`make`, 412 s) |
+| ![current against code](img/codes_tt.png) | full scale 9.9851 mA at 0 and 1.2 V; code 0 0.6249 mA (-0.01 %) |
+| ![INL](img/inl_tt.png) | largest INL 0.0007 LSB (endpoint fit) |
+| ![current against cell voltage](img/vcell_tt.png) | the current holds until the cell nears VDD - 1.22 V, where the open-cell detector stops charging; -2.8 uA flows out of a 3.6 V cell at VDD 3.0 V |
+| ![line regulation](img/linereg_tt.png) | full scale 9.9849 -> 9.9853 mA from 3.0 to 3.6 V (0.004 % of 10 mA) |
+| ![enable](img/enable_tt.png) | into 1 % in 6.3 us (code 0) and 6.0 us (code 15), overshoot below 0.01 % |
+| ![loop gain and phase](img/loop_tt.png) | UGF 146 kHz, PM 90.0 deg (code 0); UGF 194 kHz, PM 88.9 deg (code 15) |
+| ![replica error](img/replica_tt.png) | -0.47 % (code 0) to +0.13 % (code 15), TEST at 1.0 V |
+| ![test mode](img/system_tt.png) | the whole charger with its sequencer in test mode, codes 0-3: 0.6250, 1.2489, 1.8735, 2.4973 mA at the dwells' ends, worst 0.0043 LSB (`make`, 535 s); the TEST trace's spike at the first enable is off the scale |
 | ![30 F charge, model](img/model_charge.png) | a 30 F cell from 0 to 1.2 V at code 15 in 60.0 min |
 
 ## Test mode
@@ -176,7 +177,7 @@ through, with the replica switch open.
 | VDD falling | off below the lockout's trip | trip 2.15-2.28 V |
 | VDD18 low | off while VDD18 is below its good level, whatever the latches hold | good at 1.35-1.43 V |
 | IREF absent | off | off within 4.0 us of losing VDD18 or IREF (CI) |
-| cell rising past VDD - 1.22 V (tt; the level moves with the corner and is characterised at tt only) | charging stops; a transient of -62 to -85 uA flows for a moment as it does; then 0.9 nA flows out of a 3.6 V cell at VDD 3.3 V, 5 uA at VDD 3.0 V | curves, tt (`make plots`, before the wiring change) |
+| cell rising past VDD - 1.22 V (tt; the level moves with the corner and is characterised at tt only) | charging stops; a transient of -71 to -87 uA flows for a moment as it does; then 0.9 nA flows out of a 3.6 V cell at VDD 3.3 V, 2.8 uA at VDD 3.0 V | curves, tt |
 | cell open | the pass is parked and the charger re-enters through its enable path when the cell returns | back within 1 % in 4.8-6.5 us; PG never below 0.75 V (CI) |
 | VDD at 0 V or floating with the cell in place | the wells and PG follow max(VDD, BAT); nothing conducts into VDD | at most 0.019 uA from the cell, 0.000012 uA into TEST (CI) |
 
@@ -224,9 +225,13 @@ circuits that are sensitive to a few kelvin of gradient.
 
 model/charger.sv holds `charger_model`, a real-number SystemVerilog model: the code's set
 current (n + 1) x Iu, the set voltage Iset x Rset, a loop that holds the sense drop at it with
-finite gain and offset and settles first-order at the loop's unity-gain frequency, dropout when
-the cell nears VDD less the pass's headroom, the replica and test switch, EN, the guard's
-lockouts, and a cell of C in series with 1 ohm. Its defaults are the typical corner's block
-figures. The model bench (tools/model_bench.py) simulates idac, rnet, pass and ota at the run's
-corner, writes the parameters, runs the model in Icarus and compares its full scale with the
-whole charger's, simulated in the same run: +0.10 to +0.15 % at the four corners (CI, 2026-12-23).
+finite gain and offset and settles first-order at the loop's unity-gain frequency, with a slew
+limit for large errors; the turn-on boost, which slews the pass gate until the detector finger's
+current releases it; the lowest codes' own amplifier bias; dropout when the cell nears VDD less
+the pass's headroom; the replica and test switch; EN; the guard's lockouts; and a cell of C in
+series with 1 ohm. Its defaults are the typical corner's block figures. The model bench
+(tools/model_bench.py) simulates idac, rnet, pass, ota and guard at the run's corner, writes the
+parameters, runs the model in Icarus and compares it with the whole charger simulated in the
+same run: full scale +0.10 to +0.15 % and code 0 +0.06 to +0.43 % at the four corners; the
+settling after enable +16 to +60 % slower than the transistors', outside the project's +-30 %
+(CI, 2026-12-23).

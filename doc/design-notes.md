@@ -554,3 +554,17 @@ as a row of its own.
 - Fix: every record bench prints its stop time from the same variable that stops its transient,
   and measure.py fails a record that ends before it, or a missing or garbled stop line, with a
   test of each in tests/test_measure.py.
+
+### Crossings and the test-mode run after the wiring change
+- `make crossings` (2026-12-23, after the CI run, nominal, schematic blocks around the
+  schematic core): at the six crossings full scale read 9.981-9.988 mA, the replica error
+  -0.07..+0.32 % (code 15), settling after enable 5.5-8.2 us, the loop's UGF 106-193 kHz with
+  90.3-90.4 deg of margin; the level shifter, guard, DAC, pass and resistor benches ran at each.
+- blk_ota stopped at every crossing: it probed the boost's old release node (bst), which the
+  latched release removed. It now probes the latch (arm) and gets as far as its release
+  threshold, which it measures by dropping the detector current to make the boost return; the
+  latched boost no longer returns before the next enable, so that figure is not measured. The
+  bench is a design aid outside CI and is not yet rewritten.
+- `make` (2026-12-23, after the CI run): the whole charger in test mode at tt, codes 0-3: 0.6250,
+  1.2489, 1.8735, 2.4973 mA at the dwells' ends, worst 0.0043 LSB, in 535 s.
+
