@@ -149,9 +149,8 @@ def settle_of(path, stop):
         t, i, en = measure.read_columns(path, 2)
     except measure.MeasureError as e:
         raise BenchError(str(e))
-    if t[-1] < stop * (1.0 - 1e-6):
-        raise BenchError(f"{path} ends at {t[-1]:g} s, before its stop time {stop:g} s")
     try:
+        measure.check_reaches(t, stop)
         return measure.settle_and_overshoot(t, i, measure.enable_edge(t, en))[0]
     except measure.MeasureError as e:
         raise BenchError(f"{path}: {e}")
