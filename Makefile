@@ -40,7 +40,7 @@ include mk/flow.mk
 
 setup:
 	apt-get update -qq
-	apt-get install -y -qq make python3 python3-pip >/dev/null
+	apt-get install -y -qq make python3 python3-pip time >/dev/null
 	$(PYTHON) -m pip install -q pytest matplotlib
 	@missing=0; for t in ngspice yosys iverilog vvp openroad magic netgen klayout $(SIGNOFF); do \
 	  if command -v $$t >/dev/null 2>&1; then echo "found $$t"; else echo "MISSING: $$t"; missing=1; fi; done; \
@@ -79,10 +79,14 @@ signoff: build/seq/test_seq.spice $(CORE_GROUPED)
 	@for c in $(CONFIGS); do n=$$(basename $$c .toml); \
 	  case $$n in charger) j=$(NPROC) ;; charger_own) j=$$(( $(NPROC) * 3 / 8 > 1 ? $(NPROC) * 3 / 8 : 1 )) ;; *) j=1 ;; esac; \
 	  echo "== signoff run $$c on $$j cores (log build/ci/$$n.log)"; \
-	  ( $(SIGNOFF) run $$c -j $$j > build/ci/$$n.log 2>&1; echo $$? > build/ci/$$n.rc ) & \
+	  ( /usr/bin/time -f "%e %U %S" -o build/ci/$$n.time $(SIGNOFF) run $$c -j $$j > build/ci/$$n.log 2>&1; \
+	    echo $$? > build/ci/$$n.rc ) & \
 	  done; wait; status=0; for c in $(CONFIGS); do n=$$(basename $$c .toml); \
 	  echo "== signoff run $$c"; cat build/ci/$$n.log; \
-	  test "$$(cat build/ci/$$n.rc)" = 0 || status=1; done; exit $$status
+	  test "$$(cat build/ci/$$n.rc)" = 0 || status=1; done; \
+	  for c in $(CONFIGS); do n=$$(basename $$c .toml); \
+	  awk -v c=$$c 'NF == 3 { printf "== %s: %.0f s wall, %.1f CPU-minutes (user and system time of its runs)\n", c, $$1, ($$2 + $$3) / 60 }' build/ci/$$n.time; \
+	  done; exit $$status
 
 test: build/seq/test_seq.spice $(CORE_GROUPED) pytest signoff
 	@echo "== signoff/pending (what is not met or not built yet)"

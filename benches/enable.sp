@@ -14,7 +14,8 @@ save i(vcell) v(enx)
 * still move it: an edge at 2 us read settling 0.07 us shorter than at 5 or 10 us. 30 us after
 * the edge the current is within 0.01 % of its value 70 us after it.
 let stop = 35u
-tran 20n $&stop
+* Steps up to 50 ns read settling within 0.04 us of 20 ns steps at the four corners.
+tran 20n $&stop 0 50n
 * settle_us and overshoot_pct: tools/measure.py enable, which fails a record short of stop_us
 let stop_us = stop*1e6
 echo "stop_us = $&stop_us"

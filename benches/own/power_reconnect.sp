@@ -22,6 +22,8 @@ VTEST testp 0 1.0
 XDUT vdd 0 vdd18 bat test iref c0 c1 c2 c3 en rsel charger_analog
 .control
 save i(vcell) i(vvdd) v(evt) v(xdut.pg)
+* 100 ns operating-point steps: with 500 ns the reconnection peak reads another value.
+optran 0 0 0 100n 50u 0
 let stop = 200u
 tran 20n $&stop
 meas tran pg_min_v min v(xdut.pg) from=1u to=200u

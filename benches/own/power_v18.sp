@@ -28,6 +28,8 @@ XDUT vdd 0 vdd18 bat test iref c0 c1 c2 c3 en rsel charger_analog
 .ic v(xdut.xbody.xle.xb)=0 v(xdut.xbody.xle.x)={vdd} v(xdut.xbody.xlr.xb)=0 v(xdut.xbody.xlr.x)={vdd}
 .control
 save i(vcell) v(xdut.xbody.enl) v(xdut.xbody.enh)
+* 100 ns operating-point steps: with 500 ns, VDD18 at 0.9 V (ss_cold) left ENL at 0 V, not 2.95 V.
+optran 0 0 0 100n 50u 0
 tran 20n 50u
 meas tran imax max i(vcell)
 meas tran enl_v find v(xdut.xbody.enl) at=50u

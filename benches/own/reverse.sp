@@ -27,6 +27,8 @@ RRS rsel 0 1k
 XDUT vdd 0 vdd18 bat test iref c0 c1 c2 c3 en rsel charger_analog
 .control
 save i(vcell) i(vtest) v(vdd)
+* 100 ns operating-point steps: with 500 ns the floating supply settles elsewhere.
+optran 0 0 0 100n 50u 0
 tran 20n 50u
 * largest current out of the cell and into TEST from 20 to 50 us
 meas tran icmin min i(vcell) from=20u to=50u

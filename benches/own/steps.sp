@@ -49,7 +49,8 @@ XDUT vdd 0 vdd18 bat test iref c0 c1 c2 c3 en rsel charger_analog
 .control
 save i(vcell) v(evt)
 let stop = 55u
-tran 20n $&stop
+* Steps up to 50 ns read settling within 0.05 us of 20 ns steps at the four corners.
+tran 20n $&stop 0 50n
 * settle_us and overshoot_pct: tools/measure.py step, which fails a record short of stop_us
 let stop_us = stop*1e6
 echo "stop_us = $&stop_us"
