@@ -43,34 +43,37 @@ XCA G18 VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * VDD divider, 13/28 rising and 13/25 falling
 * Release at 1.14 V x 28/13 = 2.46 V; once good, XH shorts three top units and the lockout
 * trips only below 1.14 V x 25/13 = 2.19 V.
-XDV_14 VDD dv_14 VSS sky130_fd_pr__res_high_po w=0.35 l=50
-XDV_15 dv_14 dv_15 VSS sky130_fd_pr__res_high_po w=0.35 l=50
-XDV_16 dv_15 DVH VSS sky130_fd_pr__res_high_po w=0.35 l=50
-XDV_17 DVH dv_17 VSS sky130_fd_pr__res_high_po w=0.35 l=50
-XDV_18 dv_17 dv_18 VSS sky130_fd_pr__res_high_po w=0.35 l=50
-XDV_19 dv_18 dv_19 VSS sky130_fd_pr__res_high_po w=0.35 l=50
-XDV_20 dv_19 dv_20 VSS sky130_fd_pr__res_high_po w=0.35 l=50
-XDV_21 dv_20 dv_21 VSS sky130_fd_pr__res_high_po w=0.35 l=50
-XDV_22 dv_21 dv_22 VSS sky130_fd_pr__res_high_po w=0.35 l=50
-XDV_23 dv_22 dv_23 VSS sky130_fd_pr__res_high_po w=0.35 l=50
-XDV_24 dv_23 dv_24 VSS sky130_fd_pr__res_high_po w=0.35 l=50
-XDV_25 dv_24 dv_25 VSS sky130_fd_pr__res_high_po w=0.35 l=50
-XDV_26 dv_25 dv_26 VSS sky130_fd_pr__res_high_po w=0.35 l=50
-XDV_27 dv_26 dv_27 VSS sky130_fd_pr__res_high_po w=0.35 l=50
-XDV_28 dv_27 DV VSS sky130_fd_pr__res_high_po w=0.35 l=50
-XDV_1 DV dv_1 VSS sky130_fd_pr__res_high_po w=0.35 l=50
-XDV_2 dv_1 dv_2 VSS sky130_fd_pr__res_high_po w=0.35 l=50
-XDV_3 dv_2 dv_3 VSS sky130_fd_pr__res_high_po w=0.35 l=50
-XDV_4 dv_3 dv_4 VSS sky130_fd_pr__res_high_po w=0.35 l=50
-XDV_5 dv_4 dv_5 VSS sky130_fd_pr__res_high_po w=0.35 l=50
-XDV_6 dv_5 dv_6 VSS sky130_fd_pr__res_high_po w=0.35 l=50
-XDV_7 dv_6 dv_7 VSS sky130_fd_pr__res_high_po w=0.35 l=50
-XDV_8 dv_7 dv_8 VSS sky130_fd_pr__res_high_po w=0.35 l=50
-XDV_9 dv_8 dv_9 VSS sky130_fd_pr__res_high_po w=0.35 l=50
-XDV_10 dv_9 dv_10 VSS sky130_fd_pr__res_high_po w=0.35 l=50
-XDV_11 dv_10 dv_11 VSS sky130_fd_pr__res_high_po w=0.35 l=50
-XDV_12 dv_11 dv_12 VSS sky130_fd_pr__res_high_po w=0.35 l=50
-XDV_13 dv_12 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=50
+* Units of L = 200 (about 200 kohm each at tt) hold the divider to 0.66 uA at 3.3 V, a small
+* share of the disabled supply current; the levels depend on the ratio only. The node is slower
+* for it: a step to 2.0 V trips the lockout in 0.4 us.
+XDV_14 VDD dv_14 VSS sky130_fd_pr__res_high_po w=0.35 l=200
+XDV_15 dv_14 dv_15 VSS sky130_fd_pr__res_high_po w=0.35 l=200
+XDV_16 dv_15 DVH VSS sky130_fd_pr__res_high_po w=0.35 l=200
+XDV_17 DVH dv_17 VSS sky130_fd_pr__res_high_po w=0.35 l=200
+XDV_18 dv_17 dv_18 VSS sky130_fd_pr__res_high_po w=0.35 l=200
+XDV_19 dv_18 dv_19 VSS sky130_fd_pr__res_high_po w=0.35 l=200
+XDV_20 dv_19 dv_20 VSS sky130_fd_pr__res_high_po w=0.35 l=200
+XDV_21 dv_20 dv_21 VSS sky130_fd_pr__res_high_po w=0.35 l=200
+XDV_22 dv_21 dv_22 VSS sky130_fd_pr__res_high_po w=0.35 l=200
+XDV_23 dv_22 dv_23 VSS sky130_fd_pr__res_high_po w=0.35 l=200
+XDV_24 dv_23 dv_24 VSS sky130_fd_pr__res_high_po w=0.35 l=200
+XDV_25 dv_24 dv_25 VSS sky130_fd_pr__res_high_po w=0.35 l=200
+XDV_26 dv_25 dv_26 VSS sky130_fd_pr__res_high_po w=0.35 l=200
+XDV_27 dv_26 dv_27 VSS sky130_fd_pr__res_high_po w=0.35 l=200
+XDV_28 dv_27 DV VSS sky130_fd_pr__res_high_po w=0.35 l=200
+XDV_1 DV dv_1 VSS sky130_fd_pr__res_high_po w=0.35 l=200
+XDV_2 dv_1 dv_2 VSS sky130_fd_pr__res_high_po w=0.35 l=200
+XDV_3 dv_2 dv_3 VSS sky130_fd_pr__res_high_po w=0.35 l=200
+XDV_4 dv_3 dv_4 VSS sky130_fd_pr__res_high_po w=0.35 l=200
+XDV_5 dv_4 dv_5 VSS sky130_fd_pr__res_high_po w=0.35 l=200
+XDV_6 dv_5 dv_6 VSS sky130_fd_pr__res_high_po w=0.35 l=200
+XDV_7 dv_6 dv_7 VSS sky130_fd_pr__res_high_po w=0.35 l=200
+XDV_8 dv_7 dv_8 VSS sky130_fd_pr__res_high_po w=0.35 l=200
+XDV_9 dv_8 dv_9 VSS sky130_fd_pr__res_high_po w=0.35 l=200
+XDV_10 dv_9 dv_10 VSS sky130_fd_pr__res_high_po w=0.35 l=200
+XDV_11 dv_10 dv_11 VSS sky130_fd_pr__res_high_po w=0.35 l=200
+XDV_12 dv_11 dv_12 VSS sky130_fd_pr__res_high_po w=0.35 l=200
+XDV_13 dv_12 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=200
 XH DVH BV VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
 
 * VDD comparator
