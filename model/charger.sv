@@ -11,8 +11,8 @@ module charger_model #(
     parameter real A0      = 2.0e5,     // dc gain (V/V)
     parameter real VOS     = 0.0,       // input error at the full-scale gate level (V)
     parameter real UGF     = 630.0e3,   // unity-gain frequency into the pass gate (Hz)
-    parameter real ISLEW   = 40.0e-6,   // output current at the error ESLEW, pulling the gate down (A)
-    parameter real ESLEW   = 0.2,       // input error at which ISLEW is taken (V)
+    parameter real ISLEW   = 64.0e-6,   // pull on the gate with the fold node collapsed (A)
+    parameter real ESW     = 18.6e-3,   // input error past which the fold node collapses (V)
     // turn-on boost
     parameter real IBST    = 100.0e-6,  // boost current on the pass gate (A)
     parameter real IREL    = 0.11e-6,   // detector current at which the boost is released (A)
@@ -20,13 +20,16 @@ module charger_model #(
     // the same amplifier figures at the lowest codes' bias, and how many codes have it
     parameter integer LOWCODES = 0,
     parameter real UGF0    = 630.0e3,
-    parameter real ISLEW0  = 40.0e-6,
+    parameter real ISLEW0  = 76.0e-6,
+    parameter real ESW0    = 16.9e-3,
     parameter real IBST0   = 100.0e-6,
     parameter real IREL0   = 0.11e-6,
     parameter real VREL0   = 1.2,
     // pass device
     parameter real IQ      = 10.0e-3,   // current at which the pass is linearised (A)
     parameter real GMP     = 19.5e-3,   // pass transconductance at IQ (A/V)
+    parameter real IQ0     = 0.625e-3,  // code 0's current (A)
+    parameter real GMP0    = 5.95e-3,   // pass transconductance at IQ0 (A/V)
     parameter real CPG     = 145.0e-12, // pass gate capacitance (F)
     parameter real VHEAD   = 0.44,      // VDD - BAT at which the fully driven pass carries IQ (V)
     parameter real NREP    = 1000.0,    // pass to replica ratio
@@ -58,9 +61,12 @@ module charger_model #(
 );
     localparam real PI = 3.141592653589793;
     localparam real DT = STEP_NS * 1.0e-9;
+    // pass transconductance as a power of its current, through its values at IQ0 and IQ:
+    // 1/2 in strong inversion, towards 1 in weak
+    localparam real GMEXP = $ln(GMP / GMP0) / $ln(IQ / IQ0);
 
-    real iset, vset, ugf, islew, ibst, irel, vrel;
-    real loop_t, ireg, imax, target, gm, k, tau, swing, step, slew;
+    real iset, vset, ugf, islew, esw, ibst, irel, vrel;
+    real loop_t, ireg, imax, target, gm, k, tau, swing, step, err;
     logic vdd_good, guard_ok, released;
 
     initial begin
@@ -82,9 +88,16 @@ module charger_model #(
     // amplifier bias: the lowest codes have their own
     assign ugf = (code < LOWCODES) ? UGF0 : UGF;
     assign islew = (code < LOWCODES) ? ISLEW0 : ISLEW;
+    assign esw = (code < LOWCODES) ? ESW0 : ESW;
     assign ibst = (code < LOWCODES) ? IBST0 : IBST;
     assign irel = (code < LOWCODES) ? IREL0 : IREL;
     assign vrel = (code < LOWCODES) ? VREL0 : VREL;
+
+    // amplifier's large-signal output current at input error e: linear at its transconductance
+    // into the gate (UGF x CPG) until the fold node collapses at esw, then the slew current
+    function automatic real iamp(input real e);
+        iamp = (e >= esw) ? islew : 2.0 * PI * ugf * CPG * e;
+    endfunction
 
     // guard, sampled every step: lockout with hysteresis, logic supply, reference
     assign enh = en && guard_ok;
@@ -110,24 +123,28 @@ module charger_model #(
             swing = 0.0;
             released = 1'b0;
         end else if (!released) begin
-            // turn-on boost: the gate falls at ibst / CPG, helped by the amplifier's slew path,
-            // which the whole set voltage drives (in proportion up to ESLEW), and the pass
-            // conducts little until the detector finger passes irel, which releases the boost
-            swing = swing + (ibst + islew * ((vset < ESLEW) ? vset / ESLEW : 1.0)) * DT / CPG;
+            // turn-on boost: the gate falls at ibst / CPG, helped by the amplifier, which the
+            // whole set voltage drives, and the pass conducts little until the detector finger
+            // passes irel, which releases the boost
+            swing = swing + (ibst + iamp(vset)) * DT / CPG;
             if (swing >= vrel) begin
                 ichg = NDET * irel;
                 released = 1'b1;
             end
         end else begin
             // regulation: first-order at the loop's unity-gain frequency, the amplifier's UGF
-            // into the gate times the degenerated pass's gain gm Rs / (1 + gm Rs), gm as sqrt(I);
-            // large errors slew the gate at islew / CPG
-            gm = GMP * $sqrt(((ichg > NDET * irel) ? ichg : NDET * irel) / IQ);
+            // into the gate times the degenerated pass's gain gm Rs / (1 + gm Rs), gm as I^GMEXP;
+            // while the input error keeps the fold collapsed the gate slews at islew / CPG
+            gm = GMP * $pow(((ichg > NDET * irel) ? ichg : NDET * irel) / IQ, GMEXP);
             k = gm * RSENSE / (1.0 + gm * RSENSE);
-            tau = 1.0 / (2.0 * PI * ugf * k);
-            step = (target - ichg) * (1.0 - $exp(-DT / tau));
-            slew = gm / (1.0 + gm * RSENSE) * islew / CPG * DT;
-            if (step > slew) step = slew;
+            err = (target - ichg) * RSENSE;
+            if (err >= esw) begin
+                step = gm / (1.0 + gm * RSENSE) * islew / CPG * DT;
+                if (step > target - ichg) step = target - ichg;
+            end else begin
+                tau = 1.0 / (2.0 * PI * ugf * k);
+                step = (target - ichg) * (1.0 - $exp(-DT / tau));
+            end
             ichg = ichg + step;
         end
         idet = ichg / NDET;

@@ -151,9 +151,10 @@ def test_main_without_corner_environment_fails(monkeypatch):
 
 DESIGN = dict(VDD=3.3, VDD18=1.8, IU=2.5e-6, RSET=6250.0, RSENSE=25.0, A0=1e4, VOS=0.0,
               UGF=100e3, ISLEW=40e-6, IBST=100e-6, IREL=0.1e-6, VREL=1.0, IQ=10e-3, GMP=25e-3,
+              IQ0=0.625e-3, GMP0=6.25e-3,
               CPG=100e-12, VHEAD=0.5, NREP=1000.0, NDET=1000.0, VDD_ON=2.46, VDD_OFF=2.19,
               VDD18_OK=1.35, LOWCODES=0, UGF0=100e3, ISLEW0=40e-6, IBST0=100e-6, IREL0=0.1e-6,
-              VREL0=1.0, ESLEW=0.2)
+              VREL0=1.0, ESW=20e-3, ESW0=20e-3)
 
 
 def model_run(tmp_path, top, plusargs=("+curve=charge.dat",), **over):
@@ -199,21 +200,22 @@ def test_model_enable_dead_time_and_loop(tmp_path):
     final = loop_current_ma(15.625e-3, gmp=1000.0)
     tau = 1 / (2 * math.pi * 100e3)
     want = 1e-6 + tau * math.log((final - 0.1) / (0.01 * final))
-    # (a slew current of 1 A read at a 1e9 V error: no slew limit, nothing added to the boost)
-    free = dict(GMP=1000.0, ISLEW=1.0, ISLEW0=1.0, ESLEW=1e9)
+    # (a fold that never collapses: no slew limit, and the amplifier adds only its linear
+    # 2 pi UGF CPG x 15.6 mV, about 1 uA, to the boost)
+    free = dict(GMP=1000.0, GMP0=1000.0, ISLEW=1.0, ISLEW0=1.0, ESW=1e9, ESW0=1e9)
     assert model_settle(tmp_path, 0, **free) == pytest.approx(want, rel=0.02)
     # half the boost current doubles the dead time
     assert model_settle(tmp_path, 0, IBST=50e-6, **free) == pytest.approx(want + 1e-6, rel=0.02)
-    # the slew path at full set voltage adds its current to the boost: 100 + 100 uA halves it
-    assert model_settle(tmp_path, 0, GMP=1000.0, ISLEW=100e-6, ESLEW=15.625e-3) == pytest.approx(
-        want - 0.5e-6, rel=0.02)
+    # a set voltage past the fold's collapse adds the slew current: 100 + 100 uA halves it
+    assert model_settle(tmp_path, 0, GMP=1000.0, GMP0=1000.0, ISLEW=100e-6,
+                        ESW=15.625e-3) == pytest.approx(want - 0.5e-6, rel=0.02)
     # the real pass's lower gm at low current slows code 0
     assert model_settle(tmp_path, 0) > 3 * want
 
 
 def test_model_low_codes_take_their_own_bias(tmp_path):
     # code 0 with its own amplifier figures: twice the UGF settles the loop part twice as fast
-    free = dict(GMP=1000.0, ISLEW=1.0, ISLEW0=1.0, ESLEW=1e9)
+    free = dict(GMP=1000.0, GMP0=1000.0, ISLEW=1.0, ISLEW0=1.0, ESW=1e9, ESW0=1e9)
     base = model_settle(tmp_path, 0, **free)
     fast = model_settle(tmp_path, 0, LOWCODES=1, UGF0=200e3, **free)
     assert fast - 1e-6 == pytest.approx((base - 1e-6) / 2, rel=0.03)
@@ -237,6 +239,47 @@ def test_model_enable_slews_at_full_scale(tmp_path):
     slow = model_settle(tmp_path, 15, UGF=1e6, ISLEW=10e-6)
     # a quarter of the slew current takes several times longer to reach full scale
     assert slow > 2.5 * fast
+
+
+def test_model_slews_while_the_fold_is_collapsed(tmp_path):
+    # k = 1: the boost and the slew current (140 uA) take 100 pF 1 V in 0.714 us; from 0.1 mA
+    # the current then slews at ISLEW / (CPG Rs) = 16 mA/us until the error falls below
+    # ESW / Rs = 2 mA, and settles from there at 1 / (2 pi UGF)
+    final = loop_current_ma(0.25, gmp=1000.0)
+    tau = 1 / (2 * math.pi * 100e3)
+    want = (100e-12 / 140e-6 + (final - 2.0 - 0.1) / 16.0 * 1e-6
+            + tau * math.log(2.0 / (0.01 * final)))
+    hard = dict(GMP=1000.0, GMP0=1000.0, ESW=50e-3)
+    assert model_settle(tmp_path, 15, **hard) == pytest.approx(want, rel=0.02)
+    # a fold that collapses only at 0.2 V leaves most of the way to the slower linear loop
+    assert model_settle(tmp_path, 15, **dict(hard, ESW=0.2)) > 1.2 * want
+
+
+def test_model_pass_gm_follows_its_power_law(tmp_path):
+    # more pass transconductance at code 0's current settles code 0 sooner, code 15 barely moves
+    strong = model_settle(tmp_path, 0, GMP0=12.5e-3)
+    assert strong < 0.9 * model_settle(tmp_path, 0)
+    assert model_settle(tmp_path, 15, GMP0=12.5e-3) == pytest.approx(model_settle(tmp_path, 15),
+                                                                     rel=0.1)
+
+
+def test_fold_collapse_known_and_bad():
+    # before 60 us: anything; then the error falls from 0.25 V to 0 and the pull is 64 uA down to
+    # 40 mV, linear to zero below: half of it at 20 mV
+    t = [k * 1e-6 for k in range(111)]
+    err = [0.25 if tk < 60e-6 else 0.25 * (110e-6 - tk) / 50e-6 for tk in t]
+    pull = [5e-3 if tk < 60e-6 else 64e-6 * min(1.0, e / 0.04) for tk, e in zip(t, err)]
+    iout = [-p for p in pull]
+    assert mb.fold_collapse(t, iout, err, 60e-6, 64e-6) == pytest.approx(0.02)
+    # the pull's sign flipped, a pull that never falls, a rising error, no slew current: fail
+    with pytest.raises(mb.BenchError):
+        mb.fold_collapse(t, pull, err, 60e-6, 64e-6)
+    with pytest.raises(mb.BenchError):
+        mb.fold_collapse(t, [-64e-6] * len(t), err, 60e-6, 64e-6)
+    with pytest.raises(mb.BenchError):
+        mb.fold_collapse(t, iout, err[::-1], 60e-6, 64e-6)
+    with pytest.raises(mb.BenchError):
+        mb.fold_collapse(t, iout, err, 60e-6, 0.0)
 
 
 def test_model_detector_and_replica_ratios(tmp_path):

@@ -136,6 +136,22 @@ def ramp(path):
     return [idet[k] for k in on], [iout[k] for k in on]
 
 
+def fold_collapse(t, iout, err, t0, islew):
+    """Input error (V) at which the amplifier's pull on the gate (-iout) falls through half its
+    slew current islew (A) while the error is swept down from t0 (s): there its fold node leaves
+    collapse, and below it the amplifier is linear."""
+    pts = [(e, -i) for tk, i, e in zip(t, iout, err) if tk >= t0]
+    if len(pts) < 3 or not islew > 0:
+        raise BenchError("the error sweep is empty or the slew current is not positive")
+    es, pull = [e for e, _ in pts], [p for _, p in pts]
+    if any(b > a for a, b in zip(es, es[1:])) or not es[0] > es[-1]:
+        raise BenchError("the input error does not fall over the sweep")
+    if not pull[0] > 0.5 * islew > pull[-1]:
+        raise BenchError(f"the pull never falls through half the slew current: {pull[0]:g} A to "
+                         f"{pull[-1]:g} A")
+    return crossing(es, pull, 0.5 * islew)
+
+
 def settle_error_pct(model, transistors):
     """Signed error of the model's settle time against the transistors', in %."""
     if not transistors > 0 or not model > 0:
@@ -245,6 +261,12 @@ def main():
         if not 0 < gm_eff * rsense < 1:
             raise BenchError(f"pass transconductance out of range: {gm_eff:g} S")
         gmp = gm_eff / (1.0 - gm_eff * rsense)
+        # the same at code 0's current, for the transconductance's power law
+        i0 = ifs / NCODES
+        gm_eff0 = -slope_at(pg, ipg, crossing(pg, ipg, i0))
+        if not 0 < gm_eff0 * rsense < 1 or not gm_eff0 < gm_eff:
+            raise BenchError(f"pass transconductance at code 0 out of range: {gm_eff0:g} S")
+        gmp0 = gm_eff0 / (1.0 - gm_eff0 * rsense)
         vb, ivb = table(os.path.join(workdir, "pass_head.dat"))
         vhead = vdd - crossing(vb, ivb, ifs)
         pas = sim("pass_ac", rsense=rsense, rrep=rrep, pgq=pgq)
@@ -259,18 +281,24 @@ def main():
             islew_b = -need(sim("ota_drive", vset=vset / NCODES, ibota=ib, eslew=vset, vq=pgq),
                             "islew")
             ibst_b, irel_b = boost(*ramp(os.path.join(workdir, "ota_boost.dat")))
-            drive[name] = (islew_b, ibst_b, irel_b, vdd - crossing(pgd, idt, irel_b))
-        islew, ibst, irel, vrel = drive["fs"]
-        islew0, ibst0, irel0, vrel0 = drive["low"]
+            try:
+                sweep = measure.read_columns(os.path.join(workdir, "ota_sweep.dat"), 2)
+            except measure.MeasureError as e:
+                raise BenchError(str(e))
+            esw_b = fold_collapse(*sweep, 60e-6, islew_b)
+            drive[name] = (islew_b, esw_b, ibst_b, irel_b, vdd - crossing(pgd, idt, irel_b))
+        islew, esw, ibst, irel, vrel = drive["fs"]
+        islew0, esw0, ibst0, irel0, vrel0 = drive["low"]
         # guard levels, on the guard bench's ramps
         guard = sim("guard")
         vdd_on, vdd_off = need(guard, "uvlo_release_v"), need(guard, "uvlo_trip_v")
         vdd18_ok = need(guard, "vdd18_trip_v")
         params = dict(VDD=vdd, VDD18=vdd18, IU=iu, RSET=rset, RSENSE=rsense, A0=a0, VOS=vos,
                       UGF=ugf, ISLEW=islew, IBST=ibst, IREL=irel, VREL=vrel, IQ=ifs, GMP=gmp,
-                      CPG=cpg, VHEAD=vhead, NREP=nrep, NDET=ndet, VDD_ON=vdd_on,
+                      IQ0=i0, GMP0=gmp0, CPG=cpg, VHEAD=vhead, NREP=nrep, NDET=ndet, VDD_ON=vdd_on,
                       VDD_OFF=vdd_off, VDD18_OK=vdd18_ok, LOWCODES=lowcodes, UGF0=ugf0,
-                      ISLEW0=islew0, IBST0=ibst0, IREL0=irel0, VREL0=vrel0, ESLEW=vset)
+                      ISLEW0=islew0, IBST0=ibst0, IREL0=irel0, VREL0=vrel0, ESW=esw,
+                      ESW0=esw0)
         with open(os.path.join(workdir, "params.svh"), "w") as f:
             f.write("// Model parameters, written by tools/model_bench.py from block simulations\n")
             for k, v in params.items():
@@ -306,11 +334,15 @@ def main():
     print(f"ugf0_khz = {ugf0 * 1e-3:.3f}")
     print(f"ibst0_ua = {ibst0 * 1e6:.3f}")
     print(f"irel0_ua = {irel0 * 1e6:.4f}")
+    print(f"islew0_ua = {islew0 * 1e6:.3f}")
+    print(f"esw0_mv = {esw0 * 1e3:.3f}")
     print(f"islew_ua = {islew * 1e6:.3f}")
+    print(f"esw_mv = {esw * 1e3:.3f}")
     print(f"ibst_ua = {ibst * 1e6:.3f}")
     print(f"irel_ua = {irel * 1e6:.4f}")
     print(f"vrel_v = {vrel:.4f}")
     print(f"gmp_ms = {gmp * 1e3:.4f}")
+    print(f"gmp0_ms = {gmp0 * 1e3:.4f}")
     print(f"cpg_pf = {cpg * 1e12:.2f}")
     print(f"vhead_v = {vhead:.4f}")
     print(f"nrep = {nrep:.3f}")
