@@ -144,7 +144,7 @@ def fold_collapse(t, iout, err, t0, islew):
     if len(pts) < 3 or not islew > 0:
         raise BenchError("the error sweep is empty or the slew current is not positive")
     es, pull = [e for e, _ in pts], [p for _, p in pts]
-    if any(b > a for a, b in zip(es, es[1:])) or not es[0] > es[-1]:
+    if any(b > a + 1e-6 for a, b in zip(es, es[1:])) or not es[0] > es[-1]:
         raise BenchError("the input error does not fall over the sweep")
     if not pull[0] > 0.5 * islew > pull[-1]:
         raise BenchError(f"the pull never falls through half the slew current: {pull[0]:g} A to "
