@@ -17,6 +17,8 @@ module charger_model #(
     parameter real IBST    = 100.0e-6,  // boost current on the pass gate (A)
     parameter real IREL    = 0.11e-6,   // detector current at which the boost is released (A)
     parameter real VREL    = 1.2,       // gate swing from the supply at which the detector passes IREL (V)
+    parameter real TSTART  = 1.17e-6,   // amplifier's bias start-up after enable (s)
+    parameter real TRD     = 0.11e-6,   // release's delay after the detector passes IREL (s)
     // the same amplifier figures at the lowest codes' bias, and how many codes have it
     parameter integer LOWCODES = 0,
     parameter real UGF0    = 630.0e3,
@@ -25,6 +27,8 @@ module charger_model #(
     parameter real IBST0   = 100.0e-6,
     parameter real IREL0   = 0.11e-6,
     parameter real VREL0   = 1.2,
+    parameter real TSTART0 = 0.58e-6,
+    parameter real TRD0    = 0.09e-6,
     // pass device
     parameter real IQ      = 10.0e-3,   // current at which the pass is linearised (A)
     parameter real GMP     = 19.5e-3,   // pass transconductance at IQ (A/V)
@@ -65,8 +69,8 @@ module charger_model #(
     // 1/2 in strong inversion, towards 1 in weak
     localparam real GMEXP = $ln(GMP / GMP0) / $ln(IQ / IQ0);
 
-    real iset, vset, ugf, islew, esw, ibst, irel, vrel;
-    real loop_t, ireg, imax, target, gm, k, tau, swing, step, err;
+    real iset, vset, ugf, islew, esw, ibst, irel, vrel, tstart, trd;
+    real loop_t, ireg, imax, target, k, tau, swing, step, err, pull, ton, tdet;
     logic vdd_good, guard_ok, released;
 
     initial begin
@@ -76,6 +80,8 @@ module charger_model #(
         itest = 0.0;
         idet = 0.0;
         swing = 0.0;
+        ton = 0.0;
+        tdet = 0.0;
         released = 1'b0;
         vdd_good = 1'b0;
         guard_ok = 1'b0;
@@ -92,11 +98,20 @@ module charger_model #(
     assign ibst = (code < LOWCODES) ? IBST0 : IBST;
     assign irel = (code < LOWCODES) ? IREL0 : IREL;
     assign vrel = (code < LOWCODES) ? VREL0 : VREL;
+    assign tstart = (code < LOWCODES) ? TSTART0 : TSTART;
+    assign trd = (code < LOWCODES) ? TRD0 : TRD;
 
     // amplifier's large-signal output current at input error e: linear at its transconductance
     // into the gate (UGF x CPG) until the fold node collapses at esw, then the slew current
     function automatic real iamp(input real e);
         iamp = (e >= esw) ? islew : 2.0 * PI * ugf * CPG * e;
+    endfunction
+
+    // degenerated pass's transconductance gm / (1 + gm Rs) at current i, gm as i^GMEXP
+    function automatic real gmk(input real i);
+        real gm;
+        gm = GMP * $pow(((i > NDET * irel) ? i : NDET * irel) / IQ, GMEXP);
+        gmk = gm / (1.0 + gm * RSENSE);
     endfunction
 
     // guard, sampled every step: lockout with hysteresis, logic supply, reference
@@ -121,25 +136,33 @@ module charger_model #(
             // disabled: the gate is pulled to the supply and the boost re-armed
             ichg = 0.0;
             swing = 0.0;
+            ton = 0.0;
+            tdet = 0.0;
             released = 1'b0;
         end else if (!released) begin
-            // turn-on boost: the gate falls at ibst / CPG, helped by the amplifier, which the
-            // whole set voltage drives, and the pass conducts little until the detector finger
-            // passes irel, which releases the boost
-            swing = swing + (ibst + iamp(vset)) * DT / CPG;
-            if (swing >= vrel) begin
-                ichg = NDET * irel;
-                released = 1'b1;
+            // turn-on: once the amplifier's bias is up (tstart), the boost and the amplifier,
+            // which the whole set voltage drives, pull the gate down. The pass conducts from
+            // the swing vrel, where its detector finger passes irel, and the boost is released
+            // trd later (the detector's and the latch's delay), the gate still pulled meanwhile
+            ton = ton + DT;
+            if (ton > tstart) begin
+                pull = ibst + iamp(vset);
+                swing = swing + pull * DT / CPG;
+                if (swing >= vrel) begin
+                    if (tdet == 0.0) ichg = NDET * irel;
+                    else ichg = ichg + gmk(ichg) * pull / CPG * DT;
+                    tdet = tdet + DT;
+                    if (tdet >= trd) released = 1'b1;
+                end
             end
         end else begin
             // regulation: first-order at the loop's unity-gain frequency, the amplifier's UGF
-            // into the gate times the degenerated pass's gain gm Rs / (1 + gm Rs), gm as I^GMEXP;
-            // while the input error keeps the fold collapsed the gate slews at islew / CPG
-            gm = GMP * $pow(((ichg > NDET * irel) ? ichg : NDET * irel) / IQ, GMEXP);
-            k = gm * RSENSE / (1.0 + gm * RSENSE);
+            // into the gate times the degenerated pass's gain gm Rs / (1 + gm Rs); while the
+            // input error keeps the fold collapsed the gate slews at islew / CPG
+            k = gmk(ichg) * RSENSE;
             err = (target - ichg) * RSENSE;
             if (err >= esw) begin
-                step = gm / (1.0 + gm * RSENSE) * islew / CPG * DT;
+                step = gmk(ichg) * islew / CPG * DT;
                 if (step > target - ichg) step = target - ichg;
             end else begin
                 tau = 1.0 / (2.0 * PI * ugf * k);

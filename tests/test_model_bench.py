@@ -154,7 +154,8 @@ DESIGN = dict(VDD=3.3, VDD18=1.8, IU=2.5e-6, RSET=6250.0, RSENSE=25.0, A0=1e4, V
               IQ0=0.625e-3, GMP0=6.25e-3,
               CPG=100e-12, VHEAD=0.5, NREP=1000.0, NDET=1000.0, VDD_ON=2.46, VDD_OFF=2.19,
               VDD18_OK=1.35, LOWCODES=0, UGF0=100e3, ISLEW0=40e-6, IBST0=100e-6, IREL0=0.1e-6,
-              VREL0=1.0, ESW=20e-3, ESW0=20e-3)
+              VREL0=1.0, ESW=20e-3, ESW0=20e-3, TSTART=0.0, TRD=0.0, TSTART0=0.0,
+              TRD0=0.0)
 
 
 def model_run(tmp_path, top, plusargs=("+curve=charge.dat",), **over):
@@ -280,6 +281,63 @@ def test_fold_collapse_known_and_bad():
         mb.fold_collapse(t, iout, err[::-1], 60e-6, 64e-6)
     with pytest.raises(mb.BenchError):
         mb.fold_collapse(t, iout, err, 60e-6, 0.0)
+
+
+def test_model_amplifier_start_up_and_release_delay(tmp_path):
+    # a pass of constant gm 40 mS: k = 1/2, code 0 settles at 1 / (pi UGF) from its release.
+    # 100 pF go 1 V under 100 uA of boost and 2 pi UGF CPG x 15.6 mV (0.98 uA) of amplifier.
+    const = dict(GMP=0.04, GMP0=0.04, ESW=1e9, ESW0=1e9)
+    final = loop_current_ma(15.625e-3, gmp=0.04)
+    tau = 1 / (math.pi * 100e3)
+    pull = 100e-6 + 2 * math.pi * 100e3 * 100e-12 * 15.625e-3
+    dead = 100e-12 / pull
+    want = dead + tau * math.log((final - 0.1) / (0.01 * final))
+    assert model_settle(tmp_path, 0, **const) == pytest.approx(want, rel=0.02)
+    # the amplifier's start-up adds to the dead time
+    assert model_settle(tmp_path, 0, TSTART=0.5e-6, **const) == pytest.approx(want + 0.5e-6,
+                                                                              rel=0.02)
+    # a release one 10 ns step late: the boost and the amplifier keep pulling, and the current
+    # rises by gm / (1 + gm Rs) x pull / CPG x 10 ns (0.2 mA) before regulation starts
+    rise = 0.02 * pull / 100e-12 * 10e-9 * 1e3
+    late = dead + 10e-9 + tau * math.log((final - 0.1 - rise) / (0.01 * final))
+    assert model_settle(tmp_path, 0, TRD=15e-9, **const) == pytest.approx(late, rel=0.02)
+
+
+def test_startup_time_known_and_bad():
+    # enabled at 1 us: an edge's spike, 20 uA, then a rise from 20 to 90 uA over 2-2.5 us
+    t = [k * 10e-9 for k in range(1001)]
+    def pull_at(tk):
+        if tk < 1e-6:
+            return 0.0
+        if tk < 1.02e-6:
+            return 60e-6
+        if tk < 2e-6:
+            return 20e-6
+        return min(90e-6, 20e-6 + 70e-6 * (tk - 2e-6) / 0.5e-6)
+    pull = [pull_at(tk) for tk in t]
+    # half of 90 uA at 2 + 0.5 x 25 / 70 us
+    assert mb.startup_time(t, pull, 1e-6, 8e-6) == pytest.approx(1.0e-6 + 0.5e-6 * 25 / 70,
+                                                                 abs=1e-10)
+    with pytest.raises(mb.BenchError):
+        mb.startup_time(t, [-p for p in pull], 1e-6, 8e-6)
+    with pytest.raises(mb.BenchError):
+        mb.startup_time(t, pull, 20e-6, 30e-6)
+
+
+def test_release_delay_known_and_bad():
+    # the detector rises at 1 uA/us from 9 us, past 0.1 uA at 9.1 us; the pull falls from 100
+    # to 40 uA over 9.3-9.4 us, through 70 uA at 9.35 us
+    t = [9e-6 + k * 5e-9 for k in range(401)]
+    idet = [(tk - 9e-6) * 1.0 for tk in t]
+    pull = [100e-6 if tk < 9.3e-6 else max(40e-6, 100e-6 - 60e-6 * (tk - 9.3e-6) / 0.1e-6)
+            for tk in t]
+    assert mb.release_delay(t, pull, idet, 0.1e-6) == pytest.approx(0.25e-6, abs=1e-10)
+    with pytest.raises(mb.BenchError):
+        mb.release_delay(t, [100e-6] * len(t), idet, 0.1e-6)
+    with pytest.raises(mb.BenchError):
+        mb.release_delay(t, pull, idet, 5e-6)
+    with pytest.raises(mb.BenchError):
+        mb.release_delay(t, pull[:-1], idet, 0.1e-6)
 
 
 def test_model_detector_and_replica_ratios(tmp_path):

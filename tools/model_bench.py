@@ -152,6 +152,37 @@ def fold_collapse(t, iout, err, t0, islew):
     return crossing(es, pull, 0.5 * islew)
 
 
+def startup_time(t, pull, t_on, t_set):
+    """Time (s) from t_on after which the pull stays above half its value at t_set (s)."""
+    pts = [(tk, p) for tk, p in zip(t, pull) if t_on <= tk <= t_set]
+    if len(pts) < 3:
+        raise BenchError("the start-up record is empty")
+    level = pts[-1][1]
+    if not level > 0:
+        raise BenchError(f"the amplifier never pulls on its output: {level:g} A")
+    low = [k for k, (_, p) in enumerate(pts) if p < 0.5 * level]
+    if not low:
+        return 0.0
+    k = low[-1]
+    if k + 1 >= len(pts):
+        raise BenchError("the pull is still below half at the end of the start-up record")
+    (ta, pa), (tb, pb) = pts[k], pts[k + 1]
+    return ta + (tb - ta) * (0.5 * level - pa) / (pb - pa) - t_on
+
+
+def release_delay(t, pull, idet, irel):
+    """Time (s) from the detector current's passing irel (A) to the boost's release, where the
+    pull falls halfway from its value there to its value at the record's end."""
+    if not len(t) == len(pull) == len(idet) or len(t) < 3:
+        raise BenchError("the release record is empty or uneven")
+    t0 = crossing(t, [i - irel for i in idet], 0.0)
+    k0 = next(k for k, tk in enumerate(t) if tk >= t0)
+    on, off = pull[k0], pull[-1]
+    if not on > off:
+        raise BenchError(f"the boost is not released: pull {on:g} A to {off:g} A")
+    return crossing(t[k0:], pull[k0:], 0.5 * (on + off)) - t0
+
+
 def settle_error_pct(model, transistors):
     """Signed error of the model's settle time against the transistors', in %."""
     if not transistors > 0 or not model > 0:
@@ -277,7 +308,7 @@ def main():
         ugf0 = need(sim("ota", vset=vset, ibota=bias[0], idet=ifs / 1000.0, vq=pgq, cpg=cpg), "ugf")
         pgd, idt = table(os.path.join(workdir, "pass_det.dat"))
         drive = {}
-        for name, ib in (("fs", ibota), ("low", bias[0])):
+        for name, ib, ugf_b in (("fs", ibota, ugf), ("low", bias[0], ugf0)):
             islew_b = -need(sim("ota_drive", vset=vset / NCODES, ibota=ib, eslew=vset, vq=pgq),
                             "islew")
             ibst_b, irel_b = boost(*ramp(os.path.join(workdir, "ota_boost.dat")))
@@ -286,9 +317,25 @@ def main():
             except measure.MeasureError as e:
                 raise BenchError(str(e))
             esw_b = fold_collapse(*sweep, 60e-6, islew_b)
-            drive[name] = (islew_b, esw_b, ibst_b, irel_b, vdd - crossing(pgd, idt, irel_b))
-        islew, esw, ibst, irel, vrel = drive["fs"]
-        islew0, esw0, ibst0, irel0, vrel0 = drive["low"]
+            vrel_b = vdd - crossing(pgd, idt, irel_b)
+            # start-up and release at the turn-on error of the codes it serves; the detector
+            # rises as the pass's current does under the boost's and the amplifier's pull
+            von = vset if name == "fs" else vset / NCODES
+            pull = ibst_b + (islew_b if von >= esw_b else 2 * math.pi * ugf_b * cpg * von)
+            gm_rel = -slope_at(pg, ipg, crossing(pg, ipg, ndet * irel_b))
+            rdet = gm_rel * pull / cpg / ndet
+            sim("ota_turnon", vset=von, ibota=ib, vrel=vrel_b, irel=irel_b, rdet=rdet)
+            try:
+                t, iout, idt_on = measure.read_columns(os.path.join(workdir, "ota_turnon.dat"), 2)
+            except measure.MeasureError as e:
+                raise BenchError(str(e))
+            pull_t = [-i for i in iout]
+            tstart_b = startup_time(t, pull_t, 1e-6, 8e-6)
+            k9 = next((k for k, tk in enumerate(t) if tk >= 9e-6), len(t))
+            trd_b = release_delay(t[k9:], pull_t[k9:], idt_on[k9:], irel_b)
+            drive[name] = (islew_b, esw_b, ibst_b, irel_b, vrel_b, tstart_b, trd_b)
+        islew, esw, ibst, irel, vrel, tstart, trd = drive["fs"]
+        islew0, esw0, ibst0, irel0, vrel0, tstart0, trd0 = drive["low"]
         # guard levels, on the guard bench's ramps
         guard = sim("guard")
         vdd_on, vdd_off = need(guard, "uvlo_release_v"), need(guard, "uvlo_trip_v")
@@ -298,7 +345,7 @@ def main():
                       IQ0=i0, GMP0=gmp0, CPG=cpg, VHEAD=vhead, NREP=nrep, NDET=ndet, VDD_ON=vdd_on,
                       VDD_OFF=vdd_off, VDD18_OK=vdd18_ok, LOWCODES=lowcodes, UGF0=ugf0,
                       ISLEW0=islew0, IBST0=ibst0, IREL0=irel0, VREL0=vrel0, ESW=esw,
-                      ESW0=esw0)
+                      ESW0=esw0, TSTART=tstart, TSTART0=tstart0, TRD=trd, TRD0=trd0)
         with open(os.path.join(workdir, "params.svh"), "w") as f:
             f.write("// Model parameters, written by tools/model_bench.py from block simulations\n")
             for k, v in params.items():
@@ -338,6 +385,10 @@ def main():
     print(f"esw0_mv = {esw0 * 1e3:.3f}")
     print(f"islew_ua = {islew * 1e6:.3f}")
     print(f"esw_mv = {esw * 1e3:.3f}")
+    print(f"tstart_us = {tstart * 1e6:.4f}")
+    print(f"trd_us = {trd * 1e6:.4f}")
+    print(f"tstart0_us = {tstart0 * 1e6:.4f}")
+    print(f"trd0_us = {trd0 * 1e6:.4f}")
     print(f"ibst_ua = {ibst * 1e6:.3f}")
     print(f"irel_ua = {irel * 1e6:.4f}")
     print(f"vrel_v = {vrel:.4f}")
