@@ -24,7 +24,8 @@ XDUT vdd 0 vdd18 bat test iref code0 code1 code2 code3 en tm clk rst_n done char
 .control
 save i(vcell) i(vtest) v(xdut.c0) v(xdut.c1) v(xdut.c2) v(xdut.c3) v(xdut.ens)
 let stop = 138u
-tran 5n $&stop
+* Steps up to 50 ns between the clock's edges, whose corners force fine steps through each edge
+tran 5n $&stop 0 50n
 * ichg_err_lsb and rep_err_pct at the end of each dwell: tools/measure.py system (record to stop_us)
 let stop_us = stop*1e6
 echo "stop_us = $&stop_us"

@@ -568,3 +568,68 @@ as a row of its own.
 - `make` (2026-12-23, after the CI run): the whole charger in test mode at tt, codes 0-3: 0.6250,
   1.2489, 1.8735, 2.4973 mA at the dwells' ends, worst 0.0043 LSB, in 535 s.
 
+
+## The model's settling, the disabled supply current and CI time (2026-12-24)
+
+### The model's settling after enable (fixed)
+- What: the model settled +16..+60 % slower than the transistors after enable (own row
+  model_settle, +-30 %; CI run of 2026-12-23).
+- Causes, found by laying the model's current over the whole charger's enable record (tt and
+  ss_cold, codes 0 and 15) and probing the amplifier's nodes in copies of the enable deck:
+  - the slew current was read with the wrong inputs: the amplifier deck put the error on top of
+    code 0's level, the sense input 0.23 V above the supply, so the fold node did not collapse
+    fully (1.96 V, against 1.77 V in the enable run) and the pull-down read 36 uA; at the
+    turn-on inputs (sense input at the supply, set input 0.25 V below) it reads 63.8 uA, and
+    the enable run's gate slews at 0.40 V/us, about 68 uA through the strap;
+  - the model went linear from an input error of about 112 mV, while the amplifier keeps its
+    full slew current down to about 19 mV, where its fold node recovers;
+  - the pass's gm as the square root of its current gave 4.89 mS at code 0, against 5.95 mS on
+    the pass's own DC curve: code 0 settled ~20 % slow;
+  - the model had neither the amplifier's bias start-up after enable (~1.2 us at tt) nor the
+    boost's release delay after the detector passes its threshold (~0.1 us), which had hidden
+    part of the first two.
+- Fix, in the model and its block simulations only (tools/model_bench.py, model/decks/): the
+  amplifier deck takes the turn-on inputs and sweeps the error down slowly, giving the slew
+  current and the error at which the pull falls to half of it (ESW); a new deck
+  (model/decks/ota_turnon.sp) reads the bias start-up (TSTART) and the release delay (TRD); the
+  pass's gm follows a power law through its values at codes 0 and 15. Tests of each new reader
+  with known answers and wrong inputs in tests/test_model_bench.py.
+- Result: MODEL_SETTLE_RESULT
+- Left as it is: code 15 reads a few per cent slow (the fold node recovers later in the transient
+  than in the slow sweep), and the model's gate capacitance before the pass conducts is the
+  full-scale one.
+
+### Disabled supply current at ff_hot (fixed)
+- What: with EN low the charger drew 10.02 uA from VDD at ff_hot (own row disabled_supply, 10 uA;
+  CI run of 2026-12-23). signoff/pending had blamed the reference's sense and the cascode bias;
+  a probe in series with each VDD connection of the disabled bench (ff_hot, reference present,
+  2026-12-24) put the guard's VDD divider first, at 3.1 uA.
+- Fix: the divider's 28 units are four times longer (w=0.35 l=200, ~200 kohm each at tt), the
+  ratio unchanged, so it draws 0.66 uA at 3.3 V.
+- Result: DISABLED_RESULT
+  The divider's node is slower: a step of VDD to 2.0 V trips the lockout in 388 ns instead of
+  143 ns (tt; 381 and 395 ns at ss_cold and ff_hot), and the release follows in 219 ns instead
+  of 75 ns (guard alone, schematic). On the guard bench's ramp the trip moved 9-10 mV down and the
+  release 4 mV up (about 7 mV of the trip is static: the hysteresis switch's on-resistance is a
+  smaller part of the longer units). With VDD floating on 1 Mohm the supply now floats higher
+  (30 mV instead of 2.4 mV at ff_hot): reverse_cell 0.114 uA worst (1 uA limit).
+- Not done here: switching the DAC's cascode bias and the guard's comparators off with EN low
+  (2.47 uA and ~4 uA at ff_hot).
+
+### CI time (continued)
+- Changes: the INL transient takes steps up to 1 us (every code the same to six digits as 100
+  ns, about 5.8 s a run instead of 11.5 s at tt, single run); the enable and step records take steps
+  up to 50 ns (settling within 0.04 us and 0.05 us of 20 ns steps at ss_cold, ff_hot, sf_cold and
+  ss_hot_res_low, codes 0 and 15, cell 0 and 1.2 V, nominal); charger_own.toml's operating-point
+  transient takes 500 ns steps like charger.toml's, and the three benches that moved with them
+  (power_v18, reverse, power_reconnect) set 100 ns in their own decks; every other own row read
+  the same to four or more digits at ss_cold and ff_hot (ramp_discharge, a sub-microsecond spike,
+  27.42 -> 26.47 uA at ff_hot). `make test` prints each configuration's wall and CPU time.
+- Tried and dropped: steps up to 50 ns in the whole-circuit run, with the clock's edges forced
+  fine and again with forced points for 20 ns after each edge: the sequencer lost counts at
+  ss_cold and sf_cold (dwells of 42 and 46 us; only three complete dwells), 374 s instead of
+  535 s at tt; line regulation as a DC sweep of the supply from the 3.0 V operating point (the
+  3.6 V current 4e-8 A off the independent operating point, 10 % of the figure, for 1.2 s a run);
+  the loop's second injection by `alter` without reparsing (no time saved); fewer Newton
+  iterations before the operating-point transient (itl1 20 or 5: the same 1,872 iterations).
+- Measured: CI_RESULT
