@@ -358,8 +358,10 @@ Second landing, runs outside CI
      - The model compared at code 0 and on the enable settling; boost, slew, ratios and guard
        levels from block simulations; whole-charger decks under the configuration's start-up file.
      - Own rows model_code0 (+-2 %) and model_settle (+-30 %), four corners; tests/test_model_bench.py.
-     - model_code0 met (+0.06..+0.43 %); model_settle not met (+16..+60 %), listed in
-       signoff/pending (CI run of 2026-12-23).
+     - Met: model_code0 +0.06..+0.22 %, model_settle -12.9..+9.0 % (CI run of 2026-12-24),
+       after the model took the amplifier's slew at its turn-on inputs, its bias start-up and
+       the boost's release delay from block simulations (doc/design-notes.md). The first CI
+       run (2026-12-23) read model_settle +16..+60 %, not met.
    * - W4
      - Hand wiring differed between files and the datasheet.
      - medium
@@ -418,3 +420,40 @@ Second landing, runs outside CI
        step_overshoot_slow_loop (16 samples).
      - Met: settle 9.6 us and step 11.2 us worst (CI run of 2026-12-23).
 
+
+Fourth stage: the second landing's open rows and CI time
+--------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 7 25 25 15
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - state
+   * - N1
+     - With EN low the charger drew 10.02 uA from VDD at ff_hot, over the project's 10 uA; the
+       guard's VDD divider took 3.1 uA of it.
+     - low
+     - The divider's units four times longer, the same ratio (0.66 uA at 3.3 V).
+     - Own row disabled_supply (tt, ff_hot, reference present and absent); the guard's own rows.
+     - Met: 7.70 uA worst (CI run of 2026-12-24); lockout trip 2.14-2.27 V, release 2.45-2.60 V.
+   * - N2
+     - ngspice lost the breakpoints of the repeated PWL clock now and then and stepped over a
+       whole 2 ns edge; with steps above 5 ns the kit flip-flops then missed counts (dwells of
+       42-46 us at ss_cold and sf_cold).
+     - medium
+     - The clock written edge by edge (tools/clock_pwl.py), its corners forcing 100 ps steps
+       through every edge; the whole-circuit run steps up to 50 ns between edges.
+     - Rows function_tt and function; tests/test_clock_pwl.py.
+     - Fixed: at the four corners the same figures as 5 ns steps to four digits (2026-12-24).
+   * - N3
+     - CI took 272 CPU-minutes, more than a 2-core machine finishes in two hours.
+     - medium
+     - Longer steps where the records read the same (INL 1 us, enable and step records 50 ns,
+       own operating points 500 ns); each configuration's CPU time printed.
+     - `make test`'s last lines; doc/design-notes.md.
+     - Not met: 219 CPU-minutes on 6 cores (CI run of 2026-12-24); see doc/design-notes.md.

@@ -51,8 +51,8 @@ on a resistor of 1000 x Rsense; the detector is one more unit finger.
 
 ## Results (extracted core)
 
-Figures from the CI run of 2026-12-23 (`.ci/run` on a clean clone of commit 0079de1 with an
-empty HOME: `make setup`, then `make test`; 2368 s on 8 cores, 272 CPU-minutes), with the core
+Figures from the CI run of 2026-12-24 (`.ci/run` on a clean clone of commit dda1e67 with an
+empty HOME: `make setup`, then `make test`; 2596 s on 6 cores, 219 CPU-minutes), with the core
 simulated from its own extracted netlist (Magic's, pass fingers regrouped, every capacitor and
 the marked metal resistors kept, the 10 mA path's estimated resistance added) and the blocks
 around it as schematics; signoff's table calls such rows "met on the schematic" because those
@@ -67,7 +67,7 @@ blocks are not drawn.
 | settle: codes 0 and 15, into 1 % | <= 20 us | 8.06 us (sf_cold, code 15) | four, 16 |
 | overshoot after enable | <= 10 % | 0.017 % (ss_cold, code 0) | four, 16 |
 | replica: 1000 x I(TEST) against Ichg | +-3 % | -2.22..+0.95 % (ff_hot, code 0) | four, 16 |
-| supply_current at full scale | <= 150 uA | 142.3 uA | tt |
+| supply_current at full scale | <= 150 uA | 140.4 uA | tt |
 | function_tt: codes 0-3 in test mode | <= 0.5 LSB | 0.0043 LSB | tt |
 | function: the same at every corner | <= 0.5 LSB | 0.0064 LSB (ss_cold) | four |
 | model_agreement: model against transistors, full scale | +-2 % | +0.10..+0.15 % | four |
@@ -82,14 +82,14 @@ The project's own rows (signoff/charger_own.toml, same CI run; four corners unle
 
 | row | limit | worst figure |
 |---|---|---|
-| uvlo_release / uvlo_trip (VDD lockout) | <= 2.8 V / >= 1.6 V | 2.45-2.60 V / 2.15-2.28 V |
+| uvlo_release / uvlo_trip (VDD lockout) | <= 2.8 V / >= 1.6 V | 2.45-2.60 V / 2.14-2.27 V |
 | vdd18_good | 1.2-1.5 V | 1.35-1.43 V |
 | v18_plateau: VDD18 at 0.9-1.2 V, latches started high (tt, sf_cold) | <= 10 uA | 0.0080 uA |
 | brownout: VDD held at 1.0 V | <= 1 uA | 0.37 uA |
-| ramp_peak / ramp_discharge: VDD 0 -> 3.3 V in 1 ms | <= 10.5 mA / <= 5 uA | 9.99 mA / **27-40 uA for under a microsecond** (out of reach after three recorded attempts; signoff/pending) |
+| ramp_peak / ramp_discharge: VDD 0 -> 3.3 V in 1 ms | <= 10.5 mA / <= 5 uA | 9.99 mA / **29-43 uA for under a microsecond** (out of reach after three recorded attempts; signoff/pending) |
 | lost_off: VDD18 or IREF lost while charging | <= 5 us | 4.0 us |
 | reconnect_pg / reconnect_settle: cell open 100 us, reconnected | >= -0.3 V / <= 20 us | 0.75 V / 6.5 us |
-| reverse_cell / reverse_test: VDD at 0 V or floating | <= 1 uA | 0.019 uA / 0.000012 uA |
+| reverse_cell / reverse_test: VDD at 0 V or floating | <= 1 uA | 0.114 uA / 0.000042 uA |
 | step_settle / step_overshoot: code, supply and cell steps | <= 20 us / <= 10 % | 9.0 us / 2.7 % |
 | enable_overshoot_draws: codes 0 and 1, sf_cold, 64 samples | <= 5 % | 0.012 % |
 | settle_slow_loop, step_settle_slow_loop, step_overshoot_slow_loop (ss, 85 C, 3.0 V, resistors low; 16 samples) | <= 20 us, 20 us, 10 % | 9.6 us, 11.2 us, 2.6 % |
@@ -98,10 +98,10 @@ The project's own rows (signoff/charger_own.toml, same CI run; four corners unle
 | ripple_code0 / ripple_code15: 50 mV on VDD at 100 kHz and 1 MHz (tt, ss_cold) | <= 5 % / <= 1 % peak-to-peak | 4.11 % / 0.61 % |
 | ripple_average: the average's shift under the same ripple | <= 0.2 % | 0.013 % |
 | disable_overshoot: after EN falls (ss_cold, ff_hot) | <= 10 % | 5.6 % |
-| disabled_supply / disabled_cell: EN low, reference present or absent (tt, ff_hot) | <= 10 uA / <= 0.1 uA | **10.02 uA at ff_hot** (not met; signoff/pending) / -0.00007 uA |
+| disabled_supply / disabled_cell: EN low, reference present or absent (tt, ff_hot) | <= 10 uA / <= 0.1 uA | 7.70 uA (ff_hot) / -0.00007 uA |
 | model_charge: 30 F to 1.2 V at code 15, model | 57.1-63.2 min | 60.01-60.04 min |
-| model_code0: model against transistors at code 0 | +-2 % | +0.06..+0.43 % |
-| model_settle: model's settle time after enable against the transistors' | +-30 % | **+16..+60 %** (not met; signoff/pending) |
+| model_code0: model against transistors at code 0 | +-2 % | +0.06..+0.22 % |
+| model_settle: model's settle time after enable against the transistors' | +-30 % | -12.9..+9.0 % |
 
 The drawn core (signoff/core.toml: Magic full DRC and the kit's KLayout deck clean, LVS
 matched on 314 devices, its own row met, the layout fault caught; same CI run) covers 928,568

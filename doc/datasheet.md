@@ -89,8 +89,8 @@ goes beyond the recommended operating conditions below.
 
 Over the four locked corners (tt: 3.3 V, 27 C; ss_cold: 3.0 V, -20 C, resistors high; ff_hot:
 3.6 V, 85 C, resistors low; sf_cold: 3.6 V, -20 C, resistors low; VDD18 1.62-1.98 V) with 16
-mismatch samples where the column says so. "CI" is the `make test` run of 2026-12-23 (2368 s,
-commit 0079de1: `signoff run` of signoff/charger.toml and signoff/charger_own.toml), with the
+mismatch samples where the column says so. "CI" is the `make test` run of 2026-12-24 (2596 s
+on 6 cores, commit dda1e67: `signoff run` of signoff/charger.toml and signoff/charger_own.toml), with the
 core from its extracted netlist and its drawn metal resistance, and the blocks around it as
 schematics; "design" is the circuit's nominal arithmetic; "model" is the real-number model.
 
@@ -110,21 +110,21 @@ schematics; "design" is the circuit's nominal arithmetic; "model" is the real-nu
 | loop phase margin | every code and cell voltage, nominal | 88.6 | | 90.1 | deg | CI |
 | loop unity-gain frequency | codes 0 and 15, 16 samples | 97.9 | | 279.8 | kHz | CI |
 | replica error | 1000 x I(TEST) against Ichg, TEST 1.0 V, codes 0 and 15, 16 samples | -2.22 | | +0.95 | % | CI |
-| supply current, enabled | code 15, less the charge and replica currents, tt | | 142.3 | | uA | CI |
-| supply current, disabled | EN low, reference present (absent), cell 1.2 V, tt and ff_hot | | 9.25 (2.3) | 10.02 (3.0) | uA | CI |
-| current from the cell | VDD at 0 V or floating, VDD18 on or off | | | 0.019 | uA | CI |
-| VDD lockout release / trip | rising / falling supply | 2.45 / 2.15 | | 2.60 / 2.28 | V | CI (guard schematic) |
+| supply current, enabled | code 15, less the charge and replica currents, tt | | 140.4 | | uA | CI |
+| supply current, disabled | EN low, reference present (absent), cell 1.2 V, tt and ff_hot | | 7.31 (0.59) | 7.70 (0.90) | uA | CI |
+| current from the cell | VDD at 0 V or floating, VDD18 on or off | | | 0.114 | uA | CI |
+| VDD lockout release / trip | rising / falling supply | 2.45 / 2.14 | | 2.60 / 2.27 | V | CI (guard schematic) |
 | VDD18 good | rising logic supply | 1.35 | | 1.43 | V | CI (guard schematic) |
 | off after VDD18 or IREF is lost | charge below 10 uA | | | 4.0 | us | CI |
-| model against transistors | full scale; code 0 | +0.10; +0.06 | | +0.15; +0.43 | % | CI |
+| model against transistors | full scale; code 0; settling after EN | +0.10; +0.06; -12.9 | | +0.15; +0.22; +9.0 | % | CI |
 | 30 F charge, 0 -> 1.2 V | code 15 | 60.01 | | 60.04 | min | CI (model) |
 | core area | drawn | | 928,568 | | um2 | signoff/core.toml, CI |
 
 Every operating point is found by a 50 us transient, as the circuit settles after enable; the
 charger's DC solutions by ngspice's usual homotopies read up to 0.8 % low at the lowest codes.
 The 6.8 % code-0 error is one mismatch sample at ff_hot (the amplifier's offset against a
-15.6 mV set drop). The disabled supply current exceeds the project's own 10 uA bound by 0.02 uA
-at ff_hot with the reference present; it is listed as open.
+15.6 mV set drop). With EN low the guard's comparators (about 4 uA) and the DAC's cascode bias
+(about 2.5 uA) still run; they are what remains of the disabled supply current.
 
 ## Typical curves
 
@@ -174,15 +174,15 @@ through, with the replica switch open.
 | condition | what the charger does | figure |
 |---|---|---|
 | VDD rising | held off until the lockout releases, then enabled through its turn-on path | release 2.45-2.60 V |
-| VDD falling | off below the lockout's trip | trip 2.15-2.28 V |
+| VDD falling | off below the lockout's trip | trip 2.14-2.27 V |
 | VDD18 low | off while VDD18 is below its good level, whatever the latches hold | good at 1.35-1.43 V |
 | IREF absent | off | off within 4.0 us of losing VDD18 or IREF (CI) |
 | cell rising past VDD - 1.22 V (tt; the level moves with the corner and is characterised at tt only) | charging stops; a transient of -71 to -87 uA flows for a moment as it does; then 0.9 nA flows out of a 3.6 V cell at VDD 3.3 V, 2.8 uA at VDD 3.0 V | curves, tt |
 | cell open | the pass is parked and the charger re-enters through its enable path when the cell returns | back within 1 % in 4.8-6.5 us; PG never below 0.75 V (CI) |
-| VDD at 0 V or floating with the cell in place | the wells and PG follow max(VDD, BAT); nothing conducts into VDD | at most 0.019 uA from the cell, 0.000012 uA into TEST (CI) |
+| VDD at 0 V or floating with the cell in place | the wells and PG follow max(VDD, BAT); nothing conducts into VDD | at most 0.114 uA from the cell, 0.000042 uA into TEST (CI) |
 
 On a supply ramp the enable that follows the lockout's release draws a short current out of the
-cell (27-40 uA for under a microsecond over the four corners, CI), the pass's channel charge
+cell (29-43 uA for under a microsecond over the four corners, CI), the pass's channel charge
 drawn through its drain as the gate slews at turn-on; no steady path conducts from the cell.
 This misses the project's own 5 uA bound on instantaneous current; three recorded attempts
 (signoff/attempts/ramp_discharge) did not bring it under, and it is listed as out of reach.
@@ -232,6 +232,7 @@ the pass's headroom; the replica and test switch; EN; the guard's lockouts; and 
 series with 1 ohm. Its defaults are the typical corner's block figures. The model bench
 (tools/model_bench.py) simulates idac, rnet, pass, ota and guard at the run's corner, writes the
 parameters, runs the model in Icarus and compares it with the whole charger simulated in the
-same run: full scale +0.10 to +0.15 % and code 0 +0.06 to +0.43 % at the four corners; the
-settling after enable +16 to +60 % slower than the transistors', outside the project's +-30 %
-(CI, 2026-12-23).
+same run: full scale +0.10 to +0.15 %, code 0 +0.06 to +0.22 % and the settling after enable
+-12.9 to +9.0 % at the four corners (CI, 2026-12-24). The turn-on takes the amplifier's bias
+start-up, its slew current at the turn-on inputs down to the error where its fold node recovers,
+and the boost's release delay, each from a block simulation at the run's corner.

@@ -450,6 +450,7 @@ as a row of its own.
   +16..+60 % (limit +-30 %, not met). At full scale the transistors rise at about 4 mA/us after
   the release, the model at 1.5-2.3 mA/us: its slew current, read with OUT held at one level,
   is about half what the amplifier gives at turn-on. Listed in signoff/pending.
+  Fixed on 2026-12-24: "The model's settling after enable" below.
 
 ### Magic's licon.8a errors on the sequencer's routed block
 - What: Magic's full DRC on the flow's 6_final.gds reported 28 licon.8a errors.
@@ -594,7 +595,10 @@ as a row of its own.
   (model/decks/ota_turnon.sp) reads the bias start-up (TSTART) and the release delay (TRD); the
   pass's gm follows a power law through its values at codes 0 and 15. Tests of each new reader
   with known answers and wrong inputs in tests/test_model_bench.py.
-- Result: MODEL_SETTLE_RESULT
+- Result (CI run of 2026-12-24, extracted core, model against transistors, code 0 / code 15):
+  tt +0.4 / +8.9 %, ss_cold -12.9 / +5.8 %, ff_hot -0.6 / +9.0 %, sf_cold -0.7 / +3.5 %
+  (limit +-30 %, met); model_code0 +0.06..+0.22 %, model_charge 60.01-60.04 min, and the
+  locked model_agreement +0.10..+0.15 %. The model bench takes about 52 s a corner.
 - Left as it is: code 15 reads a few per cent slow (the fold node recovers later in the transient
   than in the slow sweep), and the model's gate capacitance before the pass conducts is the
   full-scale one.
@@ -606,7 +610,8 @@ as a row of its own.
   2026-12-24) put the guard's VDD divider first, at 3.1 uA.
 - Fix: the divider's 28 units are four times longer (w=0.35 l=200, ~200 kohm each at tt), the
   ratio unchanged, so it draws 0.66 uA at 3.3 V.
-- Result: DISABLED_RESULT
+- Result (CI run of 2026-12-24, extracted core): 7.31 uA at tt and 7.70 uA at ff_hot with the
+  reference present, 0.59 and 0.90 uA without it (limit 10 uA); disabled_cell unchanged.
   The divider's node is slower: a step of VDD to 2.0 V trips the lockout in 388 ns instead of
   143 ns (tt; 381 and 395 ns at ss_cold and ff_hot), and the release follows in 219 ns instead
   of 75 ns (guard alone, schematic). On the guard bench's ramp the trip moved 9-10 mV down and the
@@ -625,11 +630,19 @@ as a row of its own.
   (power_v18, reverse, power_reconnect) set 100 ns in their own decks; every other own row read
   the same to four or more digits at ss_cold and ff_hot (ramp_discharge, a sub-microsecond spike,
   27.42 -> 26.47 uA at ff_hot). `make test` prints each configuration's wall and CPU time.
-- Tried and dropped: steps up to 50 ns in the whole-circuit run, with the clock's edges forced
-  fine and again with forced points for 20 ns after each edge: the sequencer lost counts at
-  ss_cold and sf_cold (dwells of 42 and 46 us; only three complete dwells), 374 s instead of
-  535 s at tt; line regulation as a DC sweep of the supply from the 3.0 V operating point (the
-  3.6 V current 4e-8 A off the independent operating point, 10 % of the figure, for 1.2 s a run);
+- The whole-circuit run: with steps up to 50 ns the sequencer lost counts at ss_cold and
+  sf_cold (dwells of 42 and 46 us, three complete dwells), as an earlier try at 20 ns had. The
+  clock's waveform in that run showed why: at some edges (12.5 and 13.5 us at ss_cold) ngspice
+  stepped from the start of the edge 5 ns on, over all twenty of its 100 ps corners, so the
+  flip-flops saw a step on their clock; the breakpoints of a PWL repeated with r= are lost now
+  and then with the longer steps (the 5 ns run at tt has points inside every edge). The clock is
+  now written edge by edge (tools/clock_pwl.py, to 150 us) and the run steps up to 50 ns between
+  edges: the four
+  corners read the CI figures to four digits (function 0.0043, 0.0064, 0.0027, 0.0024 LSB at tt,
+  ss_cold, ff_hot, sf_cold). It saves little time: every edge is now resolved, which costs what
+  the longer steps save (520 s against 535 s at tt, single runs).
+- Tried and dropped: line regulation as a DC sweep of the supply from the 3.0 V operating point
+  (the 3.6 V current 4e-8 A off the independent operating point, 10 % of the figure, for 1.2 s a run);
   the loop's second injection by `alter` without reparsing (no time saved); fewer Newton
   iterations before the operating-point transient (itl1 20 or 5: the same 1,872 iterations).
 - Measured: CI_RESULT
