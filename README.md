@@ -51,8 +51,8 @@ on a resistor of 1000 x Rsense; the detector is one more unit finger.
 
 ## Results (extracted core)
 
-Figures from the CI run of 2026-12-24 (`.ci/run` on a clean clone of commit dda1e67 with an
-empty HOME: `make setup`, then `make test`; 2596 s on 6 cores, 219 CPU-minutes), with the core
+Figures from the CI run of 2026-12-24 (`.ci/run` on a clean clone of commit 54a8a7f with an
+empty HOME: `make setup`, then `make test`; 2844 s on 6 cores, 235 CPU-minutes), with the core
 simulated from its own extracted netlist (Magic's, pass fingers regrouped, every capacitor and
 the marked metal resistors kept, the 10 mA path's estimated resistance added) and the blocks
 around it as schematics; signoff's table calls such rows "met on the schematic" because those
@@ -183,10 +183,19 @@ Its last line is the verdict, and only **SIGNOFF PASS** is signed off; SIGNOFF O
 failing item is on the pending list, as now.
 
 CI (`.ci/run`: `make setup`, then `make test`) runs the three configurations side by side,
-with core counts taken from the machine (`nproc`). The run of 2026-12-23 on 8 cores took 2368 s
-and 272 CPU-minutes (user and system time of the whole run). Shared out by the runs' own
-durations, charger.toml takes about 64 % of it (enable 384 runs, the four whole-circuit runs,
-inl 136 runs, loop and linereg 192 runs each), charger_own.toml about 33 % (its enable and step
-rows at sf_cold and at the slow-loop crossing, the faults' reruns, the ugf row) and core.toml
-about 3 %. That is more than the 180 CPU-minutes within which a 2-core machine would finish
-inside two hours; no CI run on 2 cores was made.
+with core counts taken from the machine (`nproc`), and prints each one's wall and CPU time at
+the end. Runs of 2026-12-24 on clean clones with an empty HOME:
+
+| run | cores | wall | CPU-minutes: charger / charger_own / core / whole run | verdicts |
+|---|---|---|---|---|
+| commit 54a8a7f | 6 (`taskset -c 2-7`) | 2844 s | 154.8 / 74.6 / 4.3 / 235 | PASS / OPEN (ramp_discharge) / PASS |
+| commit dda1e67 | 2 (`taskset -c 0,1`) | 7304 s | 166.3 / 71.2 / 3.5 / 242 | FAIL / FAIL / PASS |
+
+The 2-core run (beside the 6-core runs on the other cores) failed twice: its ss_cold
+whole-circuit run passed signoff's 30 minutes of wall time (four jobs shared the two cores), and the guard's planted fault no longer applied after
+the divider's change; both are mended in the commits after it (the whole-circuit bench now
+allows 90 minutes a run and its ss_cold run takes 930 s instead of 1171 s on 6 cores), and no
+2-core run of the mended commit was made. CI is still above the 180 CPU-minutes within which a
+2-core machine would finish in 90 minutes: about 2,000 ngspice runs each spend 1-1.5 s reading
+the kit's models and about 1.3 s on the operating-point transient before their own analysis, and
+the four whole-circuit runs take 9-16 minutes each (doc/design-notes.md).

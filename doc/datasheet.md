@@ -89,8 +89,8 @@ goes beyond the recommended operating conditions below.
 
 Over the four locked corners (tt: 3.3 V, 27 C; ss_cold: 3.0 V, -20 C, resistors high; ff_hot:
 3.6 V, 85 C, resistors low; sf_cold: 3.6 V, -20 C, resistors low; VDD18 1.62-1.98 V) with 16
-mismatch samples where the column says so. "CI" is the `make test` run of 2026-12-24 (2596 s
-on 6 cores, commit dda1e67: `signoff run` of signoff/charger.toml and signoff/charger_own.toml), with the
+mismatch samples where the column says so. "CI" is the `make test` run of 2026-12-24 (2844 s
+on 6 cores, commit 54a8a7f: `signoff run` of signoff/charger.toml and signoff/charger_own.toml), with the
 core from its extracted netlist and its drawn metal resistance, and the blocks around it as
 schematics; "design" is the circuit's nominal arithmetic; "model" is the real-number model.
 

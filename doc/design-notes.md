@@ -645,4 +645,20 @@ as a row of its own.
   (the 3.6 V current 4e-8 A off the independent operating point, 10 % of the figure, for 1.2 s a run);
   the loop's second injection by `alter` without reparsing (no time saved); fewer Newton
   iterations before the operating-point transient (itl1 20 or 5: the same 1,872 iterations).
-- Measured: CI_RESULT
+- Measured (`.ci/run` on clean clones with an empty HOME, 2026-12-24; CPU is user and system
+  time):
+  - commit 54a8a7f on 6 cores (`taskset -c 2-7`): green, 2844 s, 235 CPU-minutes: charger.toml
+    154.8 (SIGNOFF PASS), charger_own.toml 74.6 (SIGNOFF OPEN, ramp_discharge alone), core.toml
+    4.3 (SIGNOFF PASS). An earlier run of commit dda1e67 beside the 2-core run: 2596 s, 219
+    CPU-minutes, the same figures in every row, but charger_own.toml failed its faults: the
+    guard's planted fault no longer applied after the divider's change (mended in 54a8a7f).
+  - commit dda1e67 on 2 cores (`taskset -c 0,1`, while the 6-core runs used the other cores):
+    7304 s, 242 CPU-minutes, not green: besides the guard fault, the ss_cold whole-circuit run
+    (5 ns steps, repeated clock) passed signoff's default 30 minutes of wall time, four jobs
+    sharing two cores. The whole-circuit bench now allows 90 minutes a run, and its ss_cold run
+    took 930 s against 1171 s on 6 cores. No 2-core run of the mended commit was made.
+  - Where the time goes: about 2,000 ngspice runs, each spending 1-1.5 s reading and expanding
+    the kit's models and the netlist and about 1.3 s on the operating-point transient (1,872
+    Newton iterations at tt, full scale) before its own analysis, which is 80-90 CPU-minutes
+    before any row's own transient; the four whole-circuit runs take 9-16 minutes each. Still
+    open: CI is above 180 CPU-minutes, and would take about two hours on 2 cores.
