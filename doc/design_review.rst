@@ -456,5 +456,5 @@ Fourth stage: the second landing's open rows and CI time
      - Longer steps where the records read the same (INL 1 us, enable and step records 50 ns,
        own operating points 500 ns); each configuration's CPU time printed.
      - `make test`'s last lines; doc/design-notes.md.
-     - Not met: 235 CPU-minutes on 6 cores, 242 and 7304 s on 2 cores (CI runs of 2026-12-24);
+     - Not met: 224 CPU-minutes on 8 cores, 242 and 7304 s on 2 cores (CI runs of 2026-12-24);
        see doc/design-notes.md.

@@ -188,6 +188,7 @@ the end. Runs of 2026-12-24 on clean clones with an empty HOME:
 
 | run | cores | wall | CPU-minutes: charger / charger_own / core / whole run | verdicts |
 |---|---|---|---|---|
+| commit 755a354 | 8 | 1990 s | 146.8 / 71.6 / 4.0 / 224 | PASS / OPEN (ramp_discharge) / PASS |
 | commit 54a8a7f | 6 (`taskset -c 2-7`) | 2844 s | 154.8 / 74.6 / 4.3 / 235 | PASS / OPEN (ramp_discharge) / PASS |
 | commit dda1e67 | 2 (`taskset -c 0,1`) | 7304 s | 166.3 / 71.2 / 3.5 / 242 | FAIL / FAIL / PASS |
 

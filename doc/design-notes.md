@@ -647,6 +647,8 @@ as a row of its own.
   iterations before the operating-point transient (itl1 20 or 5: the same 1,872 iterations).
 - Measured (`.ci/run` on clean clones with an empty HOME, 2026-12-24; CPU is user and system
   time):
+  - commit 755a354 on 8 cores: green, 1990 s, 224 CPU-minutes (charger.toml 146.8, charger_own.toml
+    71.6, core.toml 4.0), the same verdicts and figures as the 6-core run below.
   - commit 54a8a7f on 6 cores (`taskset -c 2-7`): green, 2844 s, 235 CPU-minutes: charger.toml
     154.8 (SIGNOFF PASS), charger_own.toml 74.6 (SIGNOFF OPEN, ramp_discharge alone), core.toml
     4.3 (SIGNOFF PASS). An earlier run of commit dda1e67 beside the 2-core run: 2596 s, 219
