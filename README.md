@@ -193,7 +193,8 @@ the end. Runs of 2026-12-24 on clean clones with an empty HOME:
 | commit dda1e67 | 2 (`taskset -c 0,1`) | 7304 s | 166.3 / 71.2 / 3.5 / 242 | FAIL / FAIL / PASS |
 
 The 2-core run (beside the 6-core runs on the other cores) failed twice: its ss_cold
-whole-circuit run passed signoff's 30 minutes of wall time (four jobs shared the two cores), and the guard's planted fault no longer applied after
+whole-circuit run passed signoff's 30 minutes of wall time (four jobs shared the two cores),
+and the guard's planted fault no longer applied after
 the divider's change; both are mended in the commits after it (the whole-circuit bench now
 allows 90 minutes a run and its ss_cold run takes 930 s instead of 1171 s on 6 cores), and no
 2-core run of the mended commit was made. CI is still above the 180 CPU-minutes within which a
