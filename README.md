@@ -194,10 +194,9 @@ the end. Runs of 2026-12-24 on clean clones with an empty HOME:
 
 The 2-core run (beside the 6-core runs on the other cores) failed twice: its ss_cold
 whole-circuit run passed signoff's 30 minutes of wall time (four jobs shared the two cores),
-and the guard's planted fault no longer applied after
-the divider's change; both are mended in the commits after it (the whole-circuit bench now
-allows 90 minutes a run and its ss_cold run takes 930 s instead of 1171 s on 6 cores), and no
-2-core run of the mended commit was made. CI is still above the 180 CPU-minutes within which a
+and the guard's planted fault no longer applied after the divider's change; both are mended in
+the commits after it (the whole-circuit bench now allows 90 minutes a run, and its ss_cold run
+takes 930 s instead of 1171 s on 6 cores), and no 2-core run of the mended commits was made. CI is still above the 180 CPU-minutes within which a
 2-core machine would finish in 90 minutes: about 2,000 ngspice runs each spend 1-1.5 s reading
 the kit's models and about 1.3 s on the operating-point transient before their own analysis, and
 the four whole-circuit runs take 9-16 minutes each (doc/design-notes.md).
