@@ -123,7 +123,7 @@ layout (LVS).
 The layout picture is drawn by KLayout from build/gds/core.gds (`make layout-png`). The curves
 are at tt on the extracted core, nominal, from `make plots` (2026-12-23); the test-mode run is
 the main job's (`make`, 2026-12-23); the charge is the real-number model's (`make model`,
-2026-12-23). The datasheet has the rest.
+2026-12-24, after the model's turn-on change). The datasheet has the rest.
 
 ## Signal interface
 

@@ -132,8 +132,8 @@ All curves are at tt (3.3 V, 27 C, VDD18 1.8 V), nominal (no mismatch), with the
 extracted netlist (with its drawn metal resistance) and the blocks around it as schematics, from
 `make plots` on 2026-12-23 (after the CI run)
 (`signoff sim benches/plots.toml ... --corner tt`), except the test-mode run, which is the main
-job's (`make`), and the charge curve, which is the real-number model (`make model`, both
-2026-12-23). Each operating point of these curves is reached
+job's (`make`, 2026-12-23), and the charge curve, which is the real-number model (`make model`,
+2026-12-24). Each operating point of these curves is reached
 by enabling the charger and waiting for it to settle, not by a DC operating point (see the notes
 below the table above).
 
