@@ -54,13 +54,12 @@ def need(figs, name):
     return figs[name]
 
 
-def table(path):
-    """x and y of an ngspice wrdata file of one vector."""
+def table(path, vectors=1):
+    """x and each vector's y of an ngspice wrdata file."""
     try:
-        xs, ys = measure.read_columns(path, 1)
+        return measure.read_columns(path, vectors)
     except measure.MeasureError as e:
         raise BenchError(str(e))
-    return xs, ys
 
 
 # measurements
@@ -125,10 +124,7 @@ def ramp(path):
     """Detector current and output current over the detector ramp of the boost record: from
     the first sample with a detector current on to the ramp's top, where the record goes on with
     the slew measurement."""
-    try:
-        _, iout, idet = measure.read_columns(path, 2)
-    except measure.MeasureError as e:
-        raise BenchError(str(e))
+    _, iout, idet = table(path, 2)
     top = max(idet) if idet else 0.0
     on = [k for k, i in enumerate(idet) if 0 < i < 0.999 * top]
     if not on:
@@ -192,10 +188,7 @@ def settle_error_pct(model, transistors):
 
 def settle_of(path, stop):
     """Settle time (s) of an enable record that must reach the stop time (s)."""
-    try:
-        t, i, en = measure.read_columns(path, 2)
-    except measure.MeasureError as e:
-        raise BenchError(str(e))
+    t, i, en = table(path, 2)
     try:
         measure.check_reaches(t, stop)
         return measure.settle_and_overshoot(t, i, measure.enable_edge(t, en))[0]
@@ -312,10 +305,7 @@ def main():
             islew_b = -need(sim("ota_drive", vset=vset / NCODES, ibota=ib, eslew=vset, vq=pgq),
                             "islew")
             ibst_b, irel_b = boost(*ramp(os.path.join(workdir, "ota_boost.dat")))
-            try:
-                sweep = measure.read_columns(os.path.join(workdir, "ota_sweep.dat"), 2)
-            except measure.MeasureError as e:
-                raise BenchError(str(e))
+            sweep = table(os.path.join(workdir, "ota_sweep.dat"), 2)
             esw_b = fold_collapse(*sweep, 60e-6, islew_b)
             vrel_b = vdd - crossing(pgd, idt, irel_b)
             # start-up and release at the turn-on error of the codes it serves; the detector
@@ -325,10 +315,7 @@ def main():
             gm_rel = -slope_at(pg, ipg, crossing(pg, ipg, ndet * irel_b))
             rdet = gm_rel * pull / cpg / ndet
             sim("ota_turnon", vset=von, ibota=ib, vrel=vrel_b, irel=irel_b, rdet=rdet)
-            try:
-                t, iout, idt_on = measure.read_columns(os.path.join(workdir, "ota_turnon.dat"), 2)
-            except measure.MeasureError as e:
-                raise BenchError(str(e))
+            t, iout, idt_on = table(os.path.join(workdir, "ota_turnon.dat"), 2)
             pull_t = [-i for i in iout]
             tstart_b = startup_time(t, pull_t, 1e-6, 8e-6)
             k9 = next((k for k, tk in enumerate(t) if tk >= 9e-6), len(t))
