@@ -70,7 +70,7 @@ module charger_model #(
     localparam real GMEXP = $ln(GMP / GMP0) / $ln(IQ / IQ0);
 
     real iset, vset, ugf, islew, esw, ibst, irel, vrel, tstart, trd;
-    real loop_t, ireg, imax, target, k, tau, swing, step, err, pull, ton, tdet;
+    real loop_t, ireg, imax, target, g, k, tau, swing, step, err, pull, ton, tdet;
     logic vdd_good, guard_ok, released;
 
     initial begin
@@ -159,10 +159,11 @@ module charger_model #(
             // regulation: first-order at the loop's unity-gain frequency, the amplifier's UGF
             // into the gate times the degenerated pass's gain gm Rs / (1 + gm Rs); while the
             // input error keeps the fold collapsed the gate slews at islew / CPG
-            k = gmk(ichg) * RSENSE;
+            g = gmk(ichg);
+            k = g * RSENSE;
             err = (target - ichg) * RSENSE;
             if (err >= esw) begin
-                step = gmk(ichg) * islew / CPG * DT;
+                step = g * islew / CPG * DT;
                 if (step > target - ichg) step = target - ichg;
             end else begin
                 tau = 1.0 / (2.0 * PI * ugf * k);
