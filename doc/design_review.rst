@@ -458,3 +458,10 @@ Fourth stage: the second landing's open rows and CI time
      - `make test`'s last lines; doc/design-notes.md.
      - Not met: 224 CPU-minutes on 8 cores, 242 and 7304 s on 2 cores (CI runs of 2026-12-24);
        see doc/design-notes.md.
+   * - N4
+     - Datasheet and README stated the reverse-current, step-excursion and code-0 figures under
+       more conditions than their runs hold.
+     - low
+     - Conditions named; two failing cases written down.
+     - doc/datasheet.md; README.md.
+     - No bench runs the two failing cases.

@@ -89,12 +89,12 @@ The project's own rows (signoff/charger_own.toml, same CI run; four corners unle
 | ramp_peak / ramp_discharge: VDD 0 -> 3.3 V in 1 ms | <= 10.5 mA / <= 5 uA | 9.99 mA / **29-43 uA for under a microsecond** (out of reach after three recorded attempts; signoff/pending) |
 | lost_off: VDD18 or IREF lost while charging | <= 5 us | 4.0 us |
 | reconnect_pg / reconnect_settle: cell open 100 us, reconnected | >= -0.3 V / <= 20 us | 0.75 V / 6.5 us |
-| reverse_cell / reverse_test: VDD at 0 V or floating | <= 1 uA | 0.114 uA / 0.000042 uA |
-| step_settle / step_overshoot: code, supply and cell steps | <= 20 us / <= 10 % | 9.0 us / 2.7 % |
+| reverse_cell / reverse_test: VDD at 0 V or floating on 1 Mohm to VSS, settled (an open, unloaded VDD draws more when hot) | <= 1 uA | 0.114 uA / 0.000042 uA |
+| step_settle / step_overshoot: code steps; supply and cell steps at code 15 | <= 20 us / <= 10 % | 9.0 us / 2.7 % (**fails** at code 0: a 0.6 V supply step in 1 us moves the current past the 10 % step_overshoot bound) |
 | enable_overshoot_draws: codes 0 and 1, sf_cold, 64 samples | <= 5 % | 0.012 % |
 | settle_slow_loop, step_settle_slow_loop, step_overshoot_slow_loop (ss, 85 C, 3.0 V, resistors low; 16 samples) | <= 20 us, 20 us, 10 % | 9.6 us, 11.2 us, 2.6 % |
 | ugf: codes 0 and 15, 16 samples | >= 25 kHz | 97.9 kHz |
-| zero_scale: code-0 error, 16 samples | <= 20 % | 6.8 % (one ff_hot sample) |
+| zero_scale: code-0 error, 16 samples | <= 20 % | 6.8 %, the largest of 16 samples (ff_hot) and not a bound: other dies exceed it |
 | ripple_code0 / ripple_code15: 50 mV on VDD at 100 kHz and 1 MHz (tt, ss_cold) | <= 5 % / <= 1 % peak-to-peak | 4.11 % / 0.61 % |
 | ripple_average: the average's shift under the same ripple | <= 0.2 % | 0.013 % |
 | disable_overshoot: after EN falls (ss_cold, ff_hot) | <= 10 % | 5.6 % |

@@ -98,13 +98,13 @@ schematics; "design" is the circuit's nominal arithmetic; "model" is the real-nu
 |---|---|---|---|---|---|---|
 | charge current | code n | | (n + 1) x 0.625 | | mA | design |
 | full-scale current | code 15, cell 0-1.2 V, untrimmed, 16 samples | 9.934 | 9.985 | 10.048 | mA | CI (typ: `make`, tt, nominal) |
-| code-0 error | against 0.625 mA, cell 0.6 V, 16 samples | | -0.01 | 6.8 | % | CI (typ: `make`, tt, nominal) |
+| code-0 error | against 0.625 mA, cell 0.6 V, 16 samples; max is the largest of the 16, not a bound: other dies exceed it | | -0.01 | 6.8 | % | CI (typ: `make`, tt, nominal) |
 | INL | endpoint fit, 16 codes, 16 samples | | | 0.021 | LSB | CI |
 | line regulation | full scale, VDD 3.0 -> 3.6 V, 16 samples | | | 0.019 | % | CI |
 | settling after EN | into 1 %, codes 0 and 15, 16 samples | 5.06 | | 8.06 | us | CI |
 | overshoot after EN | codes 0 and 15, 16 samples | | | 0.017 | % | CI |
 | settling after a step | code 15 <-> 0, VDD 3.0 <-> 3.6 V, cell 0 <-> 1.2 V in 1 us | | | 9.0 | us | CI |
-| excursion after a step | the same steps | | | 2.7 | % | CI |
+| excursion after a step | the same steps, supply and cell steps at code 15; **fails** at code 0, where a 0.6 V supply step in 1 us moves the current past the project's own 10 % bound | | | 2.7 | % | CI |
 | charge current under supply ripple | 50 mV on VDD at 100 kHz and 1 MHz, tt and ss_cold, peak-to-peak of the set current | | | 4.1 (code 0), 0.61 (code 15) | % | CI |
 | current above its set value after EN falls | codes 0 and 15, ss_cold and ff_hot | | | 5.6 | % | CI |
 | loop phase margin | every code and cell voltage, nominal | 88.6 | | 90.1 | deg | CI |
@@ -112,7 +112,7 @@ schematics; "design" is the circuit's nominal arithmetic; "model" is the real-nu
 | replica error | 1000 x I(TEST) against Ichg, TEST 1.0 V, codes 0 and 15, 16 samples | -2.22 | | +0.95 | % | CI |
 | supply current, enabled | code 15, less the charge and replica currents, tt | | 140.4 | | uA | CI |
 | supply current, disabled | EN low, reference present (absent), cell 1.2 V, tt and ff_hot | | 7.31 (0.59) | 7.70 (0.90) | uA | CI |
-| current from the cell | VDD at 0 V or floating, VDD18 on or off | | | 0.114 | uA | CI |
+| current from the cell | VDD at 0 V or floating on 1 Mohm to VSS, settled, VDD18 on or off | | | 0.114 | uA | CI |
 | VDD lockout release / trip | rising / falling supply | 2.45 / 2.14 | | 2.60 / 2.27 | V | CI (guard schematic) |
 | VDD18 good | rising logic supply | 1.35 | | 1.43 | V | CI (guard schematic) |
 | off after VDD18 or IREF is lost | charge below 10 uA | | | 4.0 | us | CI |
@@ -179,7 +179,7 @@ through, with the replica switch open.
 | IREF absent | off | off within 4.0 us of losing VDD18 or IREF (CI) |
 | cell rising past VDD - 1.22 V (tt; the level moves with the corner and is characterised at tt only) | charging stops; a transient of -71 to -87 uA flows for a moment as it does; then 0.9 nA flows out of a 3.6 V cell at VDD 3.3 V, 2.8 uA at VDD 3.0 V | curves, tt |
 | cell open | the pass is parked and the charger re-enters through its enable path when the cell returns | back within 1 % in 4.8-6.5 us; PG never below 0.75 V (CI) |
-| VDD at 0 V or floating with the cell in place | the wells and PG follow max(VDD, BAT); nothing conducts into VDD | at most 0.114 uA from the cell, 0.000042 uA into TEST (CI) |
+| VDD at 0 V or floating on 1 Mohm to VSS with the cell in place | once settled, the wells and PG follow max(VDD, BAT) and only the pass's leakage reaches VDD. An open, unloaded VDD draws more from the cell when hot, because the pass's leakage lifts it. **Fails:** a supply pulled to 0 V within tens of microseconds while charging drives PG below VSS, and the pass then carries current from the cell back into VDD, milliamps at first, until PG recovers | settled: at most 0.114 uA from the cell, 0.000042 uA into TEST (CI) |
 
 On a supply ramp the enable that follows the lockout's release draws a short current out of the
 cell (29-43 uA for under a microsecond over the four corners, CI), the pass's channel charge
